@@ -82,7 +82,9 @@ Cd2n d2n 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(inp) v(inn) v(q) v(qb) v(xdut.sr_q) v(xdut.sr_qb) v(d1p) v(vdd) v(vrefp_src) v(vrefn_src) i(vdd)
+define larger(a, b) (a + b + abs(a - b))/2
+define smaller(a, b) (a + b - abs(a - b))/2
+save v(clk) v(inp) v(inn) v(q) v(qb) v(xdut.sr_q) v(xdut.sr_qb) v(d1p) v(d1n) v(vdd) v(vrefp_src) v(vrefn_src) i(vdd)
 tran 20p 1.65u
 
 let tper = 1/11.264e6
@@ -93,6 +95,7 @@ let vdiff = v(inp) - v(inn)
 let delays = vector(count)*0
 let retimes = vector(count)*0
 let loops = vector(count)*0
+let aligns = vector(count)*0
 let errors = 0
 let failed = 0
 let kickcm = 0
@@ -112,13 +115,14 @@ while k < count
   let tq = -1
   let tqb = -1
   let td1 = -1
+  let td1n = -1
 
   * decision: the later of the two sr outputs
   meas tran tclkr when v(clk)=$&half rise=1 td=$&ta
   meas tran tsq when v(xdut.sr_q)=$&half cross=1 td=$&ta
   meas tran tsqb when v(xdut.sr_qb)=$&half cross=1 td=$&ta
-  let decided = max(tsq, tsqb)
-  if min(tsq, tsqb) < tclkr
+  let decided = larger(tsq, tsqb)
+  if smaller(tsq, tsqb) < tclkr
     let failed = failed + 1
   end
   if decided > tb
@@ -131,18 +135,20 @@ while k < count
   meas tran tq when v(q)=$&half cross=1 td=$&tb
   meas tran tqb when v(qb)=$&half cross=1 td=$&tb
   meas tran td1 when v(d1p)=$&mid cross=1 td=$&tb
-  let retimed = max(tq, tqb)
-  if min(tq, tqb) < tclkf
+  meas tran td1n when v(d1n)=$&mid cross=1 td=$&tb
+  let retimed = larger(tq, tqb)
+  if smaller(tq, tqb) < tclkf
     let failed = failed + 1
   end
   if retimed > tc
     let failed = failed + 1
   end
-  if td1 < tclkf
+  if smaller(td1, td1n) < tclkf
     let failed = failed + 1
   end
   let retimes[k] = retimed - tclkf
-  let loops[k] = td1 - tclkf
+  let loops[k] = larger(td1, td1n) - tclkf
+  let aligns[k] = abs(td1 - td1n)
 
   * levels: sr at the end of evaluation, q and qb before the next rising edge
   meas tran vsr find v(xdut.sr_q) at=$&tb
@@ -185,18 +191,19 @@ while k < count
   let k = k + 1
 end
 
-let delay_300mv_ns = max(delays[0], delays[1])*1e9
-let delay_30mv_ns = max(delays[2], delays[3])*1e9
-let delay_10mv_ns = max(delays[4], delays[5])*1e9
-let delay_3mv_ns = max(delays[6], delays[7])*1e9
-let delay_1mv_ns = max(delays[8], delays[9])*1e9
-let delay_10mv_cm08_ns = max(delays[10], delays[11])*1e9
-let delay_1mv_cm08_ns = max(delays[12], delays[13])*1e9
-let delay_10mv_cm10_ns = max(delays[14], delays[15])*1e9
-let delay_1mv_cm10_ns = max(delays[16], delays[17])*1e9
+let delay_300mv_ns = larger(delays[0], delays[1])*1e9
+let delay_30mv_ns = larger(delays[2], delays[3])*1e9
+let delay_10mv_ns = larger(delays[4], delays[5])*1e9
+let delay_3mv_ns = larger(delays[6], delays[7])*1e9
+let delay_1mv_ns = larger(delays[8], delays[9])*1e9
+let delay_10mv_cm08_ns = larger(delays[10], delays[11])*1e9
+let delay_1mv_cm08_ns = larger(delays[12], delays[13])*1e9
+let delay_10mv_cm10_ns = larger(delays[14], delays[15])*1e9
+let delay_1mv_cm10_ns = larger(delays[16], delays[17])*1e9
 let retime_delay_ns = vecmax(retimes)*1e9
 let retime_spread_ns = (vecmax(retimes) - vecmin(retimes))*1e9
 let loop_delay_ns = vecmax(loops)*1e9
+let align_d1_ns = vecmax(aligns)*1e9
 let kickback_cm_mv = kickcm*1e3
 let kickback_diff_mv = kickdiff*1e3
 
@@ -219,6 +226,7 @@ echo "delay_1mv_cm10_ns = $&delay_1mv_cm10_ns"
 echo "retime_delay_ns = $&retime_delay_ns"
 echo "retime_spread_ns = $&retime_spread_ns"
 echo "loop_delay_ns = $&loop_delay_ns"
+echo "align_d1_ns = $&align_d1_ns"
 echo "kickback_cm_mv = $&kickback_cm_mv"
 echo "kickback_diff_mv = $&kickback_diff_mv"
 echo "idd_ua = $&idd_ua"

@@ -33,6 +33,7 @@ C2n d2n 0 10f
 
 .control
 set num_threads=1
+define larger(a, b) (a + b + abs(a - b))/2
 save v(q) v(qb) v(d1p) v(d1n) v(d2p) v(d2n) v(vrefp) v(vrefn) v(vrefp_src) v(vrefn_src) v(vcm) v(vdd) i(vdd) i(vs1p) i(vs1n) i(vs2p) i(vs2n)
 tran 10p 450n
 
@@ -44,6 +45,7 @@ let vn = v(vrefn_src)[0]
 let vc = v(vcm)[0]
 
 * settled levels, q high then q low
+* with q high d1p and d2n sit at vrefn, d1n and d2p at vrefp
 let thigh = 3*tper - 2e-9
 let tlow = 4*tper - 2e-9
 let failed = 0
@@ -51,6 +53,7 @@ let errmax = 0
 let ron1 = 0
 let ron2 = 0
 let rpct = 0
+let qhigh = 1
 foreach ts $&thigh $&tlow
   let index = 0
   foreach leg 1p 1n 2p 2n
@@ -68,8 +71,8 @@ foreach ts $&thigh $&tlow
     if li = 0
       let failed = failed + 1
     end
-    * a leg sources current while it sits at vrefp
-    if li > 0
+    let atvrefp = ((index = 1) + (index = 2)) = qhigh
+    if atvrefp
       let ron = (rp - lv)/li
       let err = abs(lv - vp)
     else
@@ -98,6 +101,7 @@ foreach ts $&thigh $&tlow
     end
     let index = index + 1
   end
+  let qhigh = 0
 end
 
 * edge timing on the third and fourth bits, each leg at the reference midpoint
@@ -140,15 +144,15 @@ foreach leg 1p 1n 2p 2n
   let t{$leg}r = ta
   let t{$leg}f = tb
 end
-let align1 = max(abs(t1pr - t1nr), abs(t1pf - t1nf))
-let align2 = max(abs(t2pr - t2nr), abs(t2pf - t2nf))
+let align1 = larger(abs(t1pr - t1nr), abs(t1pf - t1nf))
+let align2 = larger(abs(t2pr - t2nr), abs(t2pf - t2nf))
 
 * vdd current over two whole bit pairs
 let tstart = tper/4
 let tstop = tstart + 4*tper
 meas tran iavg avg i(vdd) from=$&tstart to=$&tstop
 
-let ron_max_ohm = max(ron1, ron2)
+let ron_max_ohm = larger(ron1, ron2)
 let ron_d1_max_ohm = ron1
 let ron_d2_max_ohm = ron2
 let ron_max_pct_rd = rpct

@@ -25,13 +25,16 @@ rinp inp_src inp 50
 vinn inn_src 0 sin({vcmi} {-amplitude*fullscale/2} {tone})
 rinn inn_src inn 50
 
+.include cells/modulator.spice
 xmod inp inn clk vrefp vrefn bitp bitn vdd 0 modulator
 cbitp bitp 0 10f
 cbitn bitn 0 10f
 
 .ic v(xmod.x1p)={vcmi} v(xmod.x1n)={vcmi} v(xmod.xint1.sump)={vcmi} v(xmod.xint1.sumn)={vcmi}
 .ic v(xmod.x2p)={vcmi} v(xmod.x2n)={vcmi} v(xmod.xint2.sump)={vcmi} v(xmod.xint2.sumn)={vcmi}
-.ic v(bitp)=0 v(bitn)={vdd}
+.ic v(bitp)=0 v(bitn)={vdd} v(xmod.xcmp.sr_q)=0 v(xmod.xcmp.sr_qb)={vdd}
+.ic v(xmod.xcmp.lq_m)={vdd} v(xmod.xcmp.lq_k)=0 v(xmod.xcmp.lqb_m)=0 v(xmod.xcmp.lqb_k)={vdd}
+.ic v(xmod.xcmp.outn)={vdd} v(xmod.xcmp.outp)={vdd} v(xmod.xcmp.fn)={vdd} v(xmod.xcmp.fp)={vdd}
 
 .options interp
 .control
@@ -53,7 +56,7 @@ echo "count $&count" >> params.txt
 echo "tone_bin $&tone_bin" >> params.txt
 echo "amplitude_fs 0.5" >> params.txt
 
-tran $&tstep $&tstop 0 0.5n
+tran $&tstep $&tstop 0 5n
 wrdata tone.txt v(bitp) v(bitn)
 .endc
 .end

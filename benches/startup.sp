@@ -24,6 +24,7 @@ xbufn2 clk_drv clk_b 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29
 xbufp2 clk_drv clk_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rclk clk_drv clk 50
 
+.include cells/modulator.spice
 xmod inp inn clk vrefp vrefn bitp bitn vdd 0 modulator
 cbitp bitp 0 10f
 cbitn bitn 0 10f
@@ -44,7 +45,7 @@ echo "ramp_end $&ramp_end" >> params.txt
 echo "clocks $&clocks" >> params.txt
 
 * every node starts at 0 V with the supply
-tran 0.1n $&tstop 0 0.5n uic
+tran 0.1n $&tstop 0 5n uic
 let cm1 = (v(xmod.x1p) + v(xmod.x1n))/2
 let cm2 = (v(xmod.x2p) + v(xmod.x2n))/2
 let vdd_node = v(vdd)

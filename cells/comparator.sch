@@ -16,13 +16,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=clkb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {first clock inverter, small load on the clk port} 60 -60 0 0 0.2 0.2 {}
+T {small load on the clk port} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MCK1P L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l5 lab=clkb}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 540 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vdd}
-T {first clock inverter, small load on the clk port} 580 -60 0 0 0.2 0.2 {}
+T {small load on the clk port} 580 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MCK2N L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=clki}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=clkb}
@@ -40,25 +40,25 @@ C {lab_pin.sym} 2100 -30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 2060 0 0 0 {name=l18 lab=clki}
 C {lab_pin.sym} 2100 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 2100 0 0 0 {name=l20 lab=vss}
-T {tail switch, weak enough for a longer integration phase} 2140 -60 0 0 0.2 0.2 {}
+T {weak enough for a longer integration phase} 2140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 0 0 0 {name=MINP L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 0 {name=l21 lab=fn}
 C {lab_pin.sym} 2580 0 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 2620 30 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 2620 0 0 0 {name=l24 lab=vss}
-T {lvt for overdrive at 0.8 V common mode and ss_cold; 1 um2 keeps offset and kickback moderate} 2660 -60 0 0 0.2 0.2 {}
+T {lvt for overdrive at 0.8 V; 1 um2 for 5.5 mV sigma and moderate kickback} 2660 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MINN L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=fp}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vss}
-T {matched to MINP, its own instance} 60 140 0 0 0.2 0.2 {}
+T {matched to MINP} 60 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MLATN1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 500 200 0 0 {name=l30 lab=outp}
 C {lab_pin.sym} 540 230 0 0 {name=l31 lab=fn}
 C {lab_pin.sym} 540 200 0 0 {name=l32 lab=vss}
-T {cross-coupled nmos, minimum length for a short time constant} 580 140 0 0 0.2 0.2 {}
+T {minimum length for a short regeneration time} 580 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MLATN2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 0 {name=l33 lab=outp}
 C {lab_pin.sym} 1020 200 0 0 {name=l34 lab=outn}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 1580 230 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 1540 200 0 0 {name=l38 lab=outp}
 C {lab_pin.sym} 1580 170 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1580 200 0 0 {name=l40 lab=vdd}
-T {cross-coupled pmos, minimum length for a short time constant} 1620 140 0 0 0.2 0.2 {}
+T {minimum length for a short regeneration time} 1620 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 200 0 0 {name=MLATP2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 230 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 2060 200 0 0 {name=l42 lab=outn}
@@ -82,25 +82,25 @@ C {lab_pin.sym} 2620 230 0 0 {name=l45 lab=outn}
 C {lab_pin.sym} 2580 200 0 0 {name=l46 lab=clki}
 C {lab_pin.sym} 2620 170 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2620 200 0 0 {name=l48 lab=vdd}
-T {output reset, precharges 10 fF well within the low phase} 2660 140 0 0 0.2 0.2 {}
+T {precharges about 10 fF in under 1 ns} 2660 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MRSTO2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l49 lab=outp}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=clki}
 C {lab_pin.sym} 20 370 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vdd}
-T {output reset, matched to MRSTO1} 60 340 0 0 0.2 0.2 {}
+T {matched to MRSTO1} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MRSTI1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l53 lab=fn}
 C {lab_pin.sym} 500 400 0 0 {name=l54 lab=clki}
 C {lab_pin.sym} 540 370 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 540 400 0 0 {name=l56 lab=vdd}
-T {inner node reset, clears the last decision's residue} 580 340 0 0 0.2 0.2 {}
+T {clears the last decision from the inner node} 580 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=MRSTI2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 430 0 0 {name=l57 lab=fp}
 C {lab_pin.sym} 1020 400 0 0 {name=l58 lab=clki}
 C {lab_pin.sym} 1060 370 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1060 400 0 0 {name=l60 lab=vdd}
-T {inner node reset, matched to MRSTI1} 1100 340 0 0 0.2 0.2 {}
+T {matched to MRSTI1} 1100 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=MBN1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 370 0 0 {name=l61 lab=on_b}
 C {lab_pin.sym} 1540 400 0 0 {name=l62 lab=outn}
@@ -154,25 +154,25 @@ C {lab_pin.sym} 2620 630 0 0 {name=l93 lab=sr_q}
 C {lab_pin.sym} 2580 600 0 0 {name=l94 lab=s_n}
 C {lab_pin.sym} 2620 570 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 2620 600 0 0 {name=l96 lab=vdd}
-T {nand pull-up, equal load on s_n and r_n} 2660 540 0 0 0.2 0.2 {}
+T {set pull-up} 2660 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSRP2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l97 lab=sr_q}
 C {lab_pin.sym} -20 800 0 0 {name=l98 lab=sr_qb}
 C {lab_pin.sym} 20 770 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 20 800 0 0 {name=l100 lab=vdd}
-T {nand pull-up} 60 740 0 0 0.2 0.2 {}
+T {cross-coupled pull-up} 60 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MSRN1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 770 0 0 {name=l101 lab=sr_q}
 C {lab_pin.sym} 500 800 0 0 {name=l102 lab=s_n}
 C {lab_pin.sym} 540 830 0 0 {name=l103 lab=srx1}
 C {lab_pin.sym} 540 800 0 0 {name=l104 lab=vss}
-T {nand pull-down, set input on the top device} 580 740 0 0 0.2 0.2 {}
+T {set input on the top device} 580 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MSRN2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 0 {name=l105 lab=srx1}
 C {lab_pin.sym} 1020 800 0 0 {name=l106 lab=sr_qb}
 C {lab_pin.sym} 1060 830 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1060 800 0 0 {name=l108 lab=vss}
-T {nand pull-down} 1100 740 0 0 0.2 0.2 {}
+T {cross-coupled pull-down} 1100 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 800 0 0 {name=MSRP3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 830 0 0 {name=l109 lab=sr_qb}
 C {lab_pin.sym} 1540 800 0 0 {name=l110 lab=r_n}
@@ -262,13 +262,13 @@ C {lab_pin.sym} 2620 1230 0 0 {name=l165 lab=q}
 C {lab_pin.sym} 2580 1200 0 0 {name=l166 lab=lq_m}
 C {lab_pin.sym} 2620 1170 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 2620 1200 0 0 {name=l168 lab=vdd}
-T {output driver for the dac buffers, about 10 fF} 2660 1140 0 0 0.2 0.2 {}
+T {drives the dac buffers, about 10 fF} 2660 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MRlq12 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l169 lab=q}
 C {lab_pin.sym} -20 1400 0 0 {name=l170 lab=lq_m}
 C {lab_pin.sym} 20 1430 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 20 1400 0 0 {name=l172 lab=vss}
-T {output driver for the dac buffers, about 10 fF} 60 1340 0 0 0.2 0.2 {}
+T {drives the dac buffers, about 10 fF} 60 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1400 0 0 {name=MRlqb1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1430 0 0 {name=l173 lab=lqb_px}
 C {lab_pin.sym} 500 1400 0 0 {name=l174 lab=sr_qb}
@@ -334,13 +334,13 @@ C {lab_pin.sym} 2620 1630 0 0 {name=l213 lab=qb}
 C {lab_pin.sym} 2580 1600 0 0 {name=l214 lab=lqb_m}
 C {lab_pin.sym} 2620 1570 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 2620 1600 0 0 {name=l216 lab=vdd}
-T {output driver for the dac buffers, about 10 fF} 2660 1540 0 0 0.2 0.2 {}
+T {drives the dac buffers, about 10 fF} 2660 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MRlqb12 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l217 lab=qb}
 C {lab_pin.sym} -20 1800 0 0 {name=l218 lab=lqb_m}
 C {lab_pin.sym} 20 1830 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 20 1800 0 0 {name=l220 lab=vss}
-T {output driver for the dac buffers, about 10 fF} 60 1740 0 0 0.2 0.2 {}
+T {drives the dac buffers, about 10 fF} 60 1740 0 0 0.2 0.2 {}
 C {capa.sym} 520 1800 0 0 {name=CW_fn value=1f m=1}
 C {lab_pin.sym} 520 1770 0 0 {name=l221 lab=fn}
 C {lab_pin.sym} 520 1830 0 0 {name=l222 lab=vss}

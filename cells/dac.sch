@@ -19,13 +19,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=qi}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=q}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {first stage, about 3 fF on q} 60 -60 0 0 0.2 0.2 {}
+T {about 3 fF on q} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MBQ1P L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.241667 nrs=0.241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l5 lab=qi}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=q}
 C {lab_pin.sym} 540 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vdd}
-T {first stage, about 3 fF on q} 580 -60 0 0 0.2 0.2 {}
+T {about 3 fF on q} 580 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MBQ2N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=gp}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=qi}
@@ -37,19 +37,19 @@ C {lab_pin.sym} 1580 30 0 0 {name=l13 lab=gp}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=qi}
 C {lab_pin.sym} 1580 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vdd}
-T {rise set against the fall for equal leg skew} 1620 -60 0 0 0.2 0.2 {}
+T {rise matched to the nmos fall} 1620 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MBQB1N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l17 lab=qbi}
 C {lab_pin.sym} 2060 0 0 0 {name=l18 lab=qb}
 C {lab_pin.sym} 2100 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 2100 0 0 0 {name=l20 lab=vss}
-T {mirror of MBQ1N, from qb} 2140 -60 0 0 0.2 0.2 {}
+T {mirror of MBQ1N} 2140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MBQB1P L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.241667 nrs=0.241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 30 0 0 {name=l21 lab=qbi}
 C {lab_pin.sym} 2580 0 0 0 {name=l22 lab=qb}
 C {lab_pin.sym} 2620 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2620 0 0 0 {name=l24 lab=vdd}
-T {mirror of MBQ1P, from qb} 2660 -60 0 0 0.2 0.2 {}
+T {mirror of MBQ1P} 2660 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MBQB2N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=gn}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=qbi}
@@ -67,13 +67,13 @@ C {lab_pin.sym} 1060 230 0 0 {name=l33 lab=d1p}
 C {lab_pin.sym} 1020 200 0 0 {name=l34 lab=gp}
 C {lab_pin.sym} 1060 170 0 0 {name=l35 lab=vrefp}
 C {lab_pin.sym} 1060 200 0 0 {name=l36 lab=vrefp}
-T {under 600 ohm at ss_cold, 0.3 % of Rd1} 1100 140 0 0 0.2 0.2 {}
+T {under 550 ohm at ss_cold, 0.27 % of Rd1} 1100 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=MD1PN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 170 0 0 {name=l37 lab=d1p}
 C {lab_pin.sym} 1540 200 0 0 {name=l38 lab=gp}
 C {lab_pin.sym} 1580 230 0 0 {name=l39 lab=vrefn}
 C {lab_pin.sym} 1580 200 0 0 {name=l40 lab=vss}
-T {under 600 ohm at ss_hot with 0.45 V of body bias} 1620 140 0 0 0.2 0.2 {}
+T {under 550 ohm at ss_hot with 0.45 V body bias} 1620 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 200 0 0 {name=MD1NP L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 230 0 0 {name=l41 lab=d1n}
 C {lab_pin.sym} 2060 200 0 0 {name=l42 lab=gn}
@@ -91,13 +91,13 @@ C {lab_pin.sym} 20 430 0 0 {name=l49 lab=d2p}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=gn}
 C {lab_pin.sym} 20 370 0 0 {name=l51 lab=vrefp}
 C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vrefp}
-T {as d1, for the poly capacitance of the long Rd2} 60 340 0 0 0.2 0.2 {}
+T {as d1, against the poly capacitance of Rd2} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MD2PN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l53 lab=d2p}
 C {lab_pin.sym} 500 400 0 0 {name=l54 lab=gn}
 C {lab_pin.sym} 540 430 0 0 {name=l55 lab=vrefn}
 C {lab_pin.sym} 540 400 0 0 {name=l56 lab=vss}
-T {as d1, for the poly capacitance of the long Rd2} 580 340 0 0 0.2 0.2 {}
+T {as d1, against the poly capacitance of Rd2} 580 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=MD2NP L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 430 0 0 {name=l57 lab=d2n}
 C {lab_pin.sym} 1020 400 0 0 {name=l58 lab=gp}
