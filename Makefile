@@ -1,4 +1,6 @@
 CELLS := int1 int2 comparator dac
+# the loop benches' views of the integrators, with the OTA outputs brought out
+VIEWS := int1_open int2_open
 CONFIG := signoff/suisigma.toml
 PYTHON ?= python3
 
@@ -6,10 +8,15 @@ PYTHON ?= python3
 
 all: netlist
 
-netlist: $(CELLS:%=cells/%.spice)
+netlist: $(CELLS:%=cells/%.spice) $(VIEWS:%=cells/%.spice)
 
 cells/%.spice: cells/%.py cells/schematic.py cells/netlist.sh
 	cells/netlist.sh $*
+
+# both integrators are built by cells/nauta.py
+cells/int1.spice cells/int2.spice cells/int1_open.spice cells/int2_open.spice: cells/nauta.py
+cells/int1_open.spice: cells/int1.py
+cells/int2_open.spice: cells/int2.py
 
 # whole modulator at typical, then the bitstream is measured
 sim: netlist
@@ -30,7 +37,7 @@ test:
 
 # the committed netlists must be what the schematics give
 netlist-check:
-	for cell in $(CELLS); do cells/netlist.sh $$cell || exit 1; done
+	for cell in $(CELLS) $(VIEWS); do cells/netlist.sh $$cell || exit 1; done
 	git diff --exit-code -- cells
 
 check: netlist-check test

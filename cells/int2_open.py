@@ -1,0 +1,6 @@
+"""Loop benches' view of int2: the same devices, with the OTA outputs brought out as otap/otan."""
+import runpy
+import sys
+
+sys.argv = ["int2.py", "--loop-break"]
+runpy.run_path(__file__.replace("_open.py", ".py"), run_name="__main__")
