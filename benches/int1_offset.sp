@@ -1,9 +1,9 @@
 suisigma int1_offset: first integrator's untrimmed offset, referred to its input, with its DC loop closed by kit resistors
 
-* Each integrating capacitor gets a 200 k res_high_po resistor across it (in
+* Each integrating capacitor gets a 400 k res_high_po resistor across it (in
 * series with a 1e12 H inductor, which is a short at DC and open at the 1 Hz of
 * the AC runs).  The inputs and the dac legs sit at vcmi: the legs are static and
-* balanced.  With R1 = Rd1 = Rf the output offset is Vos (1 + Rf/(R1 || Rd1)) =
+* balanced.  With Rf = R1 = Rd1 the output offset is Vos (1 + Rf/(R1 || Rd1)) =
 * 3 Vos, where Vos is the OTA's summing-node offset; at the modulator's input
 * that offset appears as Vos (1 + R1/Rd1) = 2 Vos.  So vos_mv = (2/3) Vout.
 * The same sample's OTA gain and stability margin are printed beside it.
@@ -16,19 +16,19 @@ vinn inn 0 dc {vcmi} ac 0
 .include cells/int1.spice
 xdut inp inn cm cm outp outn vdd 0 int1
 
-* the DC loop: Rf = 200 k, four 49.77 um pieces like R1, across each C1
-xrfp1 xdut.sump rfp1 0 sky130_fd_pr__res_high_po w=0.35 l=49.771
-xrfp2 rfp1 rfp2 0 sky130_fd_pr__res_high_po w=0.35 l=49.771
-xrfp3 rfp2 rfp3 0 sky130_fd_pr__res_high_po w=0.35 l=49.771
-xrfp4 rfp3 rfp4 0 sky130_fd_pr__res_high_po w=0.35 l=49.771
+* the DC loop: Rf = 400 k, four 99.54 um pieces like R1, across each C1
+xrfp1 xdut.sump rfp1 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
+xrfp2 rfp1 rfp2 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
+xrfp3 rfp2 rfp3 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
+xrfp4 rfp3 rfp4 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
 lfp rfp4 outp 1e12
-xrfn1 xdut.sumn rfn1 0 sky130_fd_pr__res_high_po w=0.35 l=49.771
-xrfn2 rfn1 rfn2 0 sky130_fd_pr__res_high_po w=0.35 l=49.771
-xrfn3 rfn2 rfn3 0 sky130_fd_pr__res_high_po w=0.35 l=49.771
-xrfn4 rfn3 rfn4 0 sky130_fd_pr__res_high_po w=0.35 l=49.771
+xrfn1 xdut.sumn rfn1 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
+xrfn2 rfn1 rfn2 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
+xrfn3 rfn2 rfn3 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
+xrfn4 rfn3 rfn4 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
 lfn rfn4 outn 1e12
 
-* probes for the AC runs: differential, then common-mode, current into the outputs
+* current probes into the outputs for the AC runs
 iop 0 outp dc 0 ac 0
 ion 0 outn dc 0 ac 0
 
@@ -50,17 +50,27 @@ let gain_db = db((v(outp) - v(outn))/(v(xdut.sump) - v(xdut.sumn)))
 print gain_db
 
 * output conductances of this sample's OTA; the input resistors hold sump and sumn
+* mismatch makes the two halves unequal, so the 2 x 2 output admittance is
+* built from one injection at each output and its eigenvalues are compared
 alter vinp acmag = 0
 alter vinn acmag = 0
-alter iop acmag = 0.5
-alter ion acmag = 0.5
-alter ion acphase = 180
+alter vinn acphase = 0
+alter iop acmag = 1
 ac lin 1 1 1
-let gdiff_us = 1e6*real(1/(v(outp) - v(outn)))
-alter ion acphase = 0
+let zpp = real(v(outp))
+let znp = real(v(outn))
+alter iop acmag = 0
+alter ion acmag = 1
 ac lin 1 1 1
-let gcm_us = 1e6*real(0.5/v(outp))
-let stab_pct = 100*ac2.gdiff_us/gcm_us
-print ac2.gdiff_us gcm_us stab_pct
+let zpn = real(v(outp))
+let znn = real(v(outn))
+let det = ac2.zpp*znn - zpn*ac2.znp
+let trace = (znn + ac2.zpp)/det
+let disc = trace*trace/4 - 1/det
+let root = sqrt((disc + abs(disc))/2)
+let gdiff_us = 1e6*(trace/2 - root)
+let gcm_us = 1e6*(trace/2 + root)
+let stab_pct = 100*gdiff_us/gcm_us
+print gdiff_us gcm_us stab_pct
 .endc
 .end

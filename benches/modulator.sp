@@ -35,6 +35,7 @@ cbitn bitn 0 10f
 .ic v(xmod.xcmp.lq_m)={vdd} v(xmod.xcmp.lq_k)=0 v(xmod.xcmp.lqb_m)=0 v(xmod.xcmp.lqb_k)={vdd}
 .ic v(xmod.xcmp.outn)={vdd} v(xmod.xcmp.outp)={vdd} v(xmod.xcmp.fn)={vdd} v(xmod.xcmp.fp)={vdd}
 
+.options reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

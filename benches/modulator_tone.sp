@@ -36,7 +36,8 @@ cbitn bitn 0 10f
 .ic v(xmod.xcmp.lq_m)={vdd} v(xmod.xcmp.lq_k)=0 v(xmod.xcmp.lqb_m)=0 v(xmod.xcmp.lqb_k)={vdd}
 .ic v(xmod.xcmp.outn)={vdd} v(xmod.xcmp.outp)={vdd} v(xmod.xcmp.fn)={vdd} v(xmod.xcmp.fp)={vdd}
 
-.options interp
+* trapezoidal steps at the default reltol left a noise floor near -75 dB in band and once flipped a latch node; reltol 1e-4 removes both
+.options interp reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

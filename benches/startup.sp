@@ -29,6 +29,7 @@ xmod inp inn clk vrefp vrefn bitp bitn vdd 0 modulator
 cbitp bitp 0 10f
 cbitn bitn 0 10f
 
+.options reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,28 +1,33 @@
 """Nauta inverter-only OTA and the active-RC integrator around it, shared by int1 and int2.
 
-All six inverters have one length and one pmos/nmos ratio, so their trip points
-move together over the corners and the INV3/6 to INV4/5 ratio does not depend on
-the process.  Each device is its own instance (no m=), so each gets its own
-mismatch draw.
+INV1/2 and the load inverters INV3..6 each have their own nmos and pmos lengths
+and pmos/nmos ratio; INV3..6 share theirs, so the INV3/6 to INV4/5 ratio does
+not depend on the process.  Each device is its own instance (no m=), so each
+gets its own mismatch draw.
 """
 
 import os
 
 from schematic import Schematic
 
-LENGTH = 2.0  # um: intrinsic gain near 70 at ff_hot, 1.89 V; 1 um leaves the ff_hot gain near 24 dB
-RATIO = 4.4  # pmos/nmos width: centres the output common mode between ss_cold 1.71 V and ff_hot 1.89 V
-LOAD = 5.0  # (INV3 + INV4) / INV1 width: common-mode gain 0.2, so the 45 mV that VDD/2 moves off 0.9 V adds 9 mV
-BOOST = 0.016  # INV3 wider than INV4 by this share: cancels most of the devices' output conductance,
-# leaving the stability margin near 0.16 % at ss_cold and 0.75 % at ff_hot
+# lengths in um, nmos then pmos
+# a short narrow nmos moves the trip point least from ss_cold to ff_hot (about 105 mV
+# against 120 mV at 2 um), and that buys the common-mode gain the ff_hot gain needs
+INPUT_LENGTHS = (1.0, 2.5)  # pmos long: at ff_hot it carries twice the nmos current
+INPUT_RATIO = 10.1  # pmos/nmos width of INV1/2, for a centred trip point
+LOAD_LENGTHS = (1.0, 2.25)  # pmos as long as the int1 loop's bandwidth allows
+LOAD_RATIO = 9.2  # pmos/nmos width of INV3..6: centres the output common mode between ss_cold and ff_hot
+LOAD = 3.8  # (INV3 + INV4) / INV1 in nmos W/L: common-mode gain 0.26, the most the 80 mV CM rows allow
+BOOST = 0.0212  # INV3 wider than INV4 by this share: cancels most of the output conductance,
+# leaving the stability margin near 0.11 % at ss_cold and 0.78 % at ff_hot
 OHM_PER_UM = 1004.6  # res_high_po, 0.35 um wide, typical
 SEGMENTS = 4  # each resistor in four equal pieces, for a common-centroid draw
 MIM_FF_PER_UM2 = 2.02  # cap_mim_m3_1, typical
 
 
-def inverter(sch, name, inp, out, wn, note):
-    sch.nfet(f"M{name}N", out, inp, "vss", "vss", wn, LENGTH, note)
-    sch.pfet(f"M{name}P", out, inp, "vdd", "vdd", round(wn * RATIO, 3), LENGTH, f"{RATIO} x nmos, for a centred trip point")
+def inverter(sch, name, inp, out, wn, lengths, ratio, note):
+    sch.nfet(f"M{name}N", out, inp, "vss", "vss", wn, lengths[0], note)
+    sch.pfet(f"M{name}P", out, inp, "vdd", "vdd", round(wn * ratio, 3), lengths[1], f"{ratio} x nmos, for a centred trip point")
 
 
 def resistor(sch, name, a, b, ohms, note):
@@ -53,15 +58,17 @@ def integrator(name, r_in, r_dac, c_int, w_in, note_in, wire_sum, wire_out, loop
     sch.mim("CINTP", "sump", "outp", side, side, f"{c_int * 1e12:g} pF; bottom plate on the driven output")
     sch.mim("CINTN", "sumn", "outn", side, side, f"{c_int * 1e12:g} pF; bottom plate on the driven output")
 
-    w_load = LOAD * w_in
+    w_load = LOAD * w_in * LOAD_LENGTHS[0] / INPUT_LENGTHS[0]
     w4 = round(w_load / (2 + BOOST), 3)
     w3 = round(w4 * (1 + BOOST), 3)
-    inverter(sch, "INV1", "sump", ota_p, w_in, note_in)
-    inverter(sch, "INV2", "sumn", ota_n, w_in, "matched to INV1")
-    inverter(sch, "INV3", ota_p, ota_n, w3, f"cross-coupled: {BOOST * 100:g} % wider than INV4, gain boost")
-    inverter(sch, "INV6", ota_n, ota_p, w3, "matched to INV3")
-    inverter(sch, "INV4", ota_n, ota_n, w4, "diode: with INV3 sets common-mode gain 0.2")
-    inverter(sch, "INV5", ota_p, ota_p, w4, "matched to INV4")
+    inverter(sch, "INV1", "sump", ota_p, w_in, INPUT_LENGTHS, INPUT_RATIO, note_in)
+    inverter(sch, "INV2", "sumn", ota_n, w_in, INPUT_LENGTHS, INPUT_RATIO, "matched to INV1")
+    inverter(sch, "INV3", ota_p, ota_n, w3, LOAD_LENGTHS, LOAD_RATIO,
+             f"cross-coupled: {BOOST * 100:g} % wider than INV4, gain boost")
+    inverter(sch, "INV6", ota_n, ota_p, w3, LOAD_LENGTHS, LOAD_RATIO, "matched to INV3")
+    inverter(sch, "INV4", ota_n, ota_n, w4, LOAD_LENGTHS, LOAD_RATIO,
+             f"diode: with INV3 sets common-mode gain {1 / LOAD:.2g}")
+    inverter(sch, "INV5", ota_p, ota_p, w4, LOAD_LENGTHS, LOAD_RATIO, "matched to INV4")
 
     sch.wire_load("CW_SUMP", "sump", "vss", wire_sum, "estimated wire")
     sch.wire_load("CW_SUMN", "sumn", "vss", wire_sum, "estimated wire")
