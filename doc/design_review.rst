@@ -41,8 +41,8 @@ that its row states.
        integrator, because C1 blocks DC and the OTA output goes to a rail.
      - high
      - The offset bench closes a DC loop with kit resistors across each C1,
-       holds the DAC inputs static and balanced, and divides by the stated
-       noise gain.
+       holds the DAC inputs static and balanced, and refers the output
+       offset to the modulator input as finding 10 states.
      - ``int1_offset``, 30 seeds at tt
    * - 4
      - A single voltage injection at the high-impedance Nauta output

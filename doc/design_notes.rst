@@ -1,0 +1,152 @@
+Design notes
+============
+
+Each note records a design failure met while building the first cut, its
+cause and its fix. Figures are from the schematic, in the bench named.
+
+Integrators
+-----------
+
+Integrator polarity
+   The first netlist of the integrators had INV1 driving outn from sump, so
+   each integrator was non-inverting with respect to its port order, while
+   the DAC was built for inverting integrators. The inner DAC path would then
+   have been positive feedback. It was found by working the loop signs
+   through the netlist before the first modulator run. INV1 now drives outp
+   from sump through C1, and both integrators invert as the loop equations
+   in the README state.
+
+Gain at ff_hot
+   With L = 1 um on all six inverters the loaded gain of OTA1 was about
+   24 dB at ff_hot, with the most boost that still left a positive stability
+   margin at ss_cold. The intrinsic gain of one inverter at ff_hot, 1.89 V is
+   only about 45, and the output node carries three inverters' output
+   conductance. With L = 2 um on all six the gain was 29.1 dB at ff_hot and
+   35.7 dB at tt (``ota_gain``, R1 = 200 kohm), still short of 30 dB. Longer
+   channels on every device add gate capacitance on the output and pull the
+   int1 loop below 34 MHz.
+
+   The sizing now gives INV1/2 and INV3..6 their own lengths and ratios. The
+   nmos devices are 1 um long, because a short narrow nmos moves the trip
+   point least between ss_cold and ff_hot, and that leaves room for a
+   common-mode gain of 0.26 (LOAD = 3.8). The pmos devices are 2.5 um (INV1/2)
+   and 2.25 um (INV3..6) long, which lowers the output conductance where the
+   pmos carries most of the current at ff_hot. BOOST is 0.0212. Tried on the
+   way, and dropped:
+
+   - 1 um nmos and 2 um pmos everywhere with LOAD = 5: CM met, 25.6 dB at
+     ff_hot.
+   - loads and INV1 pmos at 2.5 um with LOAD = 4: 29.5 dB at ff_hot and an
+     int1 loop of 34.0 MHz.
+   - INV1 nmos at 1.5 um: the CM spread rose to 158 mV.
+   - load nmos at 1.2 um: offset about 10 % lower, but the CM then needs more
+     load current than OTA1's 550 uA budget.
+   - INV3/6 nmos shorter than INV4/5, so the boost tracks the output
+     conductance over temperature: about 3 dB more at ff_hot, but the
+     INV3 to INV4 ratio then depends on the model bin and the process.
+
+Output common mode over temperature
+   The trip point of an lvt inverter rises by about 0.55 mV per degree at
+   every ratio and length tried: at 0.9 V on the gate the nmos current falls
+   8 to 16 % from 0 to 85 C while the pmos current rises 25 to 43 %. The
+   ss_cold (1.71 V, 0 C) and ff_hot (1.89 V, 85 C) corners therefore sit
+   more than 100 mV apart whatever the P/N ratio is, and the common-mode gain
+   multiplies the 45 mV by which VDD/2 leaves the summing nodes' fixed 0.9 V.
+   With L = 2 um everywhere and a common-mode gain of 0.2 the first OTA read
+   82.1 mV at ss_cold in the ``modulator`` bench, against 80 mV. The sizing
+   above centres the two corners near 77 mV.
+
+Offset from the load inverters
+   INV3..6 are several times stronger than INV1/2, so their mismatch refers
+   to the summing node at that weight. With L = 2 um everywhere
+   ``int1_offset`` gave 34 mV (3 sigma of vos_mv), and with the sizing above
+   45.5 mV, against 9 mV. The 1 um load nmos (4.9 um2) carries about two
+   thirds of the variance. Reaching 9 mV needs about 25 times the gate area
+   in the load devices, which would take the int1 loop far below 34 MHz or
+   break the CM rows. The row stays open.
+
+Third harmonic at w1 T = 0.2
+   The first tone run at tt gave 49.9 dB SNDR. The first integrator's output
+   swung 0.6 V differential, and its summing node moved by up to 70 mV,
+   because at the clock rate the OTA is limited by its transconductance. The
+   OTA's gain and transconductance vary over that range, and a third
+   harmonic near -53 dBc stood in the band. w1 T is now 0.1 (R1 = Rd1 =
+   400 kohm), which halves both swings, and c is 0.25 (Rd2 = 1.6 Mohm) to keep
+   the noise transfer function. The second integrator's scale is free,
+   because the comparator takes only the sign of x2.
+
+Noise floor from the integration method
+   At the default reltol, trapezoidal steps of up to 5 ns left an in-band
+   floor near -75 dB and 72.0 dB SNDR in a 4096-clock tone run. The same run
+   at reltol 1e-4 gave 78.3 dB, and with Gear integration 77.3 dB. In one run
+   a retiming latch node went to -1.09 V within a single step and the latch
+   flipped while closed, which left both bit outputs high for 35 ns. The
+   transient benches now run at reltol 1e-4.
+
+Netlists not regenerated
+   After the integrator wiring moved into cells/nauta.py, ``make netlist``
+   kept the old int1.spice, because the rule depended on cells/int1.py
+   only. The Makefile now lists cells/nauta.py as a prerequisite of both
+   integrators and their loop views, and ``make netlist-check`` regenerates
+   every netlist and compares it with the committed one.
+
+Comparator and DAC
+------------------
+
+SR latch hysteresis
+   With NAND gates fed straight from the StrongARM outputs, the latch's
+   state changed the load on the two StrongARM outputs, and the input
+   needed to flip a decision depended on the last one by more than 10 mV.
+   An inverter pair between the StrongARM and the NAND gates gives both
+   outputs the same load in every state, and a weaker tail (W = 1 um)
+   lengthens the integration phase.
+
+DAC leg skew at ss_hot
+   The d2 legs drive Rd2, whose poly capacitance is larger than Rd1's, and
+   their rise and fall differed by 0.363 ns at ss_hot. Equal legs for d1 and
+   d2 and two-stage buffers bring the worst skew to 0.08 ns.
+
+Benches
+-------
+
+Measures lost after reset
+   In the ``modulator`` bench the measures of the first transient were gone
+   after ``reset`` and the second run. Each run's figures are now written
+   to params.txt right after the run.
+
+Stability margin under mismatch
+   The first offset bench took the common-mode conductance from a common
+   current into both outputs. With unequal halves that current also moves
+   the outputs apart, and the figure came out negative or in the tens of mS
+   for some seeds. The bench now injects into each output alone, builds the
+   2 x 2 output admittance and compares its two eigenvalues.
+
+Vectors of an earlier analysis
+   In ``int1_offset`` the second AC run's conductance was not visible
+   after the third AC run, because each analysis opens a new plot. The
+   vector is read with its plot name (``ac2.gdiff_us``).
+
+Loop gain rises from zero
+   C1 blocks DC, so the broken-loop gain of the integrator rises from zero,
+   crosses unity near 14 kHz, peaks near 24 dB around 1 MHz and falls
+   through unity again near 39 MHz. The first crossing is not a margin.
+   ``int1_loop`` and ``int2_loop`` read the phase at the last crossing.
+
+Common-mode loop below unity
+   The common-mode loop through C1 never reaches unity gain (its peak is
+   about -15 dB at tt), because INV4/5 hold the common mode inside the
+   OTA. A margin read at a crossing that does not exist would be a stale
+   value, so the loop benches print the common-mode peak gain and print a
+   margin only where the gain reaches unity.
+
+Simulation speed
+   With a 0.5 ns step limit the whole modulator ran 4 clocks per CPU second.
+   A 5 ns limit, with the comparator's edges still resolved by the
+   truncation-error control, gives the same bitstreams and means at about
+   three times the speed.
+
+ngspice control language
+   A two-argument user function named ``max`` and string comparisons in
+   ``if`` did not work in the version here. The benches use ``vecmax``, the
+   expression (a + b - abs(a - b))/2 for a minimum, and echo only numeric
+   values with ``$&name``.
