@@ -4,7 +4,7 @@ VIEWS := int1_open int2_open
 CONFIG := signoff/suisigma.toml
 PYTHON ?= python3
 
-.PHONY: all sim corners netlist netlist-check sndr test check lock layout model decim clean
+.PHONY: all sim plots corners netlist netlist-check sndr test check lock layout model decim clean
 
 all: netlist
 
@@ -24,6 +24,10 @@ sim: netlist
 	mkdir -p build
 	cp build/signoff/suisigma.sim.modulator_tone/spec/modulator_tone/tt/bitstream.txt build/bitstream_tt.txt
 	$(PYTHON) -m suisigma.measure build/bitstream_tt.txt
+
+# the datasheet's spectrum, from the bitstream that make sim leaves
+plots: build/bitstream_tt.txt
+	$(PYTHON) -m suisigma.plot build/bitstream_tt.txt doc/spectrum_tt.png "modulator_tone, tt, schematic"
 
 corners: netlist
 	signoff run $(CONFIG)

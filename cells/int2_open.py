@@ -1,4 +1,4 @@
-"""Loop benches' view of int2: the same devices, with the OTA outputs brought out as otap/otan."""
+# the loop benches' view: the same devices, the OTA outputs brought out as otap/otan
 import runpy
 import sys
 

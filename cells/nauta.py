@@ -1,11 +1,4 @@
-"""Nauta inverter-only OTA and the active-RC integrator around it, shared by int1 and int2.
-
-INV1/2 and the load inverters INV3..6 each have their own nmos and pmos lengths
-and pmos/nmos ratio; INV3..6 share theirs, so the INV3/6 to INV4/5 ratio does
-not depend on the process.  Each device is its own instance (no m=), so each
-gets its own mismatch draw.
-"""
-
+# each device is its own instance, so each gets its own mismatch draw
 import os
 
 from schematic import Schematic

@@ -1,0 +1,159 @@
+suisigma datasheet
+==================
+
+suisigma is a fully differential, 1-bit, second-order continuous-time
+delta-sigma modulator for the audio ADC of a codec chip on SKY130. It is
+clocked at 11.264 MHz and converts a 22 kHz band (OSR 256). Both
+integrators are active-RC on Nauta's inverter-only OTA, a StrongARM
+comparator with an SR latch and a retiming latch takes the sign of the
+second integrator, and a resistor-switched NRZ DAC feeds the bit back to
+both integrators half a clock after each decision.
+
+All figures below come from the schematic netlists (junction areas and
+estimated wire loads, no extracted layout) in a whole
+``signoff run signoff/suisigma.toml``. Where a corner is not named, the
+figure is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply (vdd)
+     - 1.71 to 1.89 V
+   * - Temperature
+     - 0 to 85 C
+   * - Clock
+     - 11.264 MHz, 50 % duty; decision at the rising edge, DAC update after
+       the falling edge
+   * - References (vrefp, vrefn)
+     - 1.35 V and 0.45 V, from outside
+   * - Input common mode (vcmi)
+     - 0.9 V
+   * - Full scale
+     - 0.9 V peak differential
+
+Performance
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Result
+     - Condition
+   * - SNDR, -6 dBFS tone at 4.1 kHz, 22 kHz band
+     - at least 72 dB
+     - 74.2 dB
+     - tt, 2^13 clocks after 512, Hann window
+   * - DC mean error, +0.3 FS and -0.3 FS, 400 clocks
+     - at most 0.02 FS
+     - 0.01 FS
+     - tt
+   * - Supply current
+     - at most 1.4 mA
+     - 0.795 mA
+     - tt; 0.445 mA at ss_cold, 1.23 mA at ff_hot
+   * - Start-up after a 1 us supply ramp
+     - at most 50 clocks
+     - 35 clocks
+     - ss_cold
+   * - OTA1 loaded DC gain
+     - at least 30 dB
+     - 31.0 dB
+     - ff_hot; 38.4 dB at tt
+   * - OTA2 loaded DC gain
+     - at least 30 dB
+     - 32.5 dB
+     - ff_hot; 40.4 dB at tt
+   * - OTA output common mode from VDD/2
+     - at most 80 mV
+     - 78.5 mV (OTA1), 58.1 mV (OTA2)
+     - ss_cold and ff_hot
+   * - Integrator phase margin
+     - at least 60 deg
+     - 88.3 deg (int1), 89.5 deg (int2)
+     - tt; unity gain at 41 MHz (int1) and 36 MHz (int2)
+   * - Stability margin of the Nauta load
+     - above 0 %
+     - 0.108 %
+     - ss_cold
+   * - Offset at the input, 3 sigma
+     - at most 9 mV
+     - 45.5 mV, not met
+     - tt, 30 mismatch samples
+
+The spectrum of the tt tone run is shown in spectrum_tt.png.
+
+.. image:: spectrum_tt.png
+
+The in-band floor of that run lies near -85 dB per bin, well above the
+shaped quantisation noise of an ideal loop. Devices are silent in a
+transient run, so it holds the circuit's distortion and what remains of the
+simulator's own error. Thermal and flicker noise are not in this figure;
+they will enter through the model's SNDR rows.
+
+Changes from the first-order design
+-----------------------------------
+
+suisigma starts from a first-order modulator in 0.18 um CMOS with a Nauta
+OTA integrator, described in "Designing a Nauta OTA for the higher-order
+delta-sigma modulation circuit", section 5.2, table 5.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - First-order design
+     - suisigma
+     - Reason
+   * - Loop order
+     - 1
+     - 2, CIFB, NRZ DAC half a clock after the decision
+     - the first-order loop's ideal SNR at OSR 256 is 69 dB, and 60.5 dB
+       was measured; 72 dB needs a second-order loop
+   * - Process
+     - 0.18 um CMOS
+     - SKY130, lvt devices, channels of 1 um and more
+     - gain and matching at 1.71 V and 0 C
+   * - Integrator R and C
+     - 100 kohm, 8 pF
+     - int1: 400 kohm, 2.2 pF; int2: 400 kohm and 1.6 Mohm, 0.6 pF
+     - w1 T = 0.1 keeps the first integrator's swing, and the Nauta OTA's
+       nonlinearity over it, small; c = 0.25 for the half-clock DAC delay
+   * - Input range
+     - 0.6 to 1.2 V
+     - 0.9 V +- 0.45 V on each input (0.9 V peak differential)
+     - set by the DAC references
+   * - References
+     - 1.35 V and 0.45 V
+     - 1.35 V and 0.45 V
+     - unchanged
+   * - Supply
+     - 1.8 V
+     - 1.71 to 1.89 V
+     - the codec's supply range
+   * - Clock and band
+     - 11.26 MHz, 22 kHz
+     - 11.264 MHz, 22 kHz
+     - unchanged
+   * - SNR
+     - 69 dB ideal, 60.5 dB measured
+     - 74.2 dB SNDR on the schematic at tt
+     - see above
+   * - Quantiser
+     - comparator driving the DAC
+     - StrongARM, SR latch and retiming latch
+     - the DAC edges must not move with the decision time
+
+Not yet built
+-------------
+
+The layout of the first integrator and its extracted figures, the
+real-number SystemVerilog model, the sinc3 decimator and the planted faults
+are not built yet, and the offset row is not met. The list of open items is
+signoff/pending.
