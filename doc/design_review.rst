@@ -84,7 +84,7 @@ that its row states.
      - A retiming latch, transparent while the clock is low, follows the SR
        latch, so the DAC switches a fixed half period after each decision.
        The second integrator's DAC weight was retuned for that delay
-       (c = 0.5). The model will take the measured delay against x2.
+       (c = 2.5 w1 T, now 0.25). The model will take the measured delay against x2.
      - ``comparator`` (retiming delay against input amplitude),
        ``modulator_tone``
    * - 9
