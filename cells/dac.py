@@ -20,7 +20,7 @@ sch.pfet("MBQB2P", "gn", "qbi", "vdd", "vdd", 5, 0.15, "mirror of MBQ2P", model=
 
 # legs between the references
 # the pmos wells sit on vrefp, so the on-resistance has no body effect and does not follow vdd
-sch.pfet("MD1PP", "d1p", "gp", "vrefp", "vrefp", 12, 0.15, "under 550 ohm at ss_cold, 0.27 % of Rd1", model=PFET)  # on-resistance
+sch.pfet("MD1PP", "d1p", "gp", "vrefp", "vrefp", 12, 0.15, "under 550 ohm at ss_cold, 0.14 % of Rd1", model=PFET)  # on-resistance
 sch.nfet("MD1PN", "d1p", "gp", "vrefn", "vss", 4, 0.15, "under 550 ohm at ss_hot with 0.45 V body bias", model=NFET)  # on-resistance
 sch.pfet("MD1NP", "d1n", "gn", "vrefp", "vrefp", 12, 0.15, "matched to MD1PP", model=PFET)  # matched
 sch.nfet("MD1NN", "d1n", "gn", "vrefn", "vss", 4, 0.15, "matched to MD1PN", model=NFET)  # matched

@@ -67,7 +67,7 @@ C {lab_pin.sym} 1060 230 0 0 {name=l33 lab=d1p}
 C {lab_pin.sym} 1020 200 0 0 {name=l34 lab=gp}
 C {lab_pin.sym} 1060 170 0 0 {name=l35 lab=vrefp}
 C {lab_pin.sym} 1060 200 0 0 {name=l36 lab=vrefp}
-T {under 550 ohm at ss_cold, 0.27 % of Rd1} 1100 140 0 0 0.2 0.2 {}
+T {under 550 ohm at ss_cold, 0.14 % of Rd1} 1100 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=MD1PN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 170 0 0 {name=l37 lab=d1p}
 C {lab_pin.sym} 1540 200 0 0 {name=l38 lab=gp}

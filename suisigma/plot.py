@@ -1,11 +1,10 @@
 import sys
 
 import numpy as np
-from scipy.signal import get_window
 
 from .bitstream import levels, read_bitstream
 from .measure import analysis_for
-from .spectrum import BAND_HZ, record, sndr
+from .spectrum import BAND_HZ, power_spectrum, record, sndr
 
 
 def main(argv=None):
@@ -24,8 +23,7 @@ def main(argv=None):
     analysis = analysis_for(samples.size)
     result = sndr(samples, analysis, fs=stream.fs)
     data = record(samples, analysis)
-    window = get_window(analysis.window, data.size)
-    power = np.abs(np.fft.rfft(data * window)) ** 2
+    _, power = power_spectrum(data, analysis)
     power_db = 10 * np.log10(power / power.max() + 1e-30)
     frequency = np.arange(power.size) * stream.fs / data.size
 

@@ -61,11 +61,15 @@ def band_bin(length, fs, band_hz=BAND_HZ):
     return math.floor(band_hz * length / fs)
 
 
+def power_spectrum(data, analysis):
+    window = get_window(analysis.window, data.size)
+    return window, np.abs(np.fft.rfft(data * window)) ** 2
+
+
 def sndr(samples, analysis=MODEL, tone_bin=None, fs=FS):
     data = record(samples, analysis)
     length = data.size
-    window = get_window(analysis.window, length)
-    power = np.abs(np.fft.rfft(data * window)) ** 2
+    window, power = power_spectrum(data, analysis)
 
     top = band_bin(length, fs, analysis.band_hz)
     first = analysis.last_dc_bin + 1
