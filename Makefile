@@ -1,22 +1,18 @@
 CELLS := int1 int2 comparator dac
-# the loop benches' views of the integrators, with the OTA outputs brought out
-VIEWS := int1_open int2_open
 CONFIG := signoff/suisigma.toml
 PYTHON ?= python3
 
-.PHONY: all sim plots corners netlist netlist-check sndr test check lock layout model decim clean
+.PHONY: all sim plots corners crossings netlist netlist-check sndr test check lock layout model decim clean
 
 all: netlist
 
-netlist: $(CELLS:%=cells/%.spice) $(VIEWS:%=cells/%.spice)
+netlist: $(CELLS:%=cells/%.spice)
 
 cells/%.spice: cells/%.py cells/schematic.py cells/netlist.sh
 	cells/netlist.sh $*
 
 # both integrators are built by cells/nauta.py
-cells/int1.spice cells/int2.spice cells/int1_open.spice cells/int2_open.spice: cells/nauta.py
-cells/int1_open.spice: cells/int1.py
-cells/int2_open.spice: cells/int2.py
+cells/int1.spice cells/int2.spice: cells/nauta.py
 
 # whole modulator at typical, then the bitstream is measured
 sim: netlist
@@ -32,6 +28,12 @@ plots: build/bitstream_tt.txt
 corners: netlist
 	signoff run $(CONFIG)
 
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_fast_supply_cold,ff_slow_supply_hot,ss_passives_low,ff_passives_high
+crossings: netlist
+	for bench in ota_gain int1_loop int2_loop comparator dac startup modulator; do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 || exit 1; done
+
 sndr:
 	@test -n "$(FILE)" || { echo "usage: make sndr FILE=bitstream.txt"; exit 2; }
 	$(PYTHON) -m suisigma.measure $(FILE)
@@ -41,7 +43,7 @@ test:
 
 # the committed netlists must be what the schematics give
 netlist-check:
-	for cell in $(CELLS) $(VIEWS); do cells/netlist.sh $$cell || exit 1; done
+	for cell in $(CELLS); do cells/netlist.sh $$cell || exit 1; done
 	git diff --exit-code -- cells
 
 check: netlist-check test

@@ -1,8 +1,8 @@
 suisigma int1_loop: loop gain of the first integrator, broken at its OTA's output by Middlebrook's double injection
 
-* int1_open is int1 with its OTA outputs brought out (otap, otan) and the
-* integrating capacitors left on outp/outn.  vxp/vxn join them again and
-* inject the test voltage; ixp/ixn inject the test current at the load side.
+* The loop is broken between otap/otan, the OTA's outputs, and
+* outp/outn, where C1 sits; the modulator joins them.  vxp/vxn join them here
+* and inject the test voltage; ixp/ixn inject the test current at the load side.
 * The load side carries C1, the wiring and the next stage, int2 with its
 * comparator, as in the modulator.  Inputs and dac legs sit at vcmi.
 * With Tv = -vA/vB (voltage run) and Ti = iA/iL (current run), the loop gain is
@@ -14,12 +14,12 @@ vsup vdd 0 {vdd}
 vcm cm 0 {vcmi}
 vclk clk 0 0
 
-.include cells/int1_open.spice
+.include cells/int1.spice
 .include cells/int2.spice
 .include cells/comparator.spice
 
-xdut cm cm cm cm outp outn vdd 0 otap otan int1_open
-xnext outp outn cm cm x2p x2n vdd 0 int2
+xdut cm cm cm cm outp outn otap otan vdd 0 int1
+xnext outp outn cm cm x2p x2n x2p x2n vdd 0 int2
 xcmp x2p x2n clk q qb vdd 0 comparator
 
 vxp outp otap dc 0 ac 0
@@ -32,6 +32,8 @@ set num_threads=1
 op
 
 * differential loop
+alter ixp acmag = 0
+alter ixn acmag = 0
 alter vxp acmag = 0.5
 alter vxn acmag = 0.5
 alter vxn acphase = 180

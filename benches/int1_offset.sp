@@ -14,7 +14,7 @@ vinp inp 0 dc {vcmi} ac 0
 vinn inn 0 dc {vcmi} ac 0
 
 .include cells/int1.spice
-xdut inp inn cm cm outp outn vdd 0 int1
+xdut inp inn cm cm outp outn outp outn vdd 0 int1
 
 * the DC loop: Rf = 400 k, four 99.54 um pieces like R1, across each C1
 xrfp1 xdut.sump rfp1 0 sky130_fd_pr__res_high_po w=0.35 l=99.542

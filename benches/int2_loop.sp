@@ -1,8 +1,8 @@
 suisigma int2_loop: loop gain of the second integrator, broken at its OTA's output by Middlebrook's double injection
 
-* int2_open is int2 with its OTA outputs brought out (otap, otan) and the
-* integrating capacitors left on outp/outn.  vxp/vxn join them again and
-* inject the test voltage; ixp/ixn inject the test current at the load side.
+* The loop is broken between otap/otan, the OTA's outputs, and outp/outn,
+* where C2 sits; the modulator joins them.  vxp/vxn join them here and inject
+* the test voltage; ixp/ixn inject the test current at the load side.
 * The load side carries C2, the wiring and the next stage, the comparator,
 * as in the modulator.  Inputs and dac legs sit at vcmi.
 * With Tv = -vA/vB (voltage run) and Ti = iA/iL (current run), the loop gain is
@@ -14,10 +14,10 @@ vsup vdd 0 {vdd}
 vcm cm 0 {vcmi}
 vclk clk 0 0
 
-.include cells/int2_open.spice
+.include cells/int2.spice
 .include cells/comparator.spice
 
-xdut cm cm cm cm outp outn vdd 0 otap otan int2_open
+xdut cm cm cm cm outp outn otap otan vdd 0 int2
 xnext outp outn clk q qb vdd 0 comparator
 
 vxp outp otap dc 0 ac 0
@@ -30,6 +30,8 @@ set num_threads=1
 op
 
 * differential loop
+alter ixp acmag = 0
+alter ixn acmag = 0
 alter vxp acmag = 0.5
 alter vxn acmag = 0.5
 alter vxn acphase = 180

@@ -10,8 +10,10 @@ C {iopin.sym} -400 40 0 0 {name=p3 lab=dacp}
 C {iopin.sym} -400 60 0 0 {name=p4 lab=dacn}
 C {iopin.sym} -400 80 0 0 {name=p5 lab=outp}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=outn}
-C {iopin.sym} -400 120 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 140 0 0 {name=p8 lab=vss}
+C {iopin.sym} -400 120 0 0 {name=p7 lab=otap}
+C {iopin.sym} -400 140 0 0 {name=p8 lab=otan}
+C {iopin.sym} -400 160 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 180 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RINP1 W=0.35 L=99.542 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rinp_1}
@@ -101,74 +103,74 @@ C {lab_pin.sym} 2600 370 0 0 {name=l51 lab=sumn}
 C {lab_pin.sym} 2600 430 0 0 {name=l52 lab=outn}
 T {2.2 pF; bottom plate on the driven output} 2660 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MINV1N L=1 W=2.6 nf=1 mult=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.111538 nrs=0.111538 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l53 lab=outp}
+C {lab_pin.sym} 20 570 0 0 {name=l53 lab=otap}
 C {lab_pin.sym} -20 600 0 0 {name=l54 lab=sump}
 C {lab_pin.sym} 20 630 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l56 lab=vss}
 T {gm near 500 uS at tt: loop near 41 MHz, OTA near 530 uA} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 600 0 0 {name=MINV1P L=2.5 W=26.26 nf=1 mult=1 ad=7.6154 as=7.6154 pd=53.1 ps=53.1 nrd=0.0110434 nrs=0.0110434 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 630 0 0 {name=l57 lab=outp}
+C {lab_pin.sym} 540 630 0 0 {name=l57 lab=otap}
 C {lab_pin.sym} 500 600 0 0 {name=l58 lab=sump}
 C {lab_pin.sym} 540 570 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 540 600 0 0 {name=l60 lab=vdd}
 T {10.1 x nmos, for a centred trip point} 580 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 600 0 0 {name=MINV2N L=1 W=2.6 nf=1 mult=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.111538 nrs=0.111538 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 0 {name=l61 lab=outn}
+C {lab_pin.sym} 1060 570 0 0 {name=l61 lab=otan}
 C {lab_pin.sym} 1020 600 0 0 {name=l62 lab=sumn}
 C {lab_pin.sym} 1060 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1060 600 0 0 {name=l64 lab=vss}
 T {matched to INV1} 1100 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 600 0 0 {name=MINV2P L=2.5 W=26.26 nf=1 mult=1 ad=7.6154 as=7.6154 pd=53.1 ps=53.1 nrd=0.0110434 nrs=0.0110434 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 630 0 0 {name=l65 lab=outn}
+C {lab_pin.sym} 1580 630 0 0 {name=l65 lab=otan}
 C {lab_pin.sym} 1540 600 0 0 {name=l66 lab=sumn}
 C {lab_pin.sym} 1580 570 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1580 600 0 0 {name=l68 lab=vdd}
 T {10.1 x nmos, for a centred trip point} 1620 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 600 0 0 {name=MINV3N L=1 W=4.992 nf=1 mult=1 ad=1.44768 as=1.44768 pd=10.564 ps=10.564 nrd=0.0580929 nrs=0.0580929 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2100 570 0 0 {name=l69 lab=outn}
-C {lab_pin.sym} 2060 600 0 0 {name=l70 lab=outp}
+C {lab_pin.sym} 2100 570 0 0 {name=l69 lab=otan}
+C {lab_pin.sym} 2060 600 0 0 {name=l70 lab=otap}
 C {lab_pin.sym} 2100 630 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2100 600 0 0 {name=l72 lab=vss}
 T {cross-coupled: 2.12 % wider than INV4, gain boost} 2140 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 600 0 0 {name=MINV3P L=2.25 W=45.926 nf=1 mult=1 ad=13.3185 as=13.3185 pd=92.432 ps=92.432 nrd=0.00631451 nrs=0.00631451 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2620 630 0 0 {name=l73 lab=outn}
-C {lab_pin.sym} 2580 600 0 0 {name=l74 lab=outp}
+C {lab_pin.sym} 2620 630 0 0 {name=l73 lab=otan}
+C {lab_pin.sym} 2580 600 0 0 {name=l74 lab=otap}
 C {lab_pin.sym} 2620 570 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 2620 600 0 0 {name=l76 lab=vdd}
 T {9.2 x nmos, for a centred trip point} 2660 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MINV6N L=1 W=4.992 nf=1 mult=1 ad=1.44768 as=1.44768 pd=10.564 ps=10.564 nrd=0.0580929 nrs=0.0580929 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l77 lab=outp}
-C {lab_pin.sym} -20 800 0 0 {name=l78 lab=outn}
+C {lab_pin.sym} 20 770 0 0 {name=l77 lab=otap}
+C {lab_pin.sym} -20 800 0 0 {name=l78 lab=otan}
 C {lab_pin.sym} 20 830 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l80 lab=vss}
 T {matched to INV3} 60 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 800 0 0 {name=MINV6P L=2.25 W=45.926 nf=1 mult=1 ad=13.3185 as=13.3185 pd=92.432 ps=92.432 nrd=0.00631451 nrs=0.00631451 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 830 0 0 {name=l81 lab=outp}
-C {lab_pin.sym} 500 800 0 0 {name=l82 lab=outn}
+C {lab_pin.sym} 540 830 0 0 {name=l81 lab=otap}
+C {lab_pin.sym} 500 800 0 0 {name=l82 lab=otan}
 C {lab_pin.sym} 540 770 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 540 800 0 0 {name=l84 lab=vdd}
 T {9.2 x nmos, for a centred trip point} 580 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 800 0 0 {name=MINV4N L=1 W=4.888 nf=1 mult=1 ad=1.41752 as=1.41752 pd=10.356 ps=10.356 nrd=0.059329 nrs=0.059329 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 0 {name=l85 lab=outn}
-C {lab_pin.sym} 1020 800 0 0 {name=l86 lab=outn}
+C {lab_pin.sym} 1060 770 0 0 {name=l85 lab=otan}
+C {lab_pin.sym} 1020 800 0 0 {name=l86 lab=otan}
 C {lab_pin.sym} 1060 830 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1060 800 0 0 {name=l88 lab=vss}
 T {diode: with INV3 sets common-mode gain 0.26} 1100 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 800 0 0 {name=MINV4P L=2.25 W=44.97 nf=1 mult=1 ad=13.0413 as=13.0413 pd=90.52 ps=90.52 nrd=0.00644874 nrs=0.00644874 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 830 0 0 {name=l89 lab=outn}
-C {lab_pin.sym} 1540 800 0 0 {name=l90 lab=outn}
+C {lab_pin.sym} 1580 830 0 0 {name=l89 lab=otan}
+C {lab_pin.sym} 1540 800 0 0 {name=l90 lab=otan}
 C {lab_pin.sym} 1580 770 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 1580 800 0 0 {name=l92 lab=vdd}
 T {9.2 x nmos, for a centred trip point} 1620 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 800 0 0 {name=MINV5N L=1 W=4.888 nf=1 mult=1 ad=1.41752 as=1.41752 pd=10.356 ps=10.356 nrd=0.059329 nrs=0.059329 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2100 770 0 0 {name=l93 lab=outp}
-C {lab_pin.sym} 2060 800 0 0 {name=l94 lab=outp}
+C {lab_pin.sym} 2100 770 0 0 {name=l93 lab=otap}
+C {lab_pin.sym} 2060 800 0 0 {name=l94 lab=otap}
 C {lab_pin.sym} 2100 830 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2100 800 0 0 {name=l96 lab=vss}
 T {matched to INV4} 2140 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 800 0 0 {name=MINV5P L=2.25 W=44.97 nf=1 mult=1 ad=13.0413 as=13.0413 pd=90.52 ps=90.52 nrd=0.00644874 nrs=0.00644874 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2620 830 0 0 {name=l97 lab=outp}
-C {lab_pin.sym} 2580 800 0 0 {name=l98 lab=outp}
+C {lab_pin.sym} 2620 830 0 0 {name=l97 lab=otap}
+C {lab_pin.sym} 2580 800 0 0 {name=l98 lab=otap}
 C {lab_pin.sym} 2620 770 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 2620 800 0 0 {name=l100 lab=vdd}
 T {9.2 x nmos, for a centred trip point} 2660 740 0 0 0.2 0.2 {}

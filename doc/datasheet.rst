@@ -86,6 +86,15 @@ Performance
      - at most 9 mV
      - 45.5 mV, not met
      - tt, 30 mismatch samples
+   * - First integrator's in-band noise at the input, .noise
+     - at most 40 uV (own budget)
+     - 170.7 uV at tt, 232.3 uV at ff_hot, not met
+     - 20 Hz to 22 kHz
+   * - Recovery from 100 clocks at 1.2 FS
+     - at most 100 clocks (own budget)
+     - 0 clocks
+     - every corner; the first 400-clock mean after the step is within
+       0.02 FS
 
 The spectrum of the tt tone run is shown in spectrum_tt.png.
 
@@ -124,7 +133,8 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - 100 kohm, 8 pF
      - int1: 400 kohm, 2.2 pF; int2: 400 kohm and 1.6 Mohm, 0.6 pF
      - w1 T = 0.1 keeps the first integrator's swing, and the Nauta OTA's
-       nonlinearity over it, small; c = 0.25 for the half-clock DAC delay
+       nonlinearity over it, small; c = 0.25 = 2.5 w1 T, whose noise
+       transfer function the README states
    * - Input range
      - 0.6 to 1.2 V
      - 0.9 V +- 0.45 V on each input (0.9 V peak differential)
@@ -150,10 +160,15 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - StrongARM, SR latch and retiming latch
      - the DAC edges must not move with the decision time
 
+The first OTA is not chopped. A chopper at fs/2 around it took the offset
+to 0.36 mV, but the chop edges left the integrator an effective DC gain of
+18 to 20 dB and the tone's SNDR at 70.2 dB at best, so the landed OTA was
+kept (doc/design_notes.rst).
+
 Not yet built
 -------------
 
 The layout of the first integrator and its extracted figures, the
 real-number SystemVerilog model, the sinc3 decimator and the planted faults
-are not built yet, and the offset row is not met. The list of open items is
-signoff/pending.
+other than the circuit fault are not built yet, and the offset and noise
+rows are not met. The list of open items is signoff/pending.

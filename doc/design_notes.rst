@@ -45,6 +45,63 @@ Gain at ff_hot
      conductance over temperature: about 3 dB more at ff_hot, but the
      INV3 to INV4 ratio then depends on the model bin and the process.
 
+Chopped first integrator
+   The first OTA was chopped at fs/2 by transmission gates at the INV1/2
+   gates and at the OTA outputs, driven by a two-phase clock cell with
+   every chop edge 1.3 to 4.2 ns after the rising clock edge. The chopper
+   took the offset of 30 mismatch samples at tt to 0.36 mV (3 sigma, w_in =
+   1.3 um sizing, ``int1_offset`` as a transient with the chopper running),
+   but no sizing held the tone's SNDR, so the OTA is unchopped again. The
+   chopped design is kept in the history of the project. What was found,
+   all at tt on the schematic unless named:
+
+   - Minimum switches (0.42/0.84 um at the input, 1/2 um at the output) put
+     about 10 kohm in series with the 0.55 pF of the INV1/2 gates, and the
+     int1 phase margin fell from 88 to 36.6 deg. Switches of 10/20 um and
+     20/40 um brought it back to 73 deg at ss_cold.
+   - The effective DC gain of int1 with the chopper running, from the
+     transient with the DC loop closed by Rf, was 18 to 20 dB at every
+     sizing tried (w_in from 0.65 to 2.6 um, load pmos from 1 to 2.25 um
+     long, C1 of 2.2 and 4.4 pF, ideal switches too), against 35.7 dB with
+     the switches held. At each edge the OTA's own output nodes must swing
+     from +x1 to -x1, and the summing node carries the error of that slew,
+     about 2 x1 Co/gm of volt-seconds per edge, so the gain seen over a
+     clock is near gm T/(2 Co). By that estimate Co/gm is about 3 ns for
+     these inverters, and 30 dB would need it below 1.4 ns. The waveform shows the summing node
+     jumping by about the full x1 (49 mV for x1 = 40 mV) when the crossed
+     switches close.
+   - Tone runs of 2^13 clocks: 71.2 dB chopped against 72.4 dB with the
+     switches held (minimum switches, ideal phase sources), 66.7 dB with
+     w_in = 1.3 um, 47.9 dB with the large switches and the clock cell
+     (second and third harmonics near -56 dBc), and 70.2 dB with C1 = 4.4 pF
+     and Rd2 = 3.2 Mohm. A chopped tone run took about 50 minutes, five
+     times as long as the unchopped one.
+   - The 400-clock means moved to 0.015 FS (tt) and 0.02 FS (ff_hot) from
+     the unchopped 0.005 to 0.01, and int1_ota_cm read 80.01 mV at ss_cold.
+
+Gate area against the common mode
+   With the chopper dropped, longer nmos devices were tried for the
+   flicker noise. Scaling the nmos W and L of all six inverters by 5 (INV3
+   2.1 % stronger than INV4 would latch, so 1.2 %, and the load pmos ratio
+   raised to 11.6 to centre the output) gave 16.9 mV of offset (3 sigma,
+   30 samples at tt), 52 uVrms of in-band noise at tt and 82.2 dB in the
+   tone run at tt, but the first OTA's common mode read 87.3 mV at ss_cold
+   and 89.5 mV at ff_hot in the ``modulator`` bench. A factor of 3 read
+   102.7 mV at ss_cold. The long nmos moves the inverters' trip point
+   further over temperature. Longer pmos devices (4 to 6 um) narrow the
+   spread again, from 158 mV to 87 to 123 mV between ss_cold and ff_hot in
+   the ``int1_offset`` operating point, but every such sizing sat 30 to
+   100 mV low, and raising the pmos width to centre it widened the spread
+   back to about 140 mV. That search was not finished, so the first OTA
+   keeps its landed sizes, and its offset and noise rows stay open.
+
+Larger C1 with the landed OTA
+   C1 = 4.4 pF (w1 T = 0.05, Rd2 = 3.2 Mohm for the same c / w1 T) with
+   the landed OTA gave 71.0 dB in the tone run at tt, against 74.2 dB with
+   2.2 pF, and the start-up at ss_cold took 59 clocks, because the summing
+   nodes' common mode settles with (R1 || Rd1) C1 towards an output common
+   mode only 1.4 mV inside the 80 mV window. C1 stays 2.2 pF.
+
 Output common mode over temperature
    The trip point of an lvt inverter rises by about 0.55 mV per degree at
    every ratio and length tried: at 0.9 V on the gate the nmos current falls
@@ -90,6 +147,48 @@ Netlists not regenerated
    integrators and their loop views, and ``make netlist-check`` regenerates
    every netlist and compares it with the committed one.
 
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings of
+the specification's ranges with ``make crossings`` (benches/crossings.toml,
+schematic, nominal samples). No block stopped working and no row was
+missed, so no crossing became a row of its own. Worst figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, 1.89 V, 0 C
+     - ff, 1.71 V, 85 C
+     - ss, 1.71 V, 0 C, passives low
+     - ff, 1.89 V, 85 C, passives high
+   * - ``ota_gain``: int1 and int2 gain, stability margin
+     - met
+     - met
+     - met, margin 0.108 %
+     - met, int1 31.1 dB, int2 32.4 dB
+   * - ``int1_loop``, ``int2_loop``: phase margin
+     - 87.8 deg, 88.9 deg
+     - met
+     - met
+     - met
+   * - ``comparator``, ``dac``
+     - met
+     - met
+     - met, 1.36 ns at 1 mV, ron 0.169 %
+     - met
+   * - ``startup``
+     - 10 clocks
+     - 2 clocks
+     - 21 clocks
+     - 4 clocks
+   * - ``modulator``: worst mean error, int1 and int2 CM
+     - 0, 54.3 mV, 43.6 mV
+     - 0.01 FS, 44.9 mV, 52.3 mV
+     - 0.01 FS, 77.4 mV, 44.5 mV
+     - 0.005 FS, 74.0 mV, 56.5 mV
+
 Comparator and DAC
 ------------------
 
@@ -108,6 +207,23 @@ DAC leg skew at ss_hot
 
 Benches
 -------
+
+Noise referred through the noise gain
+   Dividing the OTA devices' output noise by the signal gain and by
+   abs(1 + R1/Rd1 + j 2 pi f R1 C1) made the OTA's density fall above about
+   5 MHz, because a source at the gate also sees the zero that C1 puts
+   near gm/(2 pi C1). ``int1_noise`` instead takes the OTA's noise as a
+   current at its output, from a test current injected there, and refers
+   it to the input by the in-band ratio of the two transfers. Reading R1 C1
+   from the gain at 1 kHz was also wrong by 2.2 to 3.5 times, because the
+   integrator with a 40 dB OTA leaks below about 3.5 kHz.
+
+Overload recovery criterion
+   After 100 clocks at 1.2 FS the loop gives 14 (tt) to 17 (ss_cold) ones
+   in a row and is toggling normally by about clock 20, so the first
+   400-clock window after the step already holds its mean within 0.02 FS
+   of 0.3, and ``overload`` reads 0 clocks. A stuck loop is still caught,
+   but the figure does not resolve the recovery time.
 
 Measures lost after reset
    In the ``modulator`` bench the measures of the first transient were gone

@@ -112,3 +112,103 @@ that its row states.
      - The loop is x2 = -(w2/s)(x1 - c d). The dac drives d2p/d2n with the
        opposite polarity to d1p/d1n at the integrators' dacp/dacn ports.
      - ``modulator`` mean rows at all five corners
+
+Second round
+------------
+
+The second revision of the plan (a chopped first OTA, loop-break ports on
+both integrators, a chopper clock cell, a noise estimate and recovery
+runs) was read against the specification by a reviewer who had no part in
+it. Cases 12 to 16 were measured on the landed circuit before that
+revision, and cases 17 to 20 come from the reading. The last column names
+the run that now covers each case, and the fix column says where the fix
+was tried and dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - First integrator offset 45.5 mV (3 sigma) at tt and 49.1 mV at
+       ss_cold, against 9 mV. Scaling the nmos to 5 times its W and L gave
+       17.1 mV, and 8.6 mV needed more than 10 pF of gate area on each OTA
+       output.
+     - high
+     - Chopping at fs/2 took it to 0.36 mV, but the chopped integrator did
+       not hold the tone's SNDR (case 17) and was dropped. Five times the
+       nmos area gave 16.9 mV and missed the common-mode row. The row
+       stays open at 45.5 mV (design notes).
+     - ``int1_offset``, 30 samples at tt
+   * - 13
+     - In-band noise of the first integrator 171 uVrms at tt, 99 % nmos
+       flicker, 80 % of it in INV3..6. At -6 dBFS that alone limits the
+       SNDR to 65.4 dB.
+     - high
+     - Chopping (dropped, case 17). Five times the nmos area gave 52 uVrms
+       but missed the common-mode row. Open, with its own row.
+     - ``int1_noise`` at all five corners, row int1_noise_in_band
+   * - 14
+     - The stability inequality is negative in 13 of 30 mismatch samples
+       at ss_cold (-0.32 % to +0.51 %, nominal 0.108 %).
+     - high
+     - A 3 sigma margin would cost the 30 dB gain rows, so start-up and
+       overload recovery are run on every mismatch sample at ss_cold.
+     - ``startup`` and ``overload``, 30 samples at ss_cold
+   * - 15
+     - Thin margins: int1_ota_cm 78.5 mV at ss_cold, int1_ota_gain 31.0 dB
+       at ff_hot. Extraction and switches in the OTA path can take them.
+     - medium
+     - No fix found. Every sizing tried that lowers the noise widens the
+       common-mode spread (design notes).
+     - ``modulator`` and ``ota_gain`` at all five corners
+   * - 16
+     - The loop benches broke the loop in separate views of the
+       integrators, so a drawn int1 would have had its margin read on a
+       schematic view.
+     - high
+     - int1 and int2 have otap/otan ports, joined to outp/outn in the
+       modulator. The benches break the loop there, and the separate
+       views are gone.
+     - ``int1_loop``, ``int2_loop`` at all five corners
+   * - 17
+     - Each chop edge moves charge at the input and output switches, and
+       the OTA must slew its own output nodes from +x1 to -x1. A chop
+       below fs/2 folds shaped noise into the band, and even at fs/2 the
+       edges act as a leak that the tone run sees and .noise does not.
+     - high
+     - Chopped at fs/2 with every edge at one clock phase. The effective
+       DC gain with the chopper running was 18 to 20 dB and the tone run
+       gave 70.2 dB at best, so the unchopped OTA was kept.
+     - design notes, tone runs at tt
+   * - 18
+     - A margin of 3 sigma on the stability inequality at ss_cold would
+       cut the ff_hot gain to about 20 dB.
+     - high
+     - Recovery is shown instead (case 14). No sample latched. Start-up
+       misses by one clock on one of the 30 samples at ss_cold, because the
+       first OTA's common mode settles close to the 80 mV window, and one
+       sample settles after the overload with its mean 0.035 FS off, which
+       is its offset. Both rows are open.
+     - ``startup``, 30 samples at ss_cold
+   * - 19
+     - Folding the integrator's input-referred density at the chop
+       harmonics overstates each term by 1 + 3.8 k^2, because the noise
+       gain there is not 2.
+     - medium
+     - The OTA's own noise is taken as a current at its output and folded
+       there (design notes). The estimate is printed beside the unchopped
+       figure, and the folding has unit tests with known answers.
+     - ``int1_noise``, tests/test_noise.py
+   * - 20
+     - The README said that a half-clock delay sets c = 2.5 w1 T, but that
+       is the full-clock value, so the loop does not realise
+       (1 - z^-1)^2.
+     - low
+     - The README states the noise transfer function that the built
+       coefficients realise.
+     - README loop section

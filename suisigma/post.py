@@ -10,10 +10,17 @@ import numpy as np
 
 from .bitstream import FS, levels, mean, write_bitstream
 from .measure import worst_deviation
+from .noise import CHOP, band_power, folded_band_power, loglog
 from .spectrum import TONE, sndr
 
 CLOCK_PERIOD = 1.0 / FS
 CM_WINDOW = 0.080
+RECOVERY_TOLERANCE = 0.02
+
+OTA_DEVICES = tuple(f"xminv{stage}{kind}" for stage in range(1, 7) for kind in "np")
+INPUT_RESISTORS = tuple(f"xrin{side}{part}" for side in "pn" for part in range(1, 5))
+DAC_RESISTORS = tuple(f"xrdac{side}{part}" for side in "pn" for part in range(1, 5))
+DEVICE_TERM = re.compile(r"onoise\.m\.xdut\.(xm\w+)\.m\w+|onoise_r\.xdut\.(xr\w+)\.(?:rbody|rhead)")
 
 
 class PostError(ValueError):
@@ -66,7 +73,7 @@ def column_name(word):
     return voltage[1] if voltage else word
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     path = Path(path)
     try:
         with open(path) as stream:
@@ -75,8 +82,8 @@ def read_wrdata(path, names):
         raise PostError(f"{path}: cannot read: {error.strerror}") from None
 
     # wr_vecnames header
-    if not header or header[0].lower() != "time" or any(re.fullmatch(r"[-+.\d][-+.\deE]*", word) for word in header):
-        raise PostError(f"{path}: the first line must name the columns, starting with time (set wr_vecnames), not {' '.join(header[:6])!r}")
+    if not header or header[0].lower() != scale or any(re.fullmatch(r"[-+.\d][-+.\deE]*", word) for word in header):
+        raise PostError(f"{path}: the first line must name the columns, starting with {scale} (set wr_vecnames), not {' '.join(header[:6])!r}")
     keys = [column_name(word) for word in header]
 
     with warnings.catch_warnings():
@@ -97,13 +104,13 @@ def read_wrdata(path, names):
     # without wr_singlescale every vector has its own time column
     time = table[:, 0]
     for place, key in enumerate(keys):
-        if key == "time" and not np.array_equal(table[:, place], time):
-            raise PostError(f"{path}: column {place + 1} is a time column that differs from the first")
+        if key == scale and not np.array_equal(table[:, place], time):
+            raise PostError(f"{path}: column {place + 1} is a {scale} column that differs from the first")
     if np.any(np.diff(time) < 0):
-        raise PostError(f"{path}: time runs backwards at line {int(np.flatnonzero(np.diff(time) < 0)[0]) + 3}; the file may hold more than one run")
+        raise PostError(f"{path}: {scale} runs backwards at line {int(np.flatnonzero(np.diff(time) < 0)[0]) + 3}; the file may hold more than one run")
 
     # a tuple of names gives the accepted spellings, the first one naming the column
-    columns = {"time": time}
+    columns = {scale: time}
     for entry in names:
         spellings = entry if isinstance(entry, tuple) else (entry,)
         found = [place for place, key in enumerate(keys) if key in spellings]
@@ -238,7 +245,96 @@ def startup(folder):
     return {"clocks": str(count)}, notes
 
 
-BENCHES = {"modulator": modulator, "modulator_tone": modulator_tone, "startup": startup}
+def wrdata_header(path):
+    try:
+        with open(path) as stream:
+            return [column_name(word) for word in stream.readline().split()]
+    except OSError as error:
+        raise PostError(f"{path}: cannot read: {error.strerror}") from None
+
+
+def int1_noise(folder):
+    path = folder / "noise.txt"
+    read_wrdata(path, ("onoise_spectrum", "inoise_spectrum"), scale="frequency")
+    terms = {}
+    for name in wrdata_header(path):
+        match = DEVICE_TERM.fullmatch(name)
+        if match:
+            terms.setdefault(match[1] or match[2], []).append(name)
+    missing = [device for device in OTA_DEVICES + INPUT_RESISTORS + DAC_RESISTORS if device not in terms]
+    if missing:
+        raise PostError(f"{path}: no noise term for {', '.join(missing)}; the noise run must list each device's share")
+    columns = read_wrdata(path, ("onoise_spectrum", "inoise_spectrum", *(name for names in terms.values() for name in names)), scale="frequency")
+
+    current_path = folder / "current.txt"
+    current = read_wrdata(current_path, ("onoise_spectrum", "inoise_spectrum"), scale="frequency")
+    frequency = columns["frequency"]
+    if current["frequency"].shape != frequency.shape or not np.allclose(current["frequency"], frequency, rtol=1e-9, atol=0):
+        raise PostError(f"{current_path}: its sweep differs from that of {path}")
+
+    def power(devices):
+        return sum(columns[name] ** 2 for device in devices for name in terms[device])
+
+    # the listed shares must make up the whole output noise
+    share = power(terms) / columns["onoise_spectrum"] ** 2
+    worst = int(np.argmax(np.abs(share - 1)))
+    if not abs(share[worst] - 1) < 0.01:
+        raise PostError(f"{path}: the device terms add up to {100 * share[worst]:.4g} % of onoise_spectrum at {frequency[worst]:.6g} Hz")
+
+    # transfers to v(outp,outn) from the input and from a current into the OTA's own output
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
+        impedance = current["onoise_spectrum"] / current["inoise_spectrum"]
+    for name, values, source in (("gain", gain, path), ("transimpedance", impedance, current_path)):
+        if not (np.isfinite(values).all() and np.all(values > 0)):
+            raise PostError(f"{source}: onoise_spectrum over inoise_spectrum gives no usable {name}")
+
+    # The OTA's noise is taken as a current at its output, where an output chopper would modulate it,
+    # and referred to the input by the in-band ratio of the two transfers. A gate-referred voltage
+    # would instead carry the zero that C1 puts at gm/(2 pi C1), close to the chopping frequency.
+    ota = power(OTA_DEVICES) / impedance**2
+    to_input = (impedance / gain) ** 2
+    folded = folded_band_power(frequency, ota, to_input)
+    inputs = band_power(frequency, power(INPUT_RESISTORS) / gain**2)
+    dacs = band_power(frequency, power(DAC_RESISTORS) / gain**2)
+    others = [device for device in terms if device not in OTA_DEVICES + INPUT_RESISTORS + DAC_RESISTORS]
+    rest = band_power(frequency, power(others) / gain**2) if others else 0.0
+
+    # in-band noise gain 1 + R1/Rd1, from the ratio of the two resistors' thermal noise at the input
+    noise_gain = 1 + dacs / inputs
+    gm = noise_gain / math.sqrt(float(loglog(frequency, to_input, [frequency[0]])[0]))
+    density = math.sqrt(float(loglog(frequency, ota, [CHOP])[0])) / gm
+
+    return {
+        "noise_chopped_uv": f"{1e6 * math.sqrt(folded + inputs + dacs + rest):.3f}",
+        "noise_ota_folded_uv": f"{1e6 * math.sqrt(folded):.3f}",
+        "noise_resistors_uv": f"{1e6 * math.sqrt(inputs + dacs):.3f}",
+        "noise_other_uv": f"{1e6 * math.sqrt(rest):.4f}",
+        "ota_density_nv": f"{1e9 * density:.2f}",
+        "ota_gm_us": f"{1e6 * gm:.2f}",
+    }, []
+
+
+def overload(folder):
+    params = read_params(folder / "params.txt", ("t_first", "step", "window", "search", "level"))
+    step, window, search = whole(params, "step", 1), whole(params, "window", 1), whole(params, "search")
+    path = folder / "overload.txt"
+    bits = sample_bits(read_wrdata(path, ("bitp", "bitn")), params["t_first"], 0, step + search + window, path)
+    write_bitstream(folder / "bitstream.txt", bits)
+
+    # bit step is the first decision after the input step
+    # the small margin keeps a mean of exactly 0.32 inside, as the dc_mean rows do
+    for start in range(search + 1):
+        window_mean = mean(bits[step + start:step + start + window])
+        if abs(window_mean - params["level"]) <= RECOVERY_TOLERANCE + 1e-9:
+            return {"recovery_clocks": str(start), "overload_mean": f"{mean(bits[:step]):.6f}"}, []
+
+    note = (f"no {window}-bit mean starting up to {search} clocks after the step came within {RECOVERY_TOLERANCE} FS of "
+            f"{params['level']:g}; the last was {window_mean:.4f}")
+    return {"recovery_clocks": str(search + 1), "overload_mean": f"{mean(bits[:step]):.6f}"}, [note]
+
+
+BENCHES = {"modulator": modulator, "modulator_tone": modulator_tone, "startup": startup, "int1_noise": int1_noise, "overload": overload}
 
 
 def main(argv=None):

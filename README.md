@@ -19,8 +19,8 @@ the IP; both are still to be built (see Open items).
 
 ## Loop
 
-The loop is the pulse-invariant equivalent of NTF = (1 - z^-1)^2 for an NRZ
-DAC that switches half a clock after each decision. With u the differential
+The loop is a second-order loop with a feedback DAC into each integrator,
+and the NRZ DAC switches half a clock after each decision. With u the differential
 input and v = +1 while bit is high, in units of the 0.9 V differential full
 scale:
 
@@ -29,12 +29,27 @@ scale:
     bit = 1 while x2 > 0 at the rising clock edge
 
 Both integrators invert, so the second DAC path has the opposite sign to the
-first at the integrators' dacp/dacn ports. The half-clock delay comes from the
-retiming latch, which holds the DAC still while the comparator decides, so the
-DAC edges do not move with the decision time. That delay sets c = 2.5 w1 T
-(c = 1.5 w1 T would hold for a DAC without delay). Because the comparator
-takes only the sign of x2, the second integrator's scale is free, and only
-the ratio c / (w1 T) fixes the noise transfer function.
+first at the integrators' dacp/dacn ports. The retiming latch holds the DAC
+still while the comparator decides, so the DAC switches half a clock after
+each decision and its edges do not move with the decision time.
+
+The DAC weight c is 2.5 w1 T, which is the value for a DAC delayed by a
+whole clock. For the half-clock delay that is built, the sampled loop
+filter from the bit to x2 is
+
+    L(z) = k w1T w2T (1.375 z^-1 + 0.75 z^-2 - 1.125 z^-3) / (1 - z^-1)^2
+
+with k the effective gain of the comparator, so the loop realises
+
+    NTF(z) = (1 - z^-1)^2 / (1 + (1.375 g - 2) z^-1 + (1 + 0.75 g) z^-2 - 1.125 g z^-3),  g = k w1T w2T
+
+Both zeros stay at DC, so the in-band shaping is of second order, but the
+poles are not those of (1 - z^-1)^2. `python3 -m suisigma.loop` runs the
+loop equations above with ideal integrators (2^16 clocks after 4096, -6 dBFS,
+Blackman-Harris) and takes k from a least-squares fit of the bits to x2: it
+gives k = 7.38, so g = 0.273, poles of radius 0.819 at +-44.6 degrees and a
+real pole at 0.458, and 91.3 dB SNDR in 22 kHz for the ideal loop. Because the comparator takes only the sign of x2, the second
+integrator's scale is free, and only the ratio c / (w1 T) sets the NTF.
 
 w1 T is 0.1, half the first cut's value. At 0.2 the first integrator swung
 0.6 V differential, its summing node moved by up to 70 mV, and the Nauta
@@ -62,30 +77,46 @@ band: 53.4 dB SNDR in a 4096-clock run of the ``modulator_tone`` bench at tt
 
 ## Results
 
-Figures from a whole `signoff run signoff/suisigma.toml` on the schematic
-netlists (junction areas and estimated wire loads, no layout extracted), at
-the five corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V,
-85 C), ff_cold (1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names
-fewer. Worst means the worst corner.
+Figures from `signoff sim` runs of each bench on the schematic netlists
+(junction areas and estimated wire loads, no layout extracted), at the five
+corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 85 C),
+ff_cold (1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names fewer,
+and again in the whole `signoff run` of CI. Worst means the worst corner, and
+the margin is the distance from the limit there.
+
+| row | limit | worst | margin | at | view | bench |
+|---|---|---|---|---|---|---|
+| dc_mean_pos | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_hot | schematic | modulator |
+| dc_mean_neg | <= 0.02 FS | 0.01 FS | 0.01 FS | tt | schematic | modulator |
+| int1_ota_cm | <= 80 mV | 78.5 mV | 1.5 mV | ss_cold | schematic | modulator |
+| int2_ota_cm | <= 80 mV | 58.1 mV | 21.9 mV | ff_hot | schematic | modulator |
+| idd | <= 1.4 mA | 0.795 mA | 0.605 mA | tt only | schematic | modulator |
+| tone_sndr | >= 72 dB | 74.2 dB | 2.2 dB | tt only | schematic | modulator_tone |
+| startup | <= 50 clocks | 35 clocks | 15 clocks | ss_cold | schematic | startup |
+| int1_ota_gain | >= 30 dB | 31.0 dB | 1.0 dB | ff_hot | schematic | ota_gain |
+| int2_ota_gain | >= 30 dB | 32.4 dB | 2.4 dB | ff_hot | schematic | ota_gain |
+| ota_stability | >= 0 % | 0.108 % | 0.108 % | ss_cold | schematic | ota_gain |
+| int1_phase_margin | >= 60 deg | 88.3 deg | 28.3 deg | tt | schematic, loop broken at otap/otan | int1_loop |
+| int2_phase_margin | >= 60 deg | 89.5 deg | 29.5 deg | tt | schematic, loop broken at otap/otan | int2_loop |
+| int1_offset | <= 9 mV (3 sigma) | 45.5 mV, **not met** | -36.5 mV | tt, 30 samples | schematic | int1_offset |
+| int1_offset_stretch | <= 5 mV (3 sigma) | 45.5 mV, not met | -40.5 mV | tt, 30 samples | schematic | int1_offset |
+| sndr, sndr_stretch, model_mean_agreement | | not measured: no model yet | | | | |
+| decim_* | | not measured: no decimator yet | | | | |
+
+The project's own rows:
 
 | row | limit | worst | at | view | bench |
 |---|---|---|---|---|---|
-| dc_mean_pos | <= 0.02 FS | 0.005 FS | ss_hot | schematic | modulator |
-| dc_mean_neg | <= 0.02 FS | 0.01 FS | tt | schematic | modulator |
-| int1_ota_cm | <= 80 mV | 78.5 mV | ss_cold | schematic | modulator |
-| int2_ota_cm | <= 80 mV | 58.1 mV | ff_hot | schematic | modulator |
-| idd | <= 1.4 mA | 0.795 mA | tt only | schematic | modulator |
-| tone_sndr | >= 72 dB | 74.2 dB | tt only | schematic | modulator_tone |
-| startup | <= 50 clocks | 35 clocks | ss_cold | schematic | startup |
-| int1_ota_gain | >= 30 dB | 31.0 dB (45.4 best) | ff_hot | schematic | ota_gain |
-| int2_ota_gain | >= 30 dB | 32.5 dB | ff_hot | schematic | ota_gain |
-| ota_stability | >= 0 % | 0.108 % | ss_cold | schematic | ota_gain |
-| int1_phase_margin | >= 60 deg | 88.3 deg | tt | schematic (loop-break view) | int1_loop |
-| int2_phase_margin | >= 60 deg | 89.5 deg | tt | schematic (loop-break view) | int2_loop |
-| int1_offset | <= 9 mV (3 sigma) | 45.5 mV, **not met** | tt, 30 samples | schematic | int1_offset |
-| int1_offset_stretch | <= 5 mV (3 sigma) | 45.5 mV, not met | tt, 30 samples | schematic | int1_offset |
-| sndr, sndr_stretch, model_mean_agreement | | not measured: no model yet | | | |
-| decim_* | | not measured: no decimator yet | | | |
+| int1_noise_in_band | <= 40 uV | 232.3 uV, **not met** (170.7 uV at tt) | ff_hot | schematic, .noise | int1_noise |
+| overload_recovery | <= 100 clocks | 0 clocks | every corner | schematic | overload |
+| overload_recovery_mismatch | <= 100 clocks, every sample | 201 clocks on one sample, **not met**: that sample's mean settles 0.035 FS off, its offset | ss_cold, 30 samples | schematic | overload |
+| startup_mismatch | <= 50 clocks, every sample | 51 clocks on one sample, **not met** (26 to 51) | ss_cold, 30 samples | schematic | startup |
+
+``int1_noise`` also prints what a chopper at fs/2 would leave of that noise:
+25.1 uV at tt and 29.4 uV at worst (ss_hot), nearly all of it the input and
+DAC resistors' own. ``overload`` reads 0 clocks because the first 400-clock
+window after the step already holds its mean within 0.02 FS (see
+doc/design_notes.rst).
 
 The project's own rows for the comparator and the DAC are met at every
 corner: no wrong decision down to 1 mV, 1.36 ns from clock to SR latch at
@@ -98,10 +129,10 @@ The spectrum of the tt tone run is in doc/spectrum_tt.png (made by
 
 Each run of a bench takes, on one thread of the design machine: modulator
 up to 72 s, modulator_tone 552 s (2^13 clocks after 512 of settling, about
-16 clocks per second at reltol 1e-4), startup up to 12 s, comparator up to
-28 s, dac 3 s, ota_gain, int1_loop and int2_loop 1 s, int1_offset 1 s per
-sample. The whole `signoff run` took 554 s on 8 cores, because its runs go
-in parallel and the tone run is the longest.
+16 clocks per second at reltol 1e-4), overload about 85 s, startup up to
+12 s, comparator up to 28 s, dac 3 s, int1_noise 2 s, ota_gain, int1_loop and
+int2_loop 1 s, int1_offset 1 s per sample. The whole `signoff run` took
+CI_TIME on 8 cores, because its runs go in parallel.
 
 ## Use
 
@@ -125,7 +156,7 @@ prints the open items.
 | command | what it does |
 |---|---|
 | `make sim` | the modulator_tone bench at tt, the bitstream copied to build/bitstream_tt.txt and measured |
-| `make corners` | `signoff run` on every corner (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the 30-seed mismatch run |
+| `make corners` | `signoff run` on every corner (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the 30-seed mismatch runs |
 | `make netlist` | xschem netlists of the leaf cells |
 | `make sndr FILE=...` | mean and SNDR of a bitstream file |
 | `make plots` | doc/spectrum_tt.png from build/bitstream_tt.txt |
@@ -139,13 +170,12 @@ One bench at one corner runs with
 
 | path | contents |
 |---|---|
-| cells/*.py | leaf cells, each typing out its xschem schematic cells/*.sch; cells/nauta.py builds both integrators |
-| cells/int1_open.*, cells/int2_open.* | the loop benches' views of the integrators, with the OTA outputs brought out as otap/otan |
+| cells/*.py | leaf cells, each typing out its xschem schematic cells/*.sch; cells/nauta.py builds both integrators, whose OTA outputs are the ports otap/otan |
 | cells/*.spice | netlists generated by xschem from the schematics |
-| cells/modulator.spice | the level above: the four leaves and their routing loads |
+| cells/modulator.spice | the level above: the four leaves and their routing loads; it joins each integrator's otap/otan to its outp/outn |
 | benches/*.sp | ngspice testbenches, one for each group of rows |
-| suisigma/ | measurement code: bitstream files, mean, SNDR, bench post-processing |
-| tests/ | pytest cases; tests/cases holds the inputs written for them |
+| suisigma/ | measurement code: bitstream files, mean, SNDR, noise folding, bench post-processing, and the ideal loop equations (suisigma/loop.py) |
+| tests/ | pytest cases; tests/cases holds the inputs written for them, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the copy of the locked limits, open items |
 | doc/ | datasheet, design review and design notes |
 
@@ -157,7 +187,14 @@ any other character, is refused.
 
 Every row not yet met and every part not yet built is listed with its reason
 in `signoff/pending`, which CI prints. The first integrator's offset is
-45.5 mV (3 sigma) against 9 mV: the load inverters' mismatch dominates, and
-doc/design_notes.rst records the sizings tried. Not built yet: the layout of
-the first integrator and its extracted rows, the real-number model and its
-SNDR and agreement rows, the decimator and its rows, and the planted faults.
+45.5 mV (3 sigma) against 9 mV and its in-band noise 170.7 uV at tt against
+the 40 uV budget, because the load inverters' flicker and mismatch dominate.
+A chopped first OTA and an OTA with five times the nmos gate area were tried
+and dropped: the chopped integrator did not hold the tone's SNDR, and the
+larger nmos moved the first OTA's common mode past 80 mV
+(doc/design_notes.rst). On mismatch samples at ss_cold, start-up misses on
+one sample of 30, and one sample settles after the overload with its mean
+0.035 FS off, which is its offset. Not built yet: the layout of the first
+integrator and its extracted rows, the real-number model and its SNDR and
+agreement rows, the decimator and its rows, and the planted faults other
+than the circuit fault in tests/faults/d2_polarity.patch.
