@@ -132,7 +132,8 @@ up to 72 s, modulator_tone 552 s (2^13 clocks after 512 of settling, about
 16 clocks per second at reltol 1e-4), overload about 85 s, startup up to
 12 s, comparator up to 28 s, dac 3 s, int1_noise 2 s, ota_gain, int1_loop and
 int2_loop 1 s, int1_offset 1 s per sample. The whole `signoff run` took
-CI_TIME on 8 cores, because its runs go in parallel.
+974 s on 8 cores (the whole .ci/run about 25 minutes), because its runs go in
+parallel.
 
 ## Use
 
