@@ -2,7 +2,7 @@ CELLS := int1 int2 comparator dac
 CONFIG := signoff/suisigma.toml
 PYTHON ?= python3
 
-.PHONY: all sim plots corners crossings netlist netlist-check sndr test check lock layout model decim clean
+.PHONY: all sim plots corners crossings netlist netlist-check sndr test check lock gds layout model decim clean
 
 all: netlist
 
@@ -21,11 +21,25 @@ sim: netlist
 	cp build/signoff/suisigma.sim.modulator_tone/spec/modulator_tone/tt/bitstream.txt build/bitstream_tt.txt
 	$(PYTHON) -m suisigma.measure build/bitstream_tt.txt
 
-# the datasheet's spectrum, from the bitstream that make sim leaves
-plots: build/bitstream_tt.txt
-	$(PYTHON) -m suisigma.plot build/bitstream_tt.txt doc/spectrum_tt.png "modulator_tone, tt, schematic"
+# the datasheet's spectrum and layout plots, from what make sim and make gds leave
+plots: build/bitstream_tt.txt gds
+	$(PYTHON) -m suisigma.plot build/bitstream_tt.txt doc/spectrum_tt.png "modulator_tone, tt, int1 extracted"
+	$(PYTHON_EXE) layout/plot.py build/layout/int1.gds doc/int1_layout.png int1
 
-corners: netlist
+# the first integrator drawn by Magic, then extracted
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds:
+	mkdir -p build/layout
+	rm -f build/layout/int1.gds
+	$(MAGIC) layout/int1.tcl < /dev/null > build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
+	@test -s build/layout/int1.gds || { grep -i -m5 error build/magic.log; echo "magic wrote no build/layout/int1.gds"; exit 1; }
+
+layout: gds
+	signoff extract signoff/int1.toml int1
+
+corners: netlist layout
+	signoff run signoff/int1.toml
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
@@ -46,7 +60,8 @@ netlist-check:
 	for cell in $(CELLS); do cells/netlist.sh $$cell || exit 1; done
 	git diff --exit-code -- cells
 
-check: netlist-check test
+check: netlist-check test layout
+	signoff run signoff/int1.toml
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -54,7 +69,7 @@ check: netlist-check test
 lock:
 	cp ../shared/lock/signoff/suisigma.limits.toml signoff/suisigma.limits.toml
 
-layout model decim:
+model decim:
 	@echo "make $@: not built yet"; exit 1
 
 clean:

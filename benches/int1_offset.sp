@@ -6,7 +6,7 @@ suisigma int1_offset: first integrator's untrimmed offset, referred to its input
 * balanced.  With Rf = R1 = Rd1 the output offset is Vos (1 + Rf/(R1 || Rd1)) =
 * 3 Vos, where Vos is the OTA's summing-node offset; at the modulator's input
 * that offset appears as Vos (1 + R1/Rd1) = 2 Vos.  So vos_mv = (2/3) Vout.
-* The same sample's OTA gain and stability margin are printed beside it.
+* The same sample's supply current, OTA gain and stability margin are printed beside it.
 
 vsup vdd 0 {vdd}
 vcm cm 0 {vcmi}
@@ -39,7 +39,8 @@ let vout_mv = 1000*(v(outp) - v(outn))
 let vos_mv = vout_mv*2/3
 let vsum_mv = 1000*(v(xdut.sump) - v(xdut.sumn))
 let cm_out_mv = 1000*((v(outp) + v(outn))/2 - v(vdd)/2)
-print vos_mv vout_mv vsum_mv cm_out_mv
+let supply_ua = -1e6*i(vsup)
+print vos_mv vout_mv vsum_mv cm_out_mv supply_ua
 
 * OTA gain: differential input at 1 Hz, loop resistors open
 alter vinp acmag = 0.5

@@ -9,10 +9,13 @@ comparator with an SR latch and a retiming latch takes the sign of the
 second integrator, and a resistor-switched NRZ DAC feeds the bit back to
 both integrators half a clock after each decision.
 
-All figures below come from the schematic netlists (junction areas and
-estimated wire loads, no extracted layout) in a whole
-``signoff run signoff/suisigma.toml``. Where a corner is not named, the
-figure is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The first integrator is drawn (layout/int1.tcl), and every figure below
+that involves it comes from its extracted netlist (capacitance only). The
+second integrator, the comparator and the DAC are simulated as schematics
+with junction areas and estimated wire loads. The figures come from
+``signoff sim`` runs of each bench at each corner, which are the runs that
+``signoff run signoff/suisigma.toml`` repeats in CI. Where a corner is not
+named, the figure is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 Operating conditions
 --------------------
@@ -39,6 +42,9 @@ Operating conditions
 Performance
 -----------
 
+In the View column, "int1 extracted" means that the first integrator is
+its extracted layout and the other blocks are schematics.
+
 .. list-table::
    :header-rows: 1
 
@@ -46,57 +52,81 @@ Performance
      - Limit
      - Result
      - Condition
+     - View
    * - SNDR, -6 dBFS tone at 4.1 kHz, 22 kHz band
      - at least 72 dB
      - 74.2 dB
      - tt, 2^13 clocks after 512, Hann window
+     - int1 extracted
    * - DC mean error, +0.3 FS and -0.3 FS, 400 clocks
      - at most 0.02 FS
      - 0.01 FS
-     - tt
+     - ff_hot and ss_hot
+     - int1 extracted
    * - Supply current
      - at most 1.4 mA
-     - 0.795 mA
-     - tt; 0.445 mA at ss_cold, 1.23 mA at ff_hot
+     - 0.796 mA
+     - tt; 0.444 mA at ss_cold, 1.23 mA at ff_hot
+     - int1 extracted
+   * - First integrator's supply current at rest
+     - at most 550 uA (own budget)
+     - 529.4 uA
+     - tt
+     - extracted
    * - Start-up after a 1 us supply ramp
      - at most 50 clocks
-     - 35 clocks
+     - 35 clocks; 42 clocks on the worst of 30 mismatch samples
      - ss_cold
+     - int1 extracted
    * - OTA1 loaded DC gain
      - at least 30 dB
-     - 31.0 dB
-     - ff_hot; 38.4 dB at tt
+     - 31.1 dB
+     - ff_hot; 38.8 dB at tt
+     - extracted
    * - OTA2 loaded DC gain
      - at least 30 dB
      - 32.5 dB
      - ff_hot; 40.4 dB at tt
+     - schematic
    * - OTA output common mode from VDD/2
      - at most 80 mV
-     - 78.5 mV (OTA1), 58.1 mV (OTA2)
+     - 78.4 mV (OTA1), 58.0 mV (OTA2)
      - ss_cold and ff_hot
+     - int1 extracted
    * - Integrator phase margin
      - at least 60 deg
-     - 88.3 deg (int1), 89.5 deg (int2)
-     - tt; unity gain at 41 MHz (int1) and 36 MHz (int2)
+     - 88.6 deg (int1), 89.5 deg (int2)
+     - tt; unity gain at 38.4 MHz (int1) and 36 MHz (int2)
+     - int1 extracted; int2 schematic
    * - Stability margin of the Nauta load
      - above 0 %
-     - 0.108 %
+     - 0.097 % (OTA1)
      - ss_cold
+     - extracted
    * - Offset at the input, 3 sigma
      - at most 9 mV
-     - 45.5 mV, not met
+     - 31.4 mV, not met
      - tt, 30 mismatch samples
+     - extracted
    * - First integrator's in-band noise at the input, .noise
      - at most 40 uV (own budget)
-     - 170.7 uV at tt, 232.3 uV at ff_hot, not met
+     - 170.6 uV at tt, 229.3 uV at ff_hot, not met
      - 20 Hz to 22 kHz
+     - extracted
    * - Recovery from 100 clocks at 1.2 FS
      - at most 100 clocks (own budget)
      - 0 clocks
      - every corner; the first 400-clock mean after the step is within
        0.02 FS
+     - int1 extracted
+   * - First integrator's area
+     - at most 11000 um2 (own budget)
+     - 10615 um2 (90.3 x 117.4 um)
+     - drawn cell
+     - layout
 
-The spectrum of the tt tone run is shown in spectrum_tt.png.
+The spectrum of the tt tone run (``make sim``, first integrator extracted)
+is shown in spectrum_tt.png.
 
 .. image:: spectrum_tt.png
 
@@ -105,6 +135,42 @@ shaped quantisation noise of an ideal loop. Devices are silent in a
 transient run, so it holds the circuit's distortion and what remains of the
 simulator's own error. Thermal and flicker noise are not in this figure;
 they will enter through the model's SNDR rows.
+
+First integrator layout
+-----------------------
+
+The first integrator is one drawn cell of 90.3 x 117.4 um, clean in
+KLayout's and Magic's DRC and matched device for device by LVS. Its OTA
+sits in two rows between the rails, with INV1/2 in ABBA rows on the
+cell's axis and every load pmos pair interleaved about it. The 16 resistor
+segments stand in a bank on the left, interdigitated so that R1 and Rd1 of
+both halves share one centroid. The two C1 columns stand side by side
+above the OTA. The plot below is made by ``make plots`` with
+layout/plot.py from build/layout/int1.gds.
+
+.. image:: int1_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - inp, inn
+     - metal 3, bottom edge
+     - input resistors R1
+   * - dacp, dacn
+     - metal 3, bottom edge
+     - DAC resistors Rd1
+   * - outp, outn
+     - metal 3, bottom plates of C1
+     - integrator outputs
+   * - otap, otan
+     - metal 3, straps at the row ends
+     - OTA outputs; the level above joins them to outp and outn
+   * - vdd, vss
+     - metal 1 rails
+     - supply and substrate
 
 Changes from the first-order design
 -----------------------------------
@@ -153,7 +219,7 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - unchanged
    * - SNR
      - 69 dB ideal, 60.5 dB measured
-     - 74.2 dB SNDR on the schematic at tt
+     - 74.2 dB SNDR at tt, first integrator extracted
      - see above
    * - Quantiser
      - comparator driving the DAC
@@ -168,7 +234,6 @@ kept (doc/design_notes.rst).
 Not yet built
 -------------
 
-The layout of the first integrator and its extracted figures, the
-real-number SystemVerilog model, the sinc3 decimator and the planted faults
-other than the circuit fault are not built yet, and the offset and noise
-rows are not met. The list of open items is signoff/pending.
+The real-number SystemVerilog model, the sinc3 decimator and the planted
+faults of the model and the logic are not built yet, and the offset and
+noise rows are not met. The list of open items is signoff/pending.

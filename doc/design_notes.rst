@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a design failure met while building the first cut, its
-cause and its fix. Figures are from the schematic, in the bench named.
+cause and its fix. Figures are from the schematic, in the bench named,
+except in the layout notes, which name the view.
 
 Integrators
 -----------
@@ -188,6 +189,57 @@ missed, so no crossing became a row of its own. Worst figures:
      - 0.01 FS, 44.9 mV, 52.3 mV
      - 0.01 FS, 77.4 mV, 44.5 mV
      - 0.005 FS, 74.0 mV, 56.5 mV
+
+Layout
+------
+
+Integrating capacitor too large for the kit's cell
+   The 33 x 33 um C1 of the schematic could not be drawn, because the kit's
+   MIM generator stops at 30 um a side. Each C1 is now four 16.5 um units
+   in a column, in the schematic too. The perimeter term makes the four
+   units 1.1 % larger than the single plate (2.228 against 2.203 pF).
+
+Narrow nmos fingers
+   Two 1.3 um fingers carried 5.0 % less current than one 2.6 um nmos at
+   tt (Vgs and Vds 0.9 V, 1 um long), 2.7 % less at ss and 2.2 % more at
+   ff. Splitting the 4.99 um load nmos in two moved its current by 6.2 %
+   and would have put it in another model bin. The INV1/2 nmos are two
+   fingers of 1.36 um, which gives the single finger's current at tt. The
+   load nmos stay single fingers, placed mirror-symmetric about the cell's
+   axis. Their two-finger pmos are interleaved.
+
+Widths rounded by the extraction
+   Magic's netlist gives widths to 0.01 um, so the 22.963 um pmos fingers
+   came back as 22.96 um and the 4.992 um nmos as 4.99 um, and the boost
+   of INV3 over INV4 was no longer the one simulated on the schematic. The
+   drawn sizes now sit on a 0.01 um grid. On that grid the nmos boost is
+   2.04 % or 2.25 % against the intended 2.12 %, and the larger one is
+   kept for the ff_hot gain. OTA1's stability margin at ss_cold then reads
+   0.097 % on the extracted netlist, against 0.129 % on the fingered
+   schematic before the rounding (``ota_gain``, stab1_pct).
+
+Well taps out of reach
+   The first DRC run found 28 points of pmos diffusion more than 15 um from
+   an n-tap (LU.3), because the 23 um pmos fingers reached down from the
+   tap under the vdd rail. Vertical n-tap strips now run down the row at
+   its ends, at the centre and between the load groups. The same run found
+   eight contact spacing errors where the bank's side taps met the vss
+   rail's contact row, and the side taps' contacts now start above the
+   rail.
+
+Stale cell on a second run
+   The script loaded the int1.mag that its previous run had saved, whose
+   generated device cells had never been written, and Magic wrote an empty
+   GDS. The script now starts from a new cell every time and writes only
+   the GDS, and ``make gds`` fails when the GDS is missing or empty.
+
+Device names in the extraction
+   ``int1_noise`` found the OTA transistors and the two resistor chains by
+   their schematic names, which the extracted netlist does not keep (its
+   devices are numbered, and each kit resistor of fixed width holds the
+   plain one as x0). The post now reads the netlist that the run simulated,
+   takes every transistor of int1 as the OTA's and tells the input chain
+   from the DAC chain by the nets that join them.
 
 Comparator and DAC
 ------------------

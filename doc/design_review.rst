@@ -189,11 +189,11 @@ was tried and dropped.
      - A margin of 3 sigma on the stability inequality at ss_cold would
        cut the ff_hot gain to about 20 dB.
      - high
-     - Recovery is shown instead (case 14). No sample latched. Start-up
-       misses by one clock on one of the 30 samples at ss_cold, because the
-       first OTA's common mode settles close to the 80 mV window, and one
-       sample settles after the overload with its mean 0.035 FS off, which
-       is its offset. Both rows are open.
+     - Recovery is shown instead (case 14). No sample latched. On the
+       schematic, start-up missed by one clock on one of the 30 samples at
+       ss_cold, and one sample settled after the overload with its mean
+       0.035 FS off, which is its offset. With the first integrator
+       extracted both rows are met: 42 and 19 clocks at worst.
      - ``startup``, 30 samples at ss_cold
    * - 19
      - Folding the integrator's input-referred density at the chop
@@ -212,3 +212,87 @@ was tried and dropped.
      - The README states the noise transfer function that the built
        coefficients realise.
      - README loop section
+
+Layout
+------
+
+The drawn first integrator (layout/int1.tcl) was read case by case against
+the specification and the plan while it was drawn. Each case names the
+check or the extracted run that now covers it. Every bench that includes
+int1 simulates its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The plan draws two choppers symmetric about the axis, with their
+       phase wiring crossing both halves equally and the summing nodes
+       shielded from ph1/ph2. The landed first integrator is not chopped.
+     - low
+     - No chopper and no clock line is drawn in int1, so the summing nodes
+       run next to no clock. They are kept to the m2 track that joins the
+       resistor bank to the INV1/2 gates and one m3 strap up to the
+       capacitor's top plate.
+     - ``lvs`` (the cell has no clock ports), ``pex``
+   * - 22
+     - A gradient across INV1/2 gives an offset, and their nmos fingers
+       are narrow enough that splitting them changes their current.
+     - high
+     - INV1/2 are common-centroid ABBA rows in both the nmos and the pmos
+       row, with dummies at the row ends. The nmos fingers are 1.36 um,
+       which holds the single 2.6 um finger's current at tt.
+     - ``lvs``, ``int1_offset`` on 30 samples at tt
+   * - 23
+     - The load pairs INV3/6 and INV4/5 must match for the stability
+       inequality, whose margin is 0.1 % at ss_cold.
+     - high
+     - The load pmos are two fingers each, every pair interleaved about
+       the axis. The load nmos stay single fingers, placed mirror-symmetric,
+       because a split would move them to another model bin. A gradient
+       along the row is therefore not cancelled in the load nmos.
+     - ``ota_gain`` at all five corners, ``int1_offset`` (stab_pct per
+       sample)
+   * - 24
+     - The extraction rounds widths to 0.01 um, so the boost of INV3 over
+       INV4 simulated on the schematic was not the one drawn.
+     - high
+     - The drawn sizes are on a 0.01 um grid, in the schematic too, with
+       the nmos boost at 2.25 %.
+     - ``lvs`` (sizes within 1 %), ``ota_gain`` extracted
+   * - 25
+     - The schematic's estimated wire loads in int1 would be counted twice
+       once the extraction is simulated, and ideal capacitors fail LVS.
+     - medium
+     - They are gone from int1. int2 keeps its own, because it is not
+       drawn.
+     - ``lvs``, ``pex``, ``modulator`` CM rows extracted
+   * - 26
+     - R1 and Rd1 must match between the p and n halves, and their
+       segments' gradient must not unbalance the input against the DAC.
+     - medium
+     - The 16 segments are interdigitated so that all four chains have
+       their centroid on the same slot, between two dummies tied to vss.
+     - ``lvs`` (series segments merged), ``modulator`` mean rows
+   * - 27
+     - The thin margins of case 15 could go with the extraction's
+       capacitance on the OTA outputs and the summing nodes.
+     - medium
+     - Read on the extracted netlist at all five corners: int1_ota_cm
+       78.4 mV at ss_cold, int1_ota_gain 31.1 dB at ff_hot, int1 phase
+       margin 88.6 deg at tt, all met.
+     - ``modulator``, ``ota_gain``, ``int1_loop``
+   * - 28
+     - A gate finger on the wrong summing node leaves a working but
+       unbalanced OTA that a simulation at the nominal sample may not
+       show.
+     - medium
+     - LVS compares every finger's gate. The planted layout fault ties the
+       second INV1 pmos finger to sumn.
+     - ``lvs``, fault tests/faults/int1_gate_sumn.patch in
+       signoff/int1.toml

@@ -17,10 +17,8 @@ CLOCK_PERIOD = 1.0 / FS
 CM_WINDOW = 0.080
 RECOVERY_TOLERANCE = 0.02
 
-OTA_DEVICES = tuple(f"xminv{stage}{kind}" for stage in range(1, 7) for kind in "np")
-INPUT_RESISTORS = tuple(f"xrin{side}{part}" for side in "pn" for part in range(1, 5))
-DAC_RESISTORS = tuple(f"xrdac{side}{part}" for side in "pn" for part in range(1, 5))
-DEVICE_TERM = re.compile(r"onoise\.m\.xdut\.(xm\w+)\.m\w+|onoise_r\.xdut\.(xr\w+)\.(?:rbody|rhead)")
+# the kit's fixed-width resistors wrap the plain one as x0
+DEVICE_TERM = re.compile(r"onoise\.m\.xdut\.(x\w+)\.m\w+|onoise_r\.xdut\.(x\w+)(?:\.x0)?\.(?:rbody|rhead)")
 
 
 class PostError(ValueError):
@@ -253,15 +251,62 @@ def wrdata_header(path):
         raise PostError(f"{path}: cannot read: {error.strerror}") from None
 
 
+def subckt_devices(path, cell):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PostError(f"{path}: cannot read: {error.strerror}") from None
+
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return devices
+        elif inside and words and words[0].startswith("x"):
+            models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+            if models:
+                devices.append((words[0], words[1:models[0]], words[models[0]]))
+    raise PostError(f"{path}: no subcircuit {cell}")
+
+
+def int1_devices(path):
+    """The OTA's transistors and the two resistor chains, whatever the netlist names them."""
+    devices = subckt_devices(path, "int1")
+    ota = tuple(name for name, _, model in devices if "fet_" in model)
+    resistors = {name: nodes[:2] for name, nodes, model in devices if "__res_" in model and nodes[0] != nodes[1]}
+    chains = {}
+    for chain, starts in (("input", ("inp", "inn")), ("dac", ("dacp", "dacn"))):
+        nets, members = set(starts), set()
+        while True:
+            found = {name for name, ends in resistors.items() if name not in members and nets & set(ends)}
+            if not found:
+                break
+            members |= found
+            nets |= {net for name in found for net in resistors[name]} - {"sump", "sumn"}
+        chains[chain] = tuple(sorted(members))
+    if not ota or not chains["input"] or not chains["dac"] or set(chains["input"]) & set(chains["dac"]):
+        raise PostError(f"{path}: int1 holds no OTA transistors or no separate input and dac resistor chains")
+    return ota, chains["input"], chains["dac"]
+
+
 def int1_noise(folder):
     path = folder / "noise.txt"
     read_wrdata(path, ("onoise_spectrum", "inoise_spectrum"), scale="frequency")
+    ota_devices, input_resistors, dac_resistors = int1_devices(folder / "cells.spice")
     terms = {}
     for name in wrdata_header(path):
         match = DEVICE_TERM.fullmatch(name)
         if match:
             terms.setdefault(match[1] or match[2], []).append(name)
-    missing = [device for device in OTA_DEVICES + INPUT_RESISTORS + DAC_RESISTORS if device not in terms]
+    missing = [device for device in ota_devices + input_resistors + dac_resistors if device not in terms]
     if missing:
         raise PostError(f"{path}: no noise term for {', '.join(missing)}; the noise run must list each device's share")
     columns = read_wrdata(path, ("onoise_spectrum", "inoise_spectrum", *(name for names in terms.values() for name in names)), scale="frequency")
@@ -292,12 +337,12 @@ def int1_noise(folder):
     # The OTA's noise is taken as a current at its output, where an output chopper would modulate it,
     # and referred to the input by the in-band ratio of the two transfers. A gate-referred voltage
     # would instead carry the zero that C1 puts at gm/(2 pi C1), close to the chopping frequency.
-    ota = power(OTA_DEVICES) / impedance**2
+    ota = power(ota_devices) / impedance**2
     to_input = (impedance / gain) ** 2
     folded = folded_band_power(frequency, ota, to_input)
-    inputs = band_power(frequency, power(INPUT_RESISTORS) / gain**2)
-    dacs = band_power(frequency, power(DAC_RESISTORS) / gain**2)
-    others = [device for device in terms if device not in OTA_DEVICES + INPUT_RESISTORS + DAC_RESISTORS]
+    inputs = band_power(frequency, power(input_resistors) / gain**2)
+    dacs = band_power(frequency, power(dac_resistors) / gain**2)
+    others = [device for device in terms if device not in ota_devices + input_resistors + dac_resistors]
     rest = band_power(frequency, power(others) / gain**2) if others else 0.0
 
     # in-band noise gain 1 + R1/Rd1, from the ratio of the two resistors' thermal noise at the input

@@ -7,7 +7,7 @@ import pytest
 from scipy.special import zeta
 
 from suisigma.noise import CHOP, NoiseError, band_power, chopped, folded_band_power, harmonics
-from suisigma.post import DAC_RESISTORS, INPUT_RESISTORS, OTA_DEVICES, PostError, int1_noise
+from suisigma.post import PostError, int1_devices, int1_noise
 
 # dec 20 from 20 Hz towards 1 GHz, as ngspice steps it: the last point is 893 MHz
 SWEEP = 20 * 10 ** (np.arange(154) / 20)
@@ -121,24 +121,53 @@ def gain(frequency):
     return 1 / np.abs(0.02 + 2j * np.pi * frequency * 0.88e-6)
 
 
+OTA_DEVICES = tuple(f"xminv{stage}{kind}" for stage in range(1, 7) for kind in "np")
+INPUT_RESISTORS = tuple(f"xrin{side}{part}" for side in "pn" for part in range(1, 5))
+DAC_RESISTORS = tuple(f"xrdac{side}{part}" for side in "pn" for part in range(1, 5))
+
+
+def chain(prefix, start, end, body="vss"):
+    nodes = [start] + [f"{prefix}_{part}" for part in range(1, 4)] + [end]
+    return [f"X{prefix}{part + 1} {nodes[part + 1]} {nodes[part]} {body} sky130_fd_pr__res_high_po W=0.35 L=99.54"
+            for part in range(4)]
+
+
+def int1_netlist(path, names=None):
+    lines = [".subckt int1 inp inn dacp dacn outp outn otap otan vdd vss"]
+    for device in OTA_DEVICES:
+        model = "nfet_01v8_lvt" if device.endswith("n") else "pfet_01v8_lvt"
+        lines.append(f"{device.upper()} otap sump vss vss sky130_fd_pr__{model}\n+ L=1 W=2")
+    lines += chain("RINP", "inp", "sump") + chain("RINN", "inn", "sumn")
+    lines += chain("RDACP", "dacp", "sump") + chain("RDACN", "dacn", "sumn")
+    lines += ["XCINTP sump outp sky130_fd_pr__cap_mim_m3_1 W=33 L=33", ".ends"]
+    text = "\n".join(lines) + "\n"
+    for old, new in (names or {}).items():
+        text = text.replace(old.upper() + " ", new.upper() + " ")
+    path.write_text(".subckt int2 inp inn\nXMINV1N a b c c sky130_fd_pr__nfet_01v8_lvt\n.ends\n" + text)
+
+
 def write_columns(path, names, columns):
     with open(path, "w") as stream:
         stream.write(" " + " ".join(names) + "\n")
         np.savetxt(stream, np.column_stack(columns), fmt="% .10e")
 
 
-def noise_run(folder, frequency=SWEEP, drop=(), scale=1.0, current_frequency=None):
+def noise_run(folder, frequency=SWEEP, drop=(), scale=1.0, current_frequency=None, names=None):
     voltage = gain(frequency)
+    int1_netlist(folder / "cells.spice", names)
+    names = names or {}
 
     # output-node current of PSD CURRENT_PSD, referred to the input by 2/gm in band
     impedance = 2 / TRANSCONDUCTANCE * voltage
     terms = {}
     for device in OTA_DEVICES:
         model = "nfet_01v8_lvt" if device.endswith("n") else "pfet_01v8_lvt"
-        terms[f"onoise.m.xdut.{device}.msky130_fd_pr__{model}"] = np.sqrt(CURRENT_PSD / len(OTA_DEVICES)) * impedance
+        terms[f"onoise.m.xdut.{names.get(device, device)}.msky130_fd_pr__{model}"] = np.sqrt(CURRENT_PSD / len(OTA_DEVICES)) * impedance
     for device in INPUT_RESISTORS + DAC_RESISTORS:
+        # an extracted resistor is the kit's fixed-width cell, which holds the plain one as x0
+        inner = f"{names[device]}.x0" if device in names else device
         for part in ("rbody", "rhead"):
-            terms[f"onoise_r.xdut.{device}.{part}"] = np.sqrt(INPUT_PSD / 16) * voltage
+            terms[f"onoise_r.xdut.{inner}.{part}"] = np.sqrt(INPUT_PSD / 16) * voltage
     terms["onoise.m.xdut.xmcho1n.msky130_fd_pr__nfet_01v8"] = np.sqrt(OTHER_PSD) * voltage
     output = np.sqrt(sum(values**2 for values in terms.values()))
 
@@ -171,6 +200,16 @@ def test_noise_known_answer(tmp_path):
     assert notes == []
 
 
+def test_noise_extracted_names(tmp_path):
+    numbered = {device: f"x{index}" for index, device in enumerate(OTA_DEVICES + INPUT_RESISTORS + DAC_RESISTORS)}
+    extracted, schematic = tmp_path / "extracted", tmp_path / "schematic"
+    extracted.mkdir()
+    schematic.mkdir()
+    noise_run(extracted, names=numbered)
+    noise_run(schematic)
+    assert int1_noise(extracted) == int1_noise(schematic)
+
+
 def test_noise_command_line(tmp_path, root):
     noise_run(tmp_path)
     done = subprocess.run([sys.executable, "-m", "suisigma.post", "int1_noise"], cwd=root, capture_output=True, text=True,
@@ -178,6 +217,35 @@ def test_noise_command_line(tmp_path, root):
     assert done.returncode == 0, done.stderr
     assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == [
         "noise_chopped_uv", "noise_ota_folded_uv", "noise_resistors_uv", "noise_other_uv", "ota_density_nv", "ota_gm_us"]
+
+
+def test_devices_by_connection(tmp_path):
+    # an extraction names its devices by number, so the chains are told apart by their nets
+    numbered = {device: f"x{index}" for index, device in enumerate(OTA_DEVICES + INPUT_RESISTORS + DAC_RESISTORS)}
+    int1_netlist(tmp_path / "cells.spice", numbered)
+    ota, inputs, dacs = int1_devices(tmp_path / "cells.spice")
+    assert sorted(ota) == sorted(numbered[device] for device in OTA_DEVICES)
+    assert sorted(inputs) == sorted(numbered[device] for device in INPUT_RESISTORS)
+    assert sorted(dacs) == sorted(numbered[device] for device in DAC_RESISTORS)
+
+
+def test_shorted_dummy_is_no_chain_member(tmp_path):
+    int1_netlist(tmp_path / "cells.spice")
+    text = (tmp_path / "cells.spice").read_text().replace("XCINTP", "XRDUMMY vss vss vss sky130_fd_pr__res_high_po W=0.35 L=99.54\nXCINTP")
+    (tmp_path / "cells.spice").write_text(text)
+    _, inputs, dacs = int1_devices(tmp_path / "cells.spice")
+    assert "xrdummy" not in inputs + dacs
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".subckt int1", ".subckt int9"), "no subcircuit int1"),
+    (lambda text: text.replace("XRINP1 RINP_1 inp", "XRINP1 RDACP_1 inp"), "no separate input and dac"),
+])
+def test_netlist_without_chains(tmp_path, change, message):
+    int1_netlist(tmp_path / "cells.spice")
+    (tmp_path / "cells.spice").write_text(change((tmp_path / "cells.spice").read_text()))
+    with pytest.raises(PostError, match=message):
+        int1_devices(tmp_path / "cells.spice")
 
 
 @pytest.mark.parametrize("device", ["xminv3p", "xminv5n", "xrdacn4"])
@@ -220,7 +288,7 @@ def test_noise_garbled_file(tmp_path, change, message):
         int1_noise(tmp_path)
 
 
-@pytest.mark.parametrize("missing", ["noise.txt", "current.txt"])
+@pytest.mark.parametrize("missing", ["noise.txt", "current.txt", "cells.spice"])
 def test_noise_missing_file(tmp_path, missing):
     noise_run(tmp_path)
     (tmp_path / missing).unlink()

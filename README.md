@@ -77,29 +77,32 @@ band: 53.4 dB SNDR in a 4096-clock run of the ``modulator_tone`` bench at tt
 
 ## Results
 
-Figures from `signoff sim` runs of each bench on the schematic netlists
-(junction areas and estimated wire loads, no layout extracted), at the five
-corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 85 C),
-ff_cold (1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names fewer,
-and again in the whole `signoff run` of CI. Worst means the worst corner, and
-the margin is the distance from the limit there.
+Figures from `signoff sim` runs of each bench at the five corners tt
+(1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 85 C), ff_cold
+(1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names fewer, and again
+in the whole `signoff run` of CI. Every bench that includes the first
+integrator simulates its extracted layout (capacitance only); the second
+integrator, the comparator and the DAC are schematics with junction areas
+and estimated wire loads. In the view column, "int1 extracted" means that
+mix. Worst means the worst corner, and the margin is the distance from the
+limit there.
 
 | row | limit | worst | margin | at | view | bench |
 |---|---|---|---|---|---|---|
-| dc_mean_pos | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_hot | schematic | modulator |
-| dc_mean_neg | <= 0.02 FS | 0.01 FS | 0.01 FS | tt | schematic | modulator |
-| int1_ota_cm | <= 80 mV | 78.5 mV | 1.5 mV | ss_cold | schematic | modulator |
-| int2_ota_cm | <= 80 mV | 58.1 mV | 21.9 mV | ff_hot | schematic | modulator |
-| idd | <= 1.4 mA | 0.795 mA | 0.605 mA | tt only | schematic | modulator |
-| tone_sndr | >= 72 dB | 74.2 dB | 2.2 dB | tt only | schematic | modulator_tone |
-| startup | <= 50 clocks | 35 clocks | 15 clocks | ss_cold | schematic | startup |
-| int1_ota_gain | >= 30 dB | 31.0 dB | 1.0 dB | ff_hot | schematic | ota_gain |
-| int2_ota_gain | >= 30 dB | 32.4 dB | 2.4 dB | ff_hot | schematic | ota_gain |
-| ota_stability | >= 0 % | 0.108 % | 0.108 % | ss_cold | schematic | ota_gain |
-| int1_phase_margin | >= 60 deg | 88.3 deg | 28.3 deg | tt | schematic, loop broken at otap/otan | int1_loop |
+| dc_mean_pos | <= 0.02 FS | 0.01 FS | 0.01 FS | ff_hot | int1 extracted | modulator |
+| dc_mean_neg | <= 0.02 FS | 0.01 FS | 0.01 FS | ss_hot | int1 extracted | modulator |
+| int1_ota_cm | <= 80 mV | 78.35 mV | 1.65 mV | ss_cold | int1 extracted | modulator |
+| int2_ota_cm | <= 80 mV | 58.04 mV | 21.96 mV | ff_hot | int1 extracted | modulator |
+| idd | <= 1.4 mA | 0.796 mA | 0.604 mA | tt only | int1 extracted | modulator |
+| tone_sndr | >= 72 dB | 74.21 dB | 2.21 dB | tt only | int1 extracted | modulator_tone |
+| startup | <= 50 clocks | 35 clocks | 15 clocks | ss_cold | int1 extracted | startup |
+| int1_ota_gain | >= 30 dB | 31.13 dB | 1.13 dB | ff_hot | extracted | ota_gain |
+| int2_ota_gain | >= 30 dB | 32.45 dB | 2.45 dB | ff_hot | schematic | ota_gain |
+| ota_stability | >= 0 % | 0.097 % | 0.097 % | ss_cold (OTA1) | int1 extracted | ota_gain |
+| int1_phase_margin | >= 60 deg | 88.6 deg | 28.6 deg | tt | extracted, loop broken at the drawn cell's otap/otan | int1_loop |
 | int2_phase_margin | >= 60 deg | 89.5 deg | 29.5 deg | tt | schematic, loop broken at otap/otan | int2_loop |
-| int1_offset | <= 9 mV (3 sigma) | 45.5 mV, **not met** | -36.5 mV | tt, 30 samples | schematic | int1_offset |
-| int1_offset_stretch | <= 5 mV (3 sigma) | 45.5 mV, not met | -40.5 mV | tt, 30 samples | schematic | int1_offset |
+| int1_offset | <= 9 mV (3 sigma) | 31.4 mV, **not met** | -22.4 mV | tt, 30 samples | extracted | int1_offset |
+| int1_offset_stretch | <= 5 mV (3 sigma) | 31.4 mV, not met | -26.4 mV | tt, 30 samples | extracted | int1_offset |
 | sndr, sndr_stretch, model_mean_agreement | | not measured: no model yet | | | | |
 | decim_* | | not measured: no decimator yet | | | | |
 
@@ -107,10 +110,12 @@ The project's own rows:
 
 | row | limit | worst | at | view | bench |
 |---|---|---|---|---|---|
-| int1_noise_in_band | <= 40 uV | 232.3 uV, **not met** (170.7 uV at tt) | ff_hot | schematic, .noise | int1_noise |
-| overload_recovery | <= 100 clocks | 0 clocks | every corner | schematic | overload |
-| overload_recovery_mismatch | <= 100 clocks, every sample | 201 clocks on one sample, **not met**: that sample's mean settles 0.035 FS off, its offset | ss_cold, 30 samples | schematic | overload |
-| startup_mismatch | <= 50 clocks, every sample | 51 clocks on one sample, **not met** (26 to 51) | ss_cold, 30 samples | schematic | startup |
+| int1_noise_in_band | <= 40 uV | 229.3 uV, **not met** (170.6 uV at tt) | ff_hot | extracted, .noise | int1_noise |
+| overload_recovery | <= 100 clocks | 0 clocks | every corner | int1 extracted | overload |
+| overload_recovery_mismatch | <= 100 clocks, every sample | 19 clocks (0 to 19) | ss_cold, 30 samples | int1 extracted | overload |
+| startup_mismatch | <= 50 clocks, every sample | 42 clocks (28 to 42) | ss_cold, 30 samples | int1 extracted | startup |
+| int1_supply (signoff/int1.toml) | <= 550 uA | 529.4 uA | tt only | extracted | int1_offset |
+| int1_area (signoff/int1.toml) | <= 11000 um2 | 10615 um2 | | layout | |
 
 ``int1_noise`` also prints what a chopper at fs/2 would leave of that noise:
 25.1 uV at tt and 29.4 uV at worst (ss_hot), nearly all of it the input and
@@ -124,7 +129,8 @@ corner: no wrong decision down to 1 mV, 1.36 ns from clock to SR latch at
 leg on-resistance 0.126 % of its resistor, leg skew 0.049 ns and level error
 0.58 mV.
 
-The spectrum of the tt tone run is in doc/spectrum_tt.png (made by
+The spectrum of the tt tone run (`make sim`, first integrator extracted) is
+in doc/spectrum_tt.png (made by
 `make plots` from build/bitstream_tt.txt with suisigma/plot.py).
 
 Each run of a bench takes, on one thread of the design machine: modulator
@@ -135,14 +141,46 @@ int2_loop 1 s, int1_offset 1 s per sample. The whole `signoff run` took
 974 s on 8 cores (the whole .ci/run about 25 minutes), because its runs go in
 parallel.
 
+## Layout
+
+The first integrator is drawn by one Magic Tcl script, layout/int1.tcl,
+which places the kit's transistors, poly resistors and MIM capacitors and
+draws its own wires. `make gds` runs it and writes build/layout/int1.gds,
+and `make layout` then extracts it (capacitance only) with
+`signoff extract`. The cell is 90.3 x 117.4 um (10615 um2).
+
+| part | how it is drawn |
+|---|---|
+| OTA | one nmos row over the vss rail and one pmos row under the vdd rail, with the gate tracks of sump, sumn, otap and otan between them |
+| INV1/2 | two fingers each in an ABBA row, nmos and pmos, on the cell's axis |
+| INV3/6, INV4/5 | pmos in two fingers each, every pair interleaved with its centroid on the axis; nmos single fingers placed mirror-symmetric, because a split would change the model bin |
+| dummies | one at each end of both rows, tied to its rail |
+| R1, Rd1 | 16 segments of 99.54 um, interdigitated so that all four chains have their centroid on one slot, between two dummies tied to vss |
+| C1 | two columns of four 16.5 um units side by side above the OTA, the n column mirrored; the bottom plates (outp, outn) on metal 3 |
+| taps | p-taps under the vss rail and beside the resistor bank, n-taps under the vdd rail and down the pmos row |
+| ports | labelled on metal in the schematic's order: inp, inn, dacp, dacn and otap, otan on metal 3, outp, outn on the capacitors' bottom plates, vdd and vss on metal 1 |
+
+doc/int1_layout.png is the drawn cell, made by `make plots` with
+layout/plot.py from build/layout/int1.gds.
+
+The schematic carries the same fingers and capacitor units, with widths on
+the 0.01 um grid to which the extraction rounds them, so LVS matches device
+for device. `signoff run signoff/int1.toml` (kind analog) judges the layout
+alone: DRC with KLayout and with Magic's full rules, LVS, extraction, the
+cell's area and its supply current at rest (529.4 uA at tt, extracted,
+against the first OTA's 550 uA budget). Its planted fault,
+tests/faults/int1_gate_sumn.patch, ties one INV1 pmos finger to the wrong
+summing node, and LVS must find it.
+
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on the
-design machines together with ngspice, xschem and the SKY130 PDK under
-`$PDK_ROOT`. It judges every row of `signoff/suisigma.limits.toml` (a copy of
-the locked limits). Only a last line of SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure is on the list of open items in
-`signoff/pending`.
+design machines together with ngspice, xschem, Magic, netgen, KLayout and
+the SKY130 PDK under `$PDK_ROOT`. It judges every row of
+`signoff/suisigma.limits.toml` (a copy of the locked limits), and the drawn
+first integrator under `signoff/int1.toml`. Only a last line of SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failure is on the list of
+open items in `signoff/pending`.
 
 On a fresh machine these two commands set up and run everything, in this
 order, because the first installs the Python packages that the second uses:
@@ -151,18 +189,21 @@ order, because the first installs the Python packages that the second uses:
     make sim      # whole modulator on transistors at tt, writes build/bitstream_tt.txt
 
 `make check` regenerates the netlists and compares them with the committed
-ones, runs the pytest cases, then `signoff run signoff/suisigma.toml`, and
-prints the open items.
+ones, runs the pytest cases, draws and extracts the first integrator
+(`make layout`), then runs `signoff run signoff/int1.toml` and
+`signoff run signoff/suisigma.toml`, and prints the open items.
 
 | command | what it does |
 |---|---|
 | `make sim` | the modulator_tone bench at tt, the bitstream copied to build/bitstream_tt.txt and measured |
-| `make corners` | `signoff run` on every corner (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the 30-seed mismatch runs |
+| `make corners` | `signoff run` on both configurations: every corner (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the 30-seed mismatch runs |
 | `make netlist` | xschem netlists of the leaf cells |
 | `make sndr FILE=...` | mean and SNDR of a bitstream file |
-| `make plots` | doc/spectrum_tt.png from build/bitstream_tt.txt |
+| `make gds` | layout/int1.tcl in Magic, writing build/layout/int1.gds |
+| `make layout` | `make gds`, then `signoff extract`, which matches it to the schematic and writes build/extracted/int1.spice |
+| `make plots` | doc/spectrum_tt.png from build/bitstream_tt.txt and doc/int1_layout.png from build/layout/int1.gds |
 | `make test` | the pytest cases of the measurement code |
-| `make layout`, `make model`, `make decim` | not built yet: each exits with an error |
+| `make model`, `make decim` | not built yet: each exits with an error |
 
 One bench at one corner runs with
 `signoff sim signoff/suisigma.toml BENCH --corner tt`.
@@ -175,9 +216,10 @@ One bench at one corner runs with
 | cells/*.spice | netlists generated by xschem from the schematics |
 | cells/modulator.spice | the level above: the four leaves and their routing loads; it joins each integrator's otap/otan to its outp/outn |
 | benches/*.sp | ngspice testbenches, one for each group of rows |
+| layout/ | the first integrator's Magic Tcl script and the layout plot script |
 | suisigma/ | measurement code: bitstream files, mean, SNDR, noise folding, bench post-processing, and the ideal loop equations (suisigma/loop.py) |
 | tests/ | pytest cases; tests/cases holds the inputs written for them, tests/faults the planted faults |
-| signoff/ | sign-off configuration, the copy of the locked limits, open items |
+| signoff/ | sign-off configurations (suisigma.toml for the specification, int1.toml for the drawn cell), the copy of the locked limits, open items |
 | doc/ | datasheet, design review and design notes |
 
 The bitstream file has a header line `# suisigma bitstream fs=11264000 n=N`
@@ -188,14 +230,11 @@ any other character, is refused.
 
 Every row not yet met and every part not yet built is listed with its reason
 in `signoff/pending`, which CI prints. The first integrator's offset is
-45.5 mV (3 sigma) against 9 mV and its in-band noise 170.7 uV at tt against
-the 40 uV budget, because the load inverters' flicker and mismatch dominate.
-A chopped first OTA and an OTA with five times the nmos gate area were tried
-and dropped: the chopped integrator did not hold the tone's SNDR, and the
-larger nmos moved the first OTA's common mode past 80 mV
-(doc/design_notes.rst). On mismatch samples at ss_cold, start-up misses on
-one sample of 30, and one sample settles after the overload with its mean
-0.035 FS off, which is its offset. Not built yet: the layout of the first
-integrator and its extracted rows, the real-number model and its SNDR and
-agreement rows, the decimator and its rows, and the planted faults other
-than the circuit fault in tests/faults/d2_polarity.patch.
+31.4 mV (3 sigma, extracted) against 9 mV and its in-band noise 170.6 uV at
+tt against the 40 uV budget, because the load inverters' flicker and
+mismatch dominate. A chopped first OTA and an OTA with five times the nmos
+gate area were tried and dropped: the chopped integrator did not hold the
+tone's SNDR, and the larger nmos moved the first OTA's common mode past
+80 mV (doc/design_notes.rst). Not built yet: the real-number model and its
+SNDR and agreement rows, the decimator and its rows, and the planted faults
+of the model and the logic.
