@@ -115,9 +115,9 @@ its extracted layout and the other blocks are schematics.
      - extracted
    * - Recovery from 100 clocks at 1.2 FS
      - at most 100 clocks (own budget)
-     - 0 clocks
-     - every corner; the first 400-clock mean after the step is within
-       0.02 FS
+     - 1 clock
+     - ss_hot, 0 at the other corners; the first 400-clock mean after the
+       step is within 0.02 FS, or nearly so
      - int1 extracted
    * - First integrator's area
      - at most 11000 um2 (own budget)

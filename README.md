@@ -111,7 +111,7 @@ The project's own rows:
 | row | limit | worst | at | view | bench |
 |---|---|---|---|---|---|
 | int1_noise_in_band | <= 40 uV | 229.3 uV, **not met** (170.6 uV at tt) | ff_hot | extracted, .noise | int1_noise |
-| overload_recovery | <= 100 clocks | 0 clocks | every corner | int1 extracted | overload |
+| overload_recovery | <= 100 clocks | 1 clock (0 at the other corners) | ss_hot | int1 extracted | overload |
 | overload_recovery_mismatch | <= 100 clocks, every sample | 19 clocks (0 to 19) | ss_cold, 30 samples | int1 extracted | overload |
 | startup_mismatch | <= 50 clocks, every sample | 42 clocks (28 to 42) | ss_cold, 30 samples | int1 extracted | startup |
 | int1_supply (signoff/int1.toml) | <= 550 uA | 529.4 uA | tt only | extracted | int1_offset |
@@ -119,9 +119,9 @@ The project's own rows:
 
 ``int1_noise`` also prints what a chopper at fs/2 would leave of that noise:
 25.1 uV at tt and 29.4 uV at worst (ss_hot), nearly all of it the input and
-DAC resistors' own. ``overload`` reads 0 clocks because the first 400-clock
-window after the step already holds its mean within 0.02 FS (see
-doc/design_notes.rst).
+DAC resistors' own. ``overload`` reads 0 or 1 clock because the first
+400-clock window after the step already holds its mean within 0.02 FS, or
+nearly so (see doc/design_notes.rst).
 
 The project's own rows for the comparator and the DAC are met at every
 corner: no wrong decision down to 1 mV, 1.36 ns from clock to SR latch at
@@ -133,13 +133,20 @@ The spectrum of the tt tone run (`make sim`, first integrator extracted) is
 in doc/spectrum_tt.png (made by
 `make plots` from build/bitstream_tt.txt with suisigma/plot.py).
 
-Each run of a bench takes, on one thread of the design machine: modulator
-up to 72 s, modulator_tone 552 s (2^13 clocks after 512 of settling, about
-16 clocks per second at reltol 1e-4), overload about 85 s, startup up to
-12 s, comparator up to 28 s, dac 3 s, int1_noise 2 s, ota_gain, int1_loop and
-int2_loop 1 s, int1_offset 1 s per sample. The whole `signoff run` took
-974 s on 8 cores (the whole .ci/run about 25 minutes), because its runs go in
-parallel.
+With the first integrator extracted, each run of a bench took, on one
+thread of the design machine in the CI run of commit d5f5753: modulator up
+to 102 s, modulator_tone 928 s (2^13 clocks after 512 of settling, about 9
+clocks per second at reltol 1e-4), overload up to 79 s, startup up to 19 s,
+comparator up to 34 s, dac 4 s, and about 1 s for int1_noise, ota_gain,
+int1_loop, int2_loop and each int1_offset sample. In that run the spec check
+of `signoff run signoff/suisigma.toml` took 930 s on 8 cores, because its
+runs go in parallel, its fault 90 s, and the whole .ci/run 17 minutes.
+
+In signoff's own table (build/signoff/suisigma/spec/table.md) every met
+row reads "met on the schematic", because each bench that holds int1 also holds
+int2, the comparator or the DAC, which are not drawn. In those benches int1
+is its extracted netlist, as the run's notes show by listing only int2, the
+comparator and the DAC as simulated from their SPICE netlists.
 
 ## Layout
 
