@@ -85,9 +85,9 @@ set right [expr {$axis + 31.5}]
 # Each load pair and INV1/2 have their centroid on the axis, so a gradient
 # along the row moves both halves alike.
 set nmos_row {
-    {dummy 5.0 vss} {INV4N 4.89 otan otan} {INV3N 5.0 otan otap}
-    {INV1NA 1.36 otap sump} {INV2NA 1.36 otan sumn} {INV2NB 1.36 otan sumn} {INV1NB 1.36 otap sump}
-    {INV6N 5.0 otap otan} {INV5N 4.89 otap otap} {dummy 5.0 vss}
+    {dummy 5.0 1.0 vss} {INV4N 4.89 1.0 otan otan} {INV3N 5.0 1.0 otan otap}
+    {INV1NA 1.36 1.0 otap sump} {INV2NA 1.36 1.0 otan sumn} {INV2NB 1.36 1.0 otan sumn} {INV1NB 1.36 1.0 otap sump}
+    {INV6N 5.0 1.0 otap otan} {INV5N 4.89 1.0 otap otap} {dummy 5.0 1.0 vss}
 }
 set pmos_row {
     {dummy 22.96 2.25} {INV4PA 22.48 2.25 otan otan} {INV5PA 22.48 2.25 otap otap}
@@ -98,62 +98,47 @@ set pmos_row {
     {INV5PB 22.48 2.25 otap otap} {INV4PB 22.48 2.25 otan otan} {dummy 22.96 2.25}
 }
 
-# nmos row, 2.2 um pitch: its gate stubs clear those of the 4.2 um pmos row
-set count [llength $nmos_row]
-set i 0
-foreach device $nmos_row {
-    lassign $device name w drain gate
-    set l 1.0
-    set x [expr {$axis + ($i - ($count - 1) / 2.0) * 2.2}]
-    set inner [expr {$x < $axis ? 1 : -1}]
-    set source_x [expr {$x - $inner * ($l / 2 + 0.145)}]
-    set drain_x [expr {$x + $inner * ($l / 2 + 0.145)}]
-    mos [expr {$name eq "dummy" ? "xdn$i" : "x$name"}] nfet $w $l $x $n_edge
-    vwire m1 $source_x $vss_top [expr {$n_edge - $w + 0.1}] 0.23
-    if {$name eq "dummy"} {
-        vwire m1 $drain_x $vss_top [expr {$n_edge - $w + 0.1}] 0.23
-        set outer [expr {$x - $inner * 0.1}]
-        rect m1 [expr {min($source_x, $outer) - 0.115}] [expr {$n_edge - 0.3}] [expr {max($source_x, $outer) + 0.115}] [expr {$n_edge + 0.39}]
-    } else {
-        via1 $drain_x $nbus($drain)
-        vwire m1 $x [expr {$n_edge + 0.2}] $track($gate)
-        via1 $x $track($gate)
-        lappend taps($gate) $x
-        lappend ndrains($drain) $drain_x
+# one row: sources run to the rail, drains drop onto their bus, gates rise or fall
+# to their track; dummies tie gate, source and drain to the rail
+proc draw_row {devices model pitch edge rail buses} {
+    global axis track taps drains
+    set toward [expr {$model eq "nfet" ? 1 : -1}]
+    set count [llength $devices]
+    set i 0
+    foreach device $devices {
+        lassign $device name w l drain gate
+        set x [expr {$axis + ($i - ($count - 1) / 2.0) * $pitch}]
+        set inner [expr {$x < $axis ? 1 : -1}]
+        set source_x [expr {$x - $inner * ($l / 2 + 0.145)}]
+        set drain_x [expr {$x + $inner * ($l / 2 + 0.145)}]
+        set far [expr {$edge - $toward * ($w - 0.1)}]
+        mos [expr {$name eq "dummy" ? "xd[string index $model 0]$i" : "x$name"}] $model $w $l $x $edge
+        vwire m1 $source_x $rail $far 0.23
+        if {$name eq "dummy"} {
+            vwire m1 $drain_x $rail $far 0.23
+            set outer [expr {$x - $inner * 0.1}]
+            set gate_pad [expr {$model eq "nfet" ? 0.39 : -0.435}]
+            rect m1 [expr {min($source_x, $outer) - 0.115}] [expr {$edge + min($gate_pad, -$toward * 0.3)}] \
+                [expr {max($source_x, $outer) + 0.115}] [expr {$edge + max($gate_pad, -$toward * 0.3)}]
+        } else {
+            via1 $drain_x [dict get $buses $drain]
+            vwire m1 $x [expr {$edge + $toward * 0.2}] $track($gate)
+            via1 $x $track($gate)
+            lappend taps($gate) $x
+            lappend drains($model,$drain) $drain_x
+        }
+        incr i
     }
-    incr i
 }
 
-# pmos row, 4.2 um pitch
-set count [llength $pmos_row]
-set i 0
-foreach device $pmos_row {
-    lassign $device name w l drain gate
-    set x [expr {$axis + ($i - ($count - 1) / 2.0) * 4.2}]
-    set inner [expr {$x < $axis ? 1 : -1}]
-    set source_x [expr {$x - $inner * ($l / 2 + 0.145)}]
-    set drain_x [expr {$x + $inner * ($l / 2 + 0.145)}]
-    mos [expr {$name eq "dummy" ? "xdp$i" : "x$name"}] pfet $w $l $x $p_edge
-    vwire m1 $source_x [expr {$p_edge + $w - 0.1}] $vdd_rail 0.23
-    if {$name eq "dummy"} {
-        vwire m1 $drain_x [expr {$p_edge + $w - 0.1}] $vdd_rail 0.23
-        set outer [expr {$x - $inner * 0.1}]
-        rect m1 [expr {min($source_x, $outer) - 0.115}] [expr {$p_edge - 0.435}] [expr {max($source_x, $outer) + 0.115}] [expr {$p_edge + 0.3}]
-    } else {
-        via1 $drain_x $pbus($drain)
-        vwire m1 $x [expr {$p_edge - 0.2}] $track($gate)
-        via1 $x $track($gate)
-        lappend taps($gate) $x
-        lappend pdrains($drain) $drain_x
-    }
-    incr i
-}
+# nmos at 2.2 um pitch, pmos at 4.2 um: the two rows' gate stubs clear each other
+draw_row $nmos_row nfet 2.2 $n_edge $vss_top [array get nbus]
+draw_row $pmos_row pfet 4.2 $p_edge $vdd_rail [array get pbus]
 
 # drain buses over the rows, joined to the gate tracks by m3 straps at the row ends
 foreach net {otap otan} {
-    set ends [concat $ndrains($net) $pdrains($net) $strap($net)]
-    hwire m2 $nbus($net) [tcl::mathfunc::min {*}$ndrains($net) $strap($net)] [tcl::mathfunc::max {*}$ndrains($net) $strap($net)]
-    hwire m2 $pbus($net) [tcl::mathfunc::min {*}$pdrains($net) $strap($net)] [tcl::mathfunc::max {*}$pdrains($net) $strap($net)]
+    hwire m2 $nbus($net) [tcl::mathfunc::min {*}$drains(nfet,$net) $strap($net)] [tcl::mathfunc::max {*}$drains(nfet,$net) $strap($net)]
+    hwire m2 $pbus($net) [tcl::mathfunc::min {*}$drains(pfet,$net) $strap($net)] [tcl::mathfunc::max {*}$drains(pfet,$net) $strap($net)]
     hwire m2 $track($net) [tcl::mathfunc::min {*}$taps($net) $strap($net)] [tcl::mathfunc::max {*}$taps($net) $strap($net)]
     vwire m3 $strap($net) [expr {$nbus($net) - 0.25}] [expr {$pbus($net) + 0.25}] 0.5
     foreach y [list $nbus($net) $track($net) $pbus($net)] { via2 $strap($net) $y }

@@ -71,7 +71,7 @@ def column_name(word):
     return voltage[1] if voltage else word
 
 
-def read_wrdata(path, names, scale="time"):
+def read_wrdata(path, names, scale="time", matching=None):
     path = Path(path)
     try:
         with open(path) as stream:
@@ -118,6 +118,10 @@ def read_wrdata(path, names, scale="time"):
             state = "no column" if not found else "more than one column"
             raise PostError(f"{path}: {state} named {' or '.join(spellings)} among {' '.join(header)}")
         columns[spellings[0]] = table[:, found[0]]
+
+    # and every column whose name matches, under that name
+    if matching is not None:
+        columns.update({key: table[:, place] for place, key in enumerate(keys) if matching.fullmatch(key)})
     return columns
 
 
@@ -243,14 +247,6 @@ def startup(folder):
     return {"clocks": str(count)}, notes
 
 
-def wrdata_header(path):
-    try:
-        with open(path) as stream:
-            return [column_name(word) for word in stream.readline().split()]
-    except OSError as error:
-        raise PostError(f"{path}: cannot read: {error.strerror}") from None
-
-
 def subckt_devices(path, cell):
     try:
         text = Path(path).read_text()
@@ -299,17 +295,16 @@ def int1_devices(path):
 
 def int1_noise(folder):
     path = folder / "noise.txt"
-    read_wrdata(path, ("onoise_spectrum", "inoise_spectrum"), scale="frequency")
+    columns = read_wrdata(path, ("onoise_spectrum", "inoise_spectrum"), scale="frequency", matching=DEVICE_TERM)
     ota_devices, input_resistors, dac_resistors = int1_devices(folder / "cells.spice")
     terms = {}
-    for name in wrdata_header(path):
+    for name in columns:
         match = DEVICE_TERM.fullmatch(name)
         if match:
             terms.setdefault(match[1] or match[2], []).append(name)
     missing = [device for device in ota_devices + input_resistors + dac_resistors if device not in terms]
     if missing:
         raise PostError(f"{path}: no noise term for {', '.join(missing)}; the noise run must list each device's share")
-    columns = read_wrdata(path, ("onoise_spectrum", "inoise_spectrum", *(name for names in terms.values() for name in names)), scale="frequency")
 
     current_path = folder / "current.txt"
     current = read_wrdata(current_path, ("onoise_spectrum", "inoise_spectrum"), scale="frequency")
