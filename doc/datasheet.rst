@@ -82,7 +82,7 @@ its extracted layout and the other blocks are schematics.
      - at least 30 dB
      - 31.1 dB
      - ff_hot; 38.8 dB at tt
-     - extracted
+     - int1 extracted, loaded by the int2 schematic
    * - OTA2 loaded DC gain
      - at least 30 dB
      - 32.5 dB

@@ -96,10 +96,10 @@ limit there.
 | idd | <= 1.4 mA | 0.796 mA | 0.604 mA | tt only | int1 extracted | modulator |
 | tone_sndr | >= 72 dB | 74.21 dB | 2.21 dB | tt only | int1 extracted | modulator_tone |
 | startup | <= 50 clocks | 35 clocks | 15 clocks | ss_cold | int1 extracted | startup |
-| int1_ota_gain | >= 30 dB | 31.13 dB | 1.13 dB | ff_hot | extracted | ota_gain |
+| int1_ota_gain | >= 30 dB | 31.13 dB | 1.13 dB | ff_hot | int1 extracted, loaded by the int2 schematic | ota_gain |
 | int2_ota_gain | >= 30 dB | 32.45 dB | 2.45 dB | ff_hot | schematic | ota_gain |
 | ota_stability | >= 0 % | 0.097 % | 0.097 % | ss_cold (OTA1) | int1 extracted | ota_gain |
-| int1_phase_margin | >= 60 deg | 88.6 deg | 28.6 deg | tt | extracted, loop broken at the drawn cell's otap/otan | int1_loop |
+| int1_phase_margin | >= 60 deg | 88.6 deg | 28.6 deg | tt | int1 extracted, loop broken at the drawn cell's otap/otan | int1_loop |
 | int2_phase_margin | >= 60 deg | 89.5 deg | 29.5 deg | tt | schematic, loop broken at otap/otan | int2_loop |
 | int1_offset | <= 9 mV (3 sigma) | 31.4 mV, **not met** | -22.4 mV | tt, 30 samples | extracted | int1_offset |
 | int1_offset_stretch | <= 5 mV (3 sigma) | 31.4 mV, not met | -26.4 mV | tt, 30 samples | extracted | int1_offset |
@@ -175,7 +175,12 @@ the 0.01 um grid to which the extraction rounds them, so LVS matches device
 for device. `signoff run signoff/int1.toml` (kind analog) judges the layout
 alone: DRC with KLayout and with Magic's full rules, LVS, extraction, the
 cell's area and its supply current at rest (529.4 uA at tt, extracted,
-against the first OTA's 550 uA budget). Its planted fault,
+against the first OTA's 550 uA budget). The extraction holds 600.3 fF of
+wiring (signoff's int1.wiring_fF). Of that, 108 fF joins each summing node
+to its output, in parallel with C1, which it enlarges by 4.9 %. A trial
+outside CI with the metal 4 that joins the top plates narrowed to 2 um took
+only 4 fF of it away, so most of it is counted over the MIM units
+themselves. The planted fault of signoff/int1.toml,
 tests/faults/int1_gate_sumn.patch, ties one INV1 pmos finger to the wrong
 summing node, and LVS must find it.
 
