@@ -2,7 +2,7 @@ CELLS := int1 int2 comparator dac
 CONFIG := signoff/suisigma.toml
 PYTHON ?= python3
 
-.PHONY: all sim plots corners crossings netlist netlist-check sndr test check lock gds layout model decim clean
+.PHONY: all sim plots corners crossings netlist netlist-check sndr test check lock gds layout model sweep decim clean
 
 all: netlist
 
@@ -21,10 +21,23 @@ sim: netlist
 	cp build/signoff/suisigma.sim.modulator_tone/spec/modulator_tone/tt/bitstream.txt build/bitstream_tt.txt
 	$(PYTHON) -m suisigma.measure build/bitstream_tt.txt
 
-# the datasheet's spectrum and layout plots, from what make sim and make gds leave
-plots: build/bitstream_tt.txt gds
+# the datasheet's plots are generated, each by the script on its line: the spectra
+# from what make sim and make model leave, the layout from make gds, and the first
+# integrator's loop gain and offset from their benches at tt, which run here in seconds.
+# signoff sim exits 1 for a missed row as well as for a failed run, and the offset
+# row is open, so only exit 2 (no run at all) stops here. The plot scripts refuse
+# a failed run's folder.
+LOOP_RUN := build/signoff/suisigma.sim.int1_loop/spec/int1_loop/tt
+OFFSET_RUN := build/signoff/suisigma.sim.int1_offset/spec
+
+plots: build/bitstream_tt.txt build/model_tt.txt layout
 	$(PYTHON) -m suisigma.plot build/bitstream_tt.txt doc/spectrum_tt.png "modulator_tone, tt, int1 extracted"
+	$(PYTHON) -m suisigma.plot build/model_tt.txt doc/model_spectrum_tt.png "model, tt parameters (make model)"
 	$(PYTHON_EXE) layout/plot.py build/layout/int1.gds doc/int1_layout.png int1
+	signoff sim $(CONFIG) int1_loop --corner tt || test $$? -eq 1
+	$(PYTHON) -m suisigma.loop_gain $(LOOP_RUN) doc/int1_loop_gain.png
+	signoff sim $(CONFIG) int1_offset --corner tt || test $$? -eq 1
+	$(PYTHON) -m suisigma.offset_histogram $(OFFSET_RUN) doc/int1_offset_histogram.png
 
 # the first integrator drawn by Magic, then extracted
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -69,8 +82,23 @@ check: netlist-check test layout
 lock:
 	cp ../shared/lock/signoff/suisigma.limits.toml signoff/suisigma.limits.toml
 
-model decim:
-	@echo "make $@: not built yet"; exit 1
+# real-number model at tt: block runs at the corner, then Icarus; the tone's bitstream is measured
+MODEL_RUN := build/signoff/suisigma.sim.model/spec/model/tt
+model: netlist gds
+	signoff sim $(CONFIG) model --corner tt
+	mkdir -p build
+	cp $(MODEL_RUN)/tone/bitstream.txt build/model_tt.txt
+	cp $(MODEL_RUN)/parameters.json build/model_tt.json
+	$(PYTHON) -m suisigma.measure build/model_tt.txt
+
+# SNDR against input level from the model with the tt parameters that make model leaves, outside CI
+sweep: build/model_tt.json
+	$(PYTHON) -m suisigma.sweep build/model_tt.json doc/sndr_vs_level.csv doc/sndr_vs_level.png --title "model, tt parameters (make model), 2^16 clocks"
+
+# the decimator's Icarus bench, then its flow on sky130hd
+decim:
+	signoff sim $(CONFIG) decim_sim
+	signoff sim $(CONFIG) decim_flow
 
 clean:
 	rm -rf build

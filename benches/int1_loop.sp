@@ -85,5 +85,14 @@ if vecmax(tcmag) > 1
   let ugf_cm_mhz = ugf_cm_hz/1e6
   print ugf_cm_mhz pm_cm_deg
 end
+
+* both loops for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+let diff_db = db(ac2.t)
+let diff_deg = 180/pi*cph(ac2.t)
+let cm_db = db(tc)
+let cm_deg = 180/pi*cph(tc)
+wrdata loop.txt diff_db diff_deg cm_db cm_deg
 .endc
 .end

@@ -4,18 +4,118 @@ suisigma datasheet
 suisigma is a fully differential, 1-bit, second-order continuous-time
 delta-sigma modulator for the audio ADC of a codec chip on SKY130. It is
 clocked at 11.264 MHz and converts a 22 kHz band (OSR 256). Both
-integrators are active-RC on Nauta's inverter-only OTA, a StrongARM
+integrators are active-RC on Nauta's inverter-only OTA. A StrongARM
 comparator with an SR latch and a retiming latch takes the sign of the
 second integrator, and a resistor-switched NRZ DAC feeds the bit back to
-both integrators half a clock after each decision.
+both integrators half a clock after each decision. A sinc3 decimate-by-64
+filter (``sinc3_decim``) turns the bitstream into 20-bit words at 176 kHz,
+and a real-number SystemVerilog model (``suisigma_model``) carries each
+corner's block parameters into long runs.
 
-The first integrator is drawn (layout/int1.tcl), and every figure below
-that involves it comes from its extracted netlist (capacitance only). The
-second integrator, the comparator and the DAC are simulated as schematics
-with junction areas and estimated wire loads. The figures come from
-``signoff sim`` runs of each bench at each corner, which are the runs that
+The first integrator is drawn (layout/int1.tcl), and every bench that holds
+it simulates its extracted netlist (capacitance only). The second
+integrator, the comparator and the DAC are schematics with junction areas
+and estimated wire loads. Each figure below names its bench and view. The
+figures come from ``signoff sim`` runs of each bench at each corner, which
 ``signoff run signoff/suisigma.toml`` repeats in CI. Where a corner is not
 named, the figure is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
+Loop
+----
+
+With u the differential input and v = +1 while the bit is high, both in
+units of the 0.9 V differential full scale, the loop is
+
+::
+
+   x1 = -(w1/s) (u - v)
+   x2 = -(w2/s) (x1 + c v)
+   bit = 1 while x2 > 0 at the rising clock edge
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Set by
+   * - w1 T
+     - 0.10 (0.096 from the model bench at tt)
+     - R1 = Rd1 = 400 kohm, C1 = 2.2 pF
+   * - c
+     - 0.25
+     - R2 = 400 kohm, Rd2 = 1.6 Mohm
+   * - w2 T
+     - 0.37
+     - C2 = 0.6 pF
+   * - DAC
+     - NRZ, switched half a clock after the decision
+     - retiming latch on the falling edge
+
+Because the DAC is delayed by half a clock, c = 2.5 w1 T does not give the
+noise transfer function (1 - z^-1)^2. Its zeros stay at DC, so the in-band
+shaping is of second order. The README gives the NTF that is realised.
+
+Ports
+-----
+
+Modulator (cells/modulator.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - differential input around vcmi = 0.9 V, 0.9 V peak differential full scale
+   * - clk
+     - in
+     - 11.264 MHz, 50 % duty; the comparator decides at the rising edge and the DAC moves after the falling edge
+   * - vrefp, vrefn
+     - in
+     - DAC references, 1.35 V and 0.45 V
+   * - bit, bitb
+     - out
+     - bitstream on vdd, stable around each rising clock edge
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+
+Decimator (rtl/sinc3_decim.sv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - the modulator's clock
+   * - rst_n
+     - in
+     - synchronous reset, active low
+   * - bit_in
+     - in
+     - the modulator's bit, sampled at the rising edge; 1 counts as +1 and 0 as -1
+   * - dout[19:0]
+     - out
+     - signed word, +262144 for all ones and -262144 for all zeros once the window is full; holds between strobes
+   * - dout_valid
+     - out
+     - high for one clock after each new word
+
+After any rising edge with rst_n low, dout and dout_valid are 0. Counting
+the first edge with rst_n high as edge 0, dout_valid is high after the
+edges 63 + 64k. Word k is the sum of h[j] x[60 + 64k - j] over j = 0 to
+189, where h is the impulse response of (1 - z^-64)^3 / (1 - z^-1)^3 and
+x[i] is the bit sampled at edge i (0 before reset). The newest bit in a
+word was sampled 3 clocks before the edge that loads dout, words 0 to 2
+cover part of a window, and the group delay is 97.5 clocks (8.66 us).
+
+Model (model/suisigma_model.sv), ports clk, rst_n, inp and inn (real, in
+volts) and bit_out, which moves T_RETIME after each falling edge.
 
 Operating conditions
 --------------------
@@ -30,8 +130,7 @@ Operating conditions
    * - Temperature
      - 0 to 85 C
    * - Clock
-     - 11.264 MHz, 50 % duty; decision at the rising edge, DAC update after
-       the falling edge
+     - 11.264 MHz, 50 % duty
    * - References (vrefp, vrefn)
      - 1.35 V and 0.45 V, from outside
    * - Input common mode (vcmi)
@@ -42,99 +141,382 @@ Operating conditions
 Performance
 -----------
 
-In the View column, "int1 extracted" means that the first integrator is
-its extracted layout and the other blocks are schematics.
+Every row of the specification, as ``signoff run`` judges it. "int1
+extracted" means that the first integrator is its extracted layout and
+the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
+   * - Row
      - Limit
      - Result
-     - Condition
+     - Corner
      - View
-   * - SNDR, -6 dBFS tone at 4.1 kHz, 22 kHz band
+     - Bench
+   * - sndr (-6 dBFS, 22 kHz)
      - at least 72 dB
-     - 74.2 dB
-     - tt, 2^13 clocks after 512, Hann window
+     - 62.52 dB, not met; 65.10 dB at tt
+     - ff_hot
+     - model, int1 extracted
+     - model
+   * - sndr_stretch
+     - at least 80 dB
+     - 62.52 dB, not met
+     - ff_hot
+     - model, int1 extracted
+     - model
+   * - model_mean_agreement
+     - at most 0.015 FS
+     - 0.01 FS
+     - tt, ss_hot, ff_hot
+     - model and int1 extracted
+     - model
+   * - tone_sndr (-6 dBFS near 4 kHz)
+     - at least 72 dB
+     - 74.21 dB
+     - tt only
      - int1 extracted
-   * - DC mean error, +0.3 FS and -0.3 FS, 400 clocks
+     - modulator_tone
+   * - dc_mean_pos, dc_mean_neg
      - at most 0.02 FS
      - 0.01 FS
-     - ff_hot and ss_hot
+     - ff_hot, ss_hot
      - int1 extracted
-   * - Supply current
+     - modulator
+   * - int1_ota_cm
+     - at most 80 mV from VDD/2
+     - 78.35 mV
+     - ss_cold
+     - int1 extracted
+     - modulator
+   * - int2_ota_cm
+     - at most 80 mV from VDD/2
+     - 58.04 mV
+     - ff_hot
+     - int1 extracted
+     - modulator
+   * - idd
      - at most 1.4 mA
      - 0.796 mA
-     - tt; 0.444 mA at ss_cold, 1.23 mA at ff_hot
+     - tt only
      - int1 extracted
-   * - First integrator's supply current at rest
-     - at most 550 uA (own budget)
-     - 529.4 uA
-     - tt
-     - extracted
-   * - Start-up after a 1 us supply ramp
+     - modulator
+   * - startup
      - at most 50 clocks
-     - 35 clocks; 42 clocks on the worst of 30 mismatch samples
+     - 35 clocks
      - ss_cold
      - int1 extracted
-   * - OTA1 loaded DC gain
+     - startup
+   * - int1_ota_gain
      - at least 30 dB
-     - 31.1 dB
-     - ff_hot; 38.8 dB at tt
+     - 31.13 dB
+     - ff_hot
      - int1 extracted, loaded by the int2 schematic
-   * - OTA2 loaded DC gain
+     - ota_gain
+   * - int2_ota_gain
      - at least 30 dB
-     - 32.5 dB
-     - ff_hot; 40.4 dB at tt
+     - 32.45 dB
+     - ff_hot
      - schematic
-   * - OTA output common mode from VDD/2
-     - at most 80 mV
-     - 78.4 mV (OTA1), 58.0 mV (OTA2)
-     - ss_cold and ff_hot
-     - int1 extracted
-   * - Integrator phase margin
+     - ota_gain
+   * - int1_phase_margin
      - at least 60 deg
-     - 88.6 deg (int1), 89.5 deg (int2)
-     - tt; unity gain at 38.4 MHz (int1) and 36 MHz (int2)
-     - int1 extracted; int2 schematic
-   * - Stability margin of the Nauta load
+     - 88.6 deg
+     - tt
+     - int1 extracted
+     - int1_loop
+   * - int2_phase_margin
+     - at least 60 deg
+     - 89.5 deg
+     - tt
+     - schematic
+     - int2_loop
+   * - ota_stability
      - above 0 %
-     - 0.097 % (OTA1)
+     - 0.097 %
      - ss_cold
-     - extracted
-   * - Offset at the input, 3 sigma
+     - int1 extracted
+     - ota_gain
+   * - int1_offset (3 sigma, 30 samples)
      - at most 9 mV
      - 31.4 mV, not met
-     - tt, 30 mismatch samples
+     - tt
      - extracted
-   * - First integrator's in-band noise at the input, .noise
-     - at most 40 uV (own budget)
-     - 170.6 uV at tt, 229.3 uV at ff_hot, not met
-     - 20 Hz to 22 kHz
+     - int1_offset
+   * - int1_offset_stretch
+     - at most 5 mV
+     - 31.4 mV, not met
+     - tt
      - extracted
-   * - Recovery from 100 clocks at 1.2 FS
-     - at most 100 clocks (own budget)
+     - int1_offset
+   * - decim_failures
+     - 0
+     - 0
+     - once
+     - RTL, Icarus
+     - decim_sim
+   * - decim_checked
+     - at least 1000 words
+     - 1093 words
+     - once
+     - RTL, Icarus
+     - decim_sim
+   * - decim_setup_slack
+     - at least 0 ns
+     - 24.595 ns
+     - ss_100C_1v60
+     - routed, sky130hd
+     - decim_flow
+   * - decim_hold_slack
+     - at least 0 ns
+     - 0.211 ns
+     - ff_n40C_1v95
+     - routed, sky130hd
+     - decim_flow
+   * - decim_drc
+     - 0
+     - 0
+     - once
+     - routed GDS, KLayout
+     - decim_flow
+
+The project's own rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Corner
+     - View
+     - Bench
+   * - int1_noise_in_band (.noise, 20 Hz to 22 kHz)
+     - at most 40 uV
+     - 229.3 uV, not met; 170.6 uV at tt
+     - ff_hot
+     - extracted
+     - int1_noise
+   * - overload_recovery
+     - at most 100 clocks
      - 1 clock
-     - ss_hot, 0 at the other corners; the first 400-clock mean after the
-       step is within 0.02 FS, or nearly so
+     - ss_hot
      - int1 extracted
-   * - First integrator's area
-     - at most 11000 um2 (own budget)
-     - 10615 um2 (90.3 x 117.4 um)
-     - drawn cell
+     - overload
+   * - overload_recovery_mismatch
+     - at most 100 clocks, every sample
+     - 19 clocks
+     - ss_cold, 30 samples
+     - int1 extracted
+     - overload
+   * - startup_mismatch
+     - at most 50 clocks, every sample
+     - 42 clocks
+     - ss_cold, 30 samples
+     - int1 extracted
+     - startup
+   * - comparator and DAC rows
+     - see signoff/suisigma.toml
+     - every one met
+     - every corner
+     - schematic
+     - comparator, dac
+   * - int1_supply (signoff/int1.toml)
+     - at most 550 uA
+     - 529.4 uA
+     - tt only
+     - extracted
+     - int1_offset
+   * - int1_area (signoff/int1.toml)
+     - at most 11000 um2
+     - 10615 um2
+     -
      - layout
+     -
 
-The spectrum of the tt tone run (``make sim``, first integrator extracted)
-is shown in spectrum_tt.png.
+The SNDR row is held by the first integrator's input-referred noise. At
+-6 dBFS the signal is 318 mV rms, so 170.6 uV of in-band noise alone sets
+65.4 dB. The model without its noise gives 82.9 to 91.8 dB over the corners,
+which is the loop's own quantisation noise with each corner's gains,
+poles and coefficients.
 
-.. image:: spectrum_tt.png
+Model
+-----
 
-The in-band floor of that run lies near -85 dB per bin, well above the
-shaped quantisation noise of an ideal loop. Devices are silent in a
-transient run, so it holds the circuit's distortion and what remains of the
-simulator's own error. Thermal and flicker noise are not in this figure;
-they will enter through the model's SNDR rows.
+``suisigma_model`` integrates the loop equations with a fourth-order
+Runge-Kutta step of at most 4 ns, split at each DAC edge. Voltages are
+differential. Each integrator obeys
+
+::
+
+   d(vsum - x)/dt + cp dvsum/dt = g (u - vsum) + gd (vdac - vsum)
+   dy/dt = wp (-a0 vsum - y),   dx/dt = wq (y - x)
+
+The comparator decides on the sign of x2 at each rising edge, with a
+decision time td = TD0 + TAU ln(1 V / |x2|). A decision not reached within
+half a clock is lost, and the latch holds. The DAC takes the decision
+T_RETIME after the falling edge, at the levels VD1_HIGH/LOW and
+VD2_HIGH/LOW. The input-referred noise of the first integrator is added at
+its input as a line at every multiple of fs/2^16 up to 22 kHz, of equal
+power and seeded random phase, so that a 2^16-clock record holds exactly
+the in-band level that .noise gives. ngspice's devices are silent in
+transient and it has no periodic noise analysis, so this noise is an
+estimate from .noise, and the bench says so. The first OTA is not chopped
+(CHOP_DIV = 0). A chopper would multiply the offset and noise terms by a
+square wave at fs/CHOP_DIV.
+
+The ``model`` bench runs at each corner. It lists int1, int2, the
+comparator and the DAC in ``cell``, writes its own decks around
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST (benches/model), and runs them in its
+run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Gives
+   * - integrators.sp (op and AC at 1 Hz, 50 kHz and fs)
+     - g, gd and cp by least squares on the capacitor current; a0 from the
+       OTA's gain -x/vsum at 1 Hz; wp and wq from its gain at 50 kHz and fs;
+       the offsets from the summing nodes; the DAC levels with the bit forced
+   * - comparator.sp (8 decisions, 100 mV to 0.1 mV)
+     - TD0 and TAU by least squares; T_RETIME, the DAC edge after the
+       falling clock
+   * - noise.sp (.noise of int1, 20 Hz to 22 kHz)
+     - the input-referred noise
+   * - benches/modulator.sp (transistors, +0.3 and -0.3 FS)
+     - the 400-clock means after 50 clocks from reset
+   * - the model at +0.3 and -0.3 FS, noiseless, from the same reset
+     - mean_agree, the larger difference
+   * - the model, tone at bin 6 (1031 Hz), -6 dBFS, 2^16 clocks after 4096
+     - sndr_db (Blackman-Harris, 22 kHz) with the noise, and
+       sndr_noiseless_db
+
+In the integrator runs, 400 kohm from each int2 output back to its summing
+node holds that node at a virtual ground, as the running loop does in the
+band. R2 then loads OTA1 as in the modulator, and OTA1's gain is flat to
+past the band. The ``ota_gain`` bench closes int2 at DC with an inductor
+instead, so R2 is partly bootstrapped there and OTA1 reads about 2.5 dB
+higher (38.8 dB against 36.3 dB at tt, 31.1 dB against 30.1 dB at ff_hot).
+
+Block parameters from the model bench (``signoff sim signoff/suisigma.toml
+model``, int1 extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA1 gain
+     - OTA2 gain
+     - w1 T
+     - w2 T
+     - c
+     - noise
+     - TD0, TAU
+     - DAC edge
+     - sndr
+     - noiseless
+   * - tt
+     - 36.28 dB
+     - 40.38 dB
+     - 0.0957
+     - 0.368
+     - 0.252
+     - 170.6 uV
+     - 0.63, 0.047 ns
+     - 0.55 ns
+     - 65.10 dB
+     - 88.85 dB
+   * - ss_cold
+     - 40.77 dB
+     - 48.70 dB
+     - 0.0783
+     - 0.300
+     - 0.252
+     - 124.9 uV
+     - 0.79, 0.084 ns
+     - 0.71 ns
+     - 67.78 dB
+     - 91.84 dB
+   * - ss_hot
+     - 36.00 dB
+     - 40.38 dB
+     - 0.0749
+     - 0.287
+     - 0.252
+     - 166.8 uV
+     - 0.86, 0.066 ns
+     - 0.68 ns
+     - 65.23 dB
+     - 89.84 dB
+   * - ff_cold
+     - 35.19 dB
+     - 38.55 dB
+     - 0.1241
+     - 0.480
+     - 0.252
+     - 187.1 uV
+     - 0.48, 0.033 ns
+     - 0.46 ns
+     - 64.26 dB
+     - 86.11 dB
+   * - ff_hot
+     - 30.05 dB
+     - 32.45 dB
+     - 0.1189
+     - 0.460
+     - 0.252
+     - 229.3 uV
+     - 0.50, 0.036 ns
+     - 0.45 ns
+     - 62.52 dB
+     - 82.94 dB
+
+The plots below come from the model at tt. The spectrum is the tone run
+of ``make model`` (doc/model_spectrum_tt.png, made by ``make plots`` with
+suisigma/plot.py), and the SNDR against input level is ``make sweep``
+(doc/sndr_vs_level.png, made by suisigma/sweep.py from the parameters
+that ``make model`` leaves).
+
+.. image:: model_spectrum_tt.png
+
+.. image:: sndr_vs_level.png
+
+The model does not hold the OTAs' nonlinearity, their output swing, the
+comparator's offset or the distributed capacitance of the poly resistors.
+That capacitance shows at fs in the DAC path into int2, where the fitted
+integrator misses the measured response. The 400-clock means still agree
+within 0.01 FS at every corner, two counts in 400.
+
+Decimator
+---------
+
+``sinc3_decim`` maps the bit to +1 or -1, accumulates it in three 20-bit
+wrapping integrators at fs, and strobes three combs of differential delay
+1 every 64 clocks. Wrap-around is exact because every result of the combs
+fits in 20 signed bits.
+
+The testbench (tb/sinc3_decim_tb.sv) drives ``suisigma_model`` at its
+nominal parameters with a 1 kHz tone at -6 dBFS and feeds its bit to the
+decimator. An independent reference in the testbench convolves the bits
+with the 190 taps of the sinc3 response and checks every word, the strobe's
+timing and that dout holds between strobes. Any X or Z on an output after
+reset counts as a failure. rst_n is asserted again for 5 clocks after
+clock 30015, the outputs must read 0 and the reference restarts. The
+testbench stops with an error if the words do not swing to between 0.4
+and 0.6 of full scale, so a dead bitstream never passes. ``decim_sim``
+runs it with Icarus and prints the failures and the words checked.
+
+``decim_flow`` runs the stock OpenROAD flow on sky130hd (flow/config.mk):
+88.78 ns clock, derate 0.95 early and 1.05 late, CORNERS = slow fast with
+ss_100C_1v60 and ff_n40C_1v95 repaired together, and a hold margin of
+0.1 ns. The SDC is read again after the clock tree, so the port delays
+follow its latency. bit_in arrives between 0.5 T and 0.6 T, after the
+falling edge. Slack is read after routing, one Liberty corner loaded at a
+time with the flow's RC, and DRC is the flow's KLayout step. The block has
+958 cells. The worst setup path is bit_in into the first integrator's
+carry chain.
 
 First integrator layout
 -----------------------
@@ -145,8 +527,8 @@ sits in two rows between the rails, with INV1/2 in ABBA rows on the
 cell's axis and every load pmos pair interleaved about it. The 16 resistor
 segments stand in a bank on the left, interdigitated so that R1 and Rd1 of
 both halves share one centroid. The two C1 columns stand side by side
-above the OTA. The plot below is made by ``make plots`` with
-layout/plot.py from build/layout/int1.gds.
+above the OTA. The plot is made by ``make plots`` with layout/plot.py from
+build/layout/int1.gds.
 
 .. image:: int1_layout.png
 
@@ -171,6 +553,26 @@ layout/plot.py from build/layout/int1.gds.
    * - vdd, vss
      - metal 1 rails
      - supply and substrate
+
+The loop gain and phase of the first integrator at tt, extracted, broken
+at otap/otan (``int1_loop`` bench, plotted by ``make plots`` with
+suisigma/loop_gain.py), cross unity at 38.45 MHz with 88.6 degrees of
+margin. The common-mode loop peaks at -13.6 dB and has no crossing.
+
+.. image:: int1_loop_gain.png
+
+The offsets of the 30 mismatch samples at tt (``int1_offset`` bench,
+extracted, plotted by suisigma/offset_histogram.py) have a mean of
+-0.37 mV and a sigma of 10.58 mV.
+
+.. image:: int1_offset_histogram.png
+
+The spectrum of the transistor tone run at tt (``make sim``, int1
+extracted) is spectrum_tt.png. Devices are silent in transient, so its
+floor holds the circuit's distortion and the simulator's own error, not
+its noise.
+
+.. image:: spectrum_tt.png
 
 Changes from the first-order design
 -----------------------------------
@@ -199,8 +601,7 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - 100 kohm, 8 pF
      - int1: 400 kohm, 2.2 pF; int2: 400 kohm and 1.6 Mohm, 0.6 pF
      - w1 T = 0.1 keeps the first integrator's swing, and the Nauta OTA's
-       nonlinearity over it, small; c = 0.25 = 2.5 w1 T, whose noise
-       transfer function the README states
+       nonlinearity over it, small; c = 0.25 = 2.5 w1 T
    * - Input range
      - 0.6 to 1.2 V
      - 0.9 V +- 0.45 V on each input (0.9 V peak differential)
@@ -219,21 +620,26 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - unchanged
    * - SNR
      - 69 dB ideal, 60.5 dB measured
-     - 74.2 dB SNDR at tt, first integrator extracted
-     - see above
+     - 74.2 dB SNDR on transistors at tt (noiseless), 65.1 dB from the
+       model with the .noise estimate at tt
+     - the first OTA's flicker noise holds the model's figure
    * - Quantiser
      - comparator driving the DAC
      - StrongARM, SR latch and retiming latch
      - the DAC edges must not move with the decision time
+   * - Output
+     - bitstream
+     - bitstream and a sinc3 decimate-by-64 filter
+     - 20-bit words at 176 kHz for the codec's digital filter
 
 The first OTA is not chopped. A chopper at fs/2 around it took the offset
-to 0.36 mV, but the chop edges left the integrator an effective DC gain of
-18 to 20 dB and the tone's SNDR at 70.2 dB at best, so the landed OTA was
-kept (doc/design_notes.rst).
+to 0.36 mV and the in-band noise to about 25 uV, but the chop edges left
+the integrator an effective DC gain of 18 to 20 dB and the tone's SNDR at
+70.2 dB at best, so the landed OTA was kept (doc/design_notes.rst).
 
-Not yet built
--------------
+Open items
+----------
 
-The real-number SystemVerilog model, the sinc3 decimator and the planted
-faults of the model and the logic are not built yet, and the offset and
-noise rows are not met. The list of open items is signoff/pending.
+The SNDR row and its stretch, the offset row and its stretch and the
+project's noise budget are not met. Each stands in signoff/pending with
+its best figure and the attempts made.

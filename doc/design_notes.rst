@@ -257,6 +257,74 @@ DAC leg skew at ss_hot
    their rise and fall differed by 0.363 ns at ss_hot. Equal legs for d1 and
    d2 and two-stage buffers bring the worst skew to 0.08 ns.
 
+Model
+-----
+
+Second integrator following at low frequency
+   The first cut of the model's integrator runs chained int1 into int2 as
+   the ``ota_gain`` bench does, with inductors closing both integrators at
+   DC only. Below about 8 kHz int2 then follows its input, so R2 is
+   bootstrapped and OTA1 saw a lighter load than in the running loop. Its
+   gain read 87 at 1 Hz and fell through a doublet to 64 at 50 kHz, which a
+   pole-only OTA could not fit. In the running loop int2's summing node is a
+   virtual ground across the band, so the runs now hold it there with
+   400 kohm from each int2 output back to its summing node, and OTA1 reads
+   65 (36.3 dB at tt) from 1 Hz to past the band. The ``ota_gain`` bench
+   keeps its own arrangement and reads 38.8 dB at tt for the same OTA.
+
+One pole was not enough
+   A single-pole OTA fitted at 1 Hz and at fs missed the measured phase at
+   fs by 19 degrees on OTA1. The OTA now has two real poles, taken from the
+   gain and phase at fs: 370 kHz and 32 MHz for OTA1 at tt. The fit must
+   then reproduce the measured gain at 50 kHz within 5 %.
+
+Summing node capacitance
+   With g and gd alone fitted to the capacitor current, c = gd/g read 0.194
+   at ss_cold against 0.252 at the other corners, and the fitted
+   integrator missed its measured response at fs by 23 %. The current into
+   the summing node's own capacitance (the OTA's input) was missing from
+   the fit. It is now a third unknown, cp as a share of C (0.36 to 0.46 for
+   int1, 0.64 to 0.72 for int2), c reads 0.252 at every corner, and the
+   first integrator's response at fs is met within 5 %. The DAC path into
+   int2 still misses its response at fs, because Rd2's distributed
+   capacitance is not in the model.
+
+White noise held per clock
+   The first noise source drew a Gaussian sample each clock. With seed 1 the
+   2^16-clock record held 2 dB less than its level in the band, so the SNDR
+   depended on the seed by about that much. The noise is now a line at every
+   multiple of fs/2^16 up to 22 kHz, of equal power and seeded random phase,
+   which holds the .noise level in the band exactly.
+
+Comparator run with inductors
+   The comparator's run first loaded the DAC with integrators closed by
+   1e12 H inductors, and the transient stopped at t = 0 with a time step too
+   small. The integrators now run open, since the run lasts only 8 clocks.
+
+Input read at the clock edge
+   The model reads its input at each rising edge. When the harness set the
+   input in a separate process on the same edge, the order of the two was not
+   defined. The harness now sets the input in the process that moves the
+   clock, just before each edge.
+
+Decimator
+---------
+
+Unknown check on a concatenation
+   In Icarus 13, ``$isunknown({dout, dout_valid})`` returned 1 although
+   neither signal held X or Z, so the testbench took the unknown branch and
+   skipped every word check. It now calls ``$isunknown`` on each signal.
+
+One wrong word counted 64 times
+   The first testbench compared ``dout`` between strobes with the
+   reference's last word, so one wrong word added a failure on each of the
+   next 63 clocks. ``dout`` is now compared with its own value at the last
+   strobe, and a wrong word counts once.
+
+Array copy refused
+   Icarus 13 refused a whole-array copy between unpacked int arrays, so the
+   reference's taps are copied element by element.
+
 Benches
 -------
 

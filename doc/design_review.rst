@@ -84,17 +84,19 @@ that its row states.
      - A retiming latch, transparent while the clock is low, follows the SR
        latch, so the DAC switches a fixed half period after each decision.
        The second integrator's DAC weight was retuned for that delay
-       (c = 2.5 w1 T, now 0.25). The model will take the measured delay against x2.
+       (c = 2.5 w1 T, now 0.25). The model takes the measured decision time
+       against x2 and the DAC edge after the falling clock at each corner.
      - ``comparator`` (retiming delay against input amplitude),
-       ``modulator_tone``
+       ``modulator_tone``, ``model`` at all five corners
    * - 9
      - Rows that must hold on the extracted first integrator are judged on
        its schematic while the configuration is of kind models only.
      - high
-     - Not built yet. The first integrator gets a layout and a
-       configuration of kind analog. Until then each such row shows its
-       schematic item on the pending list.
-     - pending list (layout)
+     - The first integrator is drawn and has a configuration of kind
+       analog, signoff/int1.toml, and every bench that holds it simulates
+       its extraction.
+     - ``signoff run signoff/int1.toml`` (DRC, LVS, extraction), every
+       bench of signoff/suisigma.toml
    * - 10
      - The offset referred through the noise gain reports the OTA's own
        offset, while the modulator input sees Vos (1 + R1/Rd1), twice as
@@ -150,8 +152,11 @@ was tried and dropped.
        SNDR to 65.4 dB.
      - high
      - Chopping (dropped, case 17). Five times the nmos area gave 52 uVrms
-       but missed the common-mode row. Open, with its own row.
-     - ``int1_noise`` at all five corners, row int1_noise_in_band
+       but missed the common-mode row. Open, with its own row. The model
+       carries the noise into the SNDR row, which it holds at 62.5 to
+       67.8 dB.
+     - ``int1_noise`` at all five corners, row int1_noise_in_band;
+       ``model`` at all five corners, row sndr
    * - 14
      - The stability inequality is negative in 13 of 30 mismatch samples
        at ss_cold (-0.32 % to +0.51 %, nominal 0.108 %).

@@ -1,0 +1,213 @@
+`timescale 1ns / 1fs
+
+// Voltages are differential, in volts, and times in seconds. Both integrators
+// invert:
+//   d(vsum - x)/dt + cp dvsum/dt = g (u - vsum) + gd (vdac - vsum)
+//                                    currents into C and the summing node
+//   dy/dt = wp (-a0 vsum - y),  dx/dt = wq (y - x)       two-pole OTA
+// The comparator decides on the sign of x2 at each rising edge, and the
+// retimed DAC follows half a clock later.
+module suisigma_model #(
+  // first integrator
+  parameter real G1 = 1.136e6,
+  parameter real GD1 = 1.136e6,
+  parameter real A1 = 65.0,
+  parameter real WP1 = 2.3e6,
+  parameter real WQ1 = 2.0e8,
+  parameter real CP1 = 0.0,
+  parameter real VOS1 = 0.0,
+
+  // second integrator
+  parameter real G2 = 4.17e6,
+  parameter real GD2 = 1.04e6,
+  parameter real A2 = 104.0,
+  parameter real WP2 = 1.9e6,
+  parameter real WQ2 = 3.6e8,
+  parameter real CP2 = 0.0,
+  parameter real VOS2 = 0.0,
+
+  // dac legs, differential, with the bit high and low
+  parameter real VD1_HIGH = -0.9,
+  parameter real VD1_LOW = 0.9,
+  parameter real VD2_HIGH = 0.9,
+  parameter real VD2_LOW = -0.9,
+
+  // comparator: td = TD0 + TAU ln(1 V / |x2|), and the retimed edge after the falling clock
+  parameter real TD0 = 0.35e-9,
+  parameter real TAU = 0.1e-9,
+  parameter real T_RETIME = 0.3e-9,
+
+  // input-referred noise of the first integrator, rms in the band
+  parameter real NOISE_RMS = 0.0,
+  parameter real BAND = 22.0e3,
+  parameter real FS = 11.264e6,
+  parameter integer NOISE_PERIOD = 65536,
+  parameter integer SEED = 1,
+
+  // 0: the first OTA is not chopped; else it is chopped at FS / CHOP_DIV
+  parameter integer CHOP_DIV = 0,
+
+  parameter real MAX_STEP = 4.0e-9
+) (
+  input logic clk,
+  input logic rst_n,
+  input real inp,
+  input real inn,
+  output logic bit_out
+);
+
+  // vsum1, y1, x1, vsum2, y2, x2
+  real state [0:5];
+  real probe [0:5];
+  real rate [0:5];
+  real k1 [0:5];
+  real k2 [0:5];
+  real k3 [0:5];
+  real k4 [0:5];
+  real vd1, vd2;
+  real u_last, t_last, t_switch;
+  real noise_now, noise_amplitude;
+  localparam integer NOISE_LINES = $rtoi(BAND * NOISE_PERIOD / FS);
+  real noise_phase [1:NOISE_LINES];
+  logic decision, pending;
+  integer seed, clocks;
+  localparam real PI = 3.14159265358979323846;
+
+  // The noise is a line at every multiple of FS / NOISE_PERIOD up to BAND,
+  // of equal power and seeded random phase, so every record of NOISE_PERIOD
+  // clocks holds exactly NOISE_RMS in the band. White noise drawn afresh would
+  // put a spread of about 1 dB on the band's share in a 2^16-clock record.
+  initial begin
+    integer line;
+    seed = SEED;
+    noise_amplitude = NOISE_RMS * $sqrt(2.0 / NOISE_LINES);
+    for (line = 1; line <= NOISE_LINES; line = line + 1)
+      noise_phase[line] = 2.0 * PI * ($unsigned($random(seed)) % 1000000) / 1.0e6;
+  end
+
+  function automatic real noise_at(input integer clock);
+    integer line;
+    real sum;
+    sum = 0.0;
+    if (NOISE_RMS == 0.0)
+      return 0.0;
+    for (line = 1; line <= NOISE_LINES; line = line + 1)
+      sum = sum + $cos(2.0 * PI * line * (clock % NOISE_PERIOD) / NOISE_PERIOD + noise_phase[line]);
+    return noise_amplitude * sum;
+  endfunction
+
+  function automatic real level1(input logic b);
+    return b ? VD1_HIGH : VD1_LOW;
+  endfunction
+
+  function automatic real level2(input logic b);
+    return b ? VD2_HIGH : VD2_LOW;
+  endfunction
+
+  function automatic real chop(input integer clock);
+    if (CHOP_DIV == 0)
+      return 1.0;
+    return ((clock / (CHOP_DIV / 2)) % 2) ? -1.0 : 1.0;
+  endfunction
+
+  // loop equations, at probe[]
+  task automatic slopes(input real u);
+    rate[1] = WP1 * (-A1 * probe[0] - probe[1]);
+    rate[2] = WQ1 * (probe[1] - probe[2]);
+    rate[0] = (rate[2] + G1 * (u - probe[0]) + GD1 * (vd1 - probe[0])) / (1.0 + CP1);
+    rate[4] = WP2 * (-A2 * probe[3] - probe[4]);
+    rate[5] = WQ2 * (probe[4] - probe[5]);
+    rate[3] = (rate[5] + G2 * (probe[2] + VOS2 - probe[3]) + GD2 * (vd2 - probe[3])) / (1.0 + CP2);
+  endtask
+
+  // fourth-order Runge-Kutta over one step, input linear across it
+  task automatic step(input real h, input real ua, input real ub);
+    integer i;
+    for (i = 0; i < 6; i = i + 1) probe[i] = state[i];
+    slopes(ua);
+    for (i = 0; i < 6; i = i + 1) begin k1[i] = rate[i]; probe[i] = state[i] + 0.5 * h * k1[i]; end
+    slopes(0.5 * (ua + ub));
+    for (i = 0; i < 6; i = i + 1) begin k2[i] = rate[i]; probe[i] = state[i] + 0.5 * h * k2[i]; end
+    slopes(0.5 * (ua + ub));
+    for (i = 0; i < 6; i = i + 1) begin k3[i] = rate[i]; probe[i] = state[i] + h * k3[i]; end
+    slopes(ub);
+    for (i = 0; i < 6; i = i + 1) begin
+      k4[i] = rate[i];
+      state[i] = state[i] + h / 6.0 * (k1[i] + 2.0 * k2[i] + 2.0 * k3[i] + k4[i]);
+    end
+  endtask
+
+  // integrate from ta to tb with the dac held, the input going from ua to ub
+  task automatic advance(input real ta, input real tb, input real ua, input real ub);
+    integer n, i;
+    real h;
+    if (tb <= ta)
+      return;
+    n = $rtoi((tb - ta) / MAX_STEP) + 1;
+    h = (tb - ta) / n;
+    for (i = 0; i < n; i = i + 1)
+      step(h, ua + (ub - ua) * i / n, ua + (ub - ua) * (i + 1) / n);
+  endtask
+
+  function automatic real comparator_delay(input real v);
+    real magnitude;
+    magnitude = (v < 0.0) ? -v : v;
+    if (magnitude < 1.0e-30)
+      magnitude = 1.0e-30;
+    return TD0 + TAU * $ln(1.0 / magnitude);
+  endfunction
+
+  // input seen by the first integrator at this instant
+  function automatic real input_now();
+    return inp - inn + chop(clocks) * (VOS1 + noise_now);
+  endfunction
+
+  always @(posedge clk) begin
+    real now, u_now, u_switch, td;
+    now = $realtime * 1.0e-9;
+    if (!rst_n) begin
+      for (int i = 0; i < 6; i = i + 1) state[i] = 0.0;
+      decision = 1'b0;
+      pending = 1'b0;
+      bit_out <= 1'b0;
+      vd1 = level1(1'b0);
+      vd2 = level2(1'b0);
+      clocks = 0;
+      noise_now = 0.0;
+      u_last = input_now();
+      t_last = now;
+    end else begin
+      // the clock just ended, split at the dac edge
+      u_now = input_now();
+      if (pending && t_switch < now) begin
+        u_switch = u_last + (u_now - u_last) * (t_switch - t_last) / (now - t_last);
+        advance(t_last, t_switch, u_last, u_switch);
+        vd1 = level1(decision);
+        vd2 = level2(decision);
+        advance(t_switch, now, u_switch, u_now);
+        pending = 1'b0;
+      end else begin
+        advance(t_last, now, u_last, u_now);
+      end
+
+      // a decision not reached by the falling edge is lost, and the latch holds
+      td = comparator_delay(state[5]);
+      if (td < 0.5 / FS)
+        decision = state[5] > 0.0;
+
+      clocks = clocks + 1;
+      noise_now = noise_at(clocks);
+      u_last = input_now();
+      t_last = now;
+    end
+  end
+
+  always @(negedge clk) begin
+    if (rst_n) begin
+      t_switch = $realtime * 1.0e-9 + T_RETIME;
+      pending = 1'b1;
+      bit_out <= #(T_RETIME * 1.0e9) decision;
+    end
+  end
+
+endmodule

@@ -1,0 +1,383 @@
+import cmath
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .bitstream import FS, levels, mean, read_bitstream
+from .post import PostError, modulator, read_params
+from .spectrum import MODEL, sndr
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+SOURCES = [ROOT / "model" / "suisigma_model.sv", ROOT / "model" / "model_run.sv"]
+
+# frequencies of the integrator runs: the dc gain, the band, the clock
+FREQUENCIES = (1.0, 50e3, 11.264e6)
+
+# largest share by which the fitted OTA may miss its measured gain at any frequency
+GAIN_TOLERANCE = 0.10
+
+# outputs and summing nodes of the integrator runs
+RESPONSES = ("x1u", "s1u", "x1a", "s1a", "x2b", "s2b", "x2c", "s2c")
+
+# comparator runs: 100 mV down to 0.1 mV, each of either sign
+AMPLITUDES = (0.1, 0.01, 1e-3, 1e-4)
+
+# coherent tone nearest 1 kHz over the 2^16-clock record
+TONE_BIN = 6
+TONE_HZ = TONE_BIN * FS / MODEL.length
+TONE_AMPLITUDE = 0.5
+DC_LEVEL = 0.3
+DC_SETTLE = 50
+DC_COUNT = 400
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Integrator:
+    g: float
+    gd: float
+    a0: float
+    wp: float
+    wq: float = math.inf
+    cp: float = 0.0
+    vos: float = 0.0
+
+    @property
+    def gain_db(self):
+        return 20.0 * math.log10(self.a0)
+
+    @property
+    def gbw_hz(self):
+        return self.a0 * self.wp / (2.0 * math.pi)
+
+
+@dataclass(frozen=True)
+class Parameters:
+    int1: Integrator
+    int2: Integrator
+    vd1_high: float
+    vd1_low: float
+    vd2_high: float
+    vd2_low: float
+    td0: float
+    tau: float
+    t_retime: float
+    noise_rms: float
+    chop_div: int = 0
+
+    def defines(self, noise=True):
+        values = {
+            "G1": self.int1.g, "GD1": self.int1.gd, "A1": self.int1.a0, "WP1": self.int1.wp, "WQ1": self.int1.wq,
+            "CP1": self.int1.cp, "VOS1": self.int1.vos,
+            "G2": self.int2.g, "GD2": self.int2.gd, "A2": self.int2.a0, "WP2": self.int2.wp, "WQ2": self.int2.wq,
+            "CP2": self.int2.cp, "VOS2": self.int2.vos,
+            "VD1_HIGH": self.vd1_high, "VD1_LOW": self.vd1_low, "VD2_HIGH": self.vd2_high, "VD2_LOW": self.vd2_low,
+            "TD0": self.td0, "TAU": self.tau, "T_RETIME": self.t_retime,
+            "NOISE_RMS": self.noise_rms if noise else 0.0,
+        }
+        # an absent second pole goes to the model as a very high one
+        values = {name: min(value, 1e15) for name, value in values.items()}
+        return {name: f"{value:.9e}" for name, value in values.items()} | {"CHOP_DIV": str(self.chop_div)}
+
+
+@dataclass(frozen=True)
+class Drive:
+    """One ac run of an integrator: its input, dac port, summing node and output, differential."""
+    frequency: float
+    input: complex
+    dac: complex
+    vsum: complex
+    output: complex
+
+
+def load_parameters(path):
+    """Parameters as the model bench wrote them to parameters.json."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        return Parameters(**(data | {"int1": Integrator(**data["int1"]), "int2": Integrator(**data["int2"])}))
+    except (OSError, ValueError, TypeError, KeyError) as error:
+        raise ModelError(f"{path}: cannot read the model's parameters: {error}") from None
+
+
+def integrator_drive(parameters, frequency, input=0.0, dac=0.0):
+    """The nodes of the model's integrator under a given drive, for the extraction's tests."""
+    s = 2j * math.pi * frequency
+    p = parameters
+    gain = p.a0 / ((1.0 + s / p.wp) * (1.0 + s / p.wq))
+    # s (vsum - x) + s cp vsum = g (u - vsum) + gd (d - vsum), with x = -gain vsum
+    vsum = (p.g * input + p.gd * dac) / (s * (1.0 + gain + p.cp) + p.g + p.gd)
+    return Drive(frequency, complex(input), complex(dac), vsum, -gain * vsum)
+
+
+def extract_integrator(runs, vsum_dc=0.0):
+    """g, gd, a0 and wp of an integrator from its ac runs.
+
+    The capacitor's current gives g, gd and the summing node's own
+    capacitance cp (as a share of C) by least squares over the runs in the
+    band. The OTA's gain -x/vsum at the lowest frequency gives a0, and
+    its gain in the band and at the top gives two real poles, wp and wq, with
+    a0/A = (1 + s/wp)(1 + s/wq). Every run must then agree with the fitted OTA.
+    """
+    runs = list(runs)
+    if len(runs) < 3:
+        raise ModelError(f"an integrator needs at least three ac runs, not {len(runs)}")
+    for run in runs:
+        values = (run.input, run.dac, run.vsum, run.output)
+        if not all(cmath.isfinite(complex(value)) for value in values) or run.vsum == 0 or run.frequency <= 0:
+            raise ModelError(f"an integrator's ac run at {run.frequency:g} Hz is not usable: {values}")
+
+    low = min(run.frequency for run in runs)
+    high = max(run.frequency for run in runs)
+    band = [run for run in runs if low < run.frequency < high]
+    if not band:
+        raise ModelError("an integrator needs an ac run between its lowest and highest frequency")
+
+    # capacitor current: s (vsum - x) = g (u - vsum) + gd (d - vsum) - s cp vsum
+    rows, right = [], []
+    for run in band:
+        s = 2j * math.pi * run.frequency
+        coefficients = (run.input - run.vsum, run.dac - run.vsum, -s * run.vsum)
+        current = s * (run.vsum - run.output)
+        rows += [[c.real for c in coefficients], [c.imag for c in coefficients]]
+        right += [current.real, current.imag]
+    (g, gd, cp), *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
+
+    # OTA gain -x/vsum: a0 at the lowest frequency, then a0/A - 1 = s (1/wp + 1/wq) + s^2/(wp wq),
+    # linear in the sum and product of the inverse poles, by least squares over the other runs,
+    # each weighted by 1/|a0/A| so that the band counts as much as the top
+    gains = [(run.frequency, -run.output / run.vsum) for run in runs]
+    a0 = float(np.mean([gain.real for frequency, gain in gains if frequency == low]))
+    if not a0 > 1:
+        raise ModelError(f"the OTA's low-frequency gain is {a0:.4g}")
+    rows, right = [], []
+    for frequency, gain in gains:
+        if frequency == low:
+            continue
+        s = 2j * math.pi * frequency
+        ratio = a0 / gain
+        weight = 1.0 / abs(ratio)
+        rows += [[weight * s.imag, 0.0], [0.0, weight * (s * s).real]]
+        right += [weight * (ratio - 1).imag, weight * (ratio - 1).real]
+    (total, product), *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
+    if product <= 0:
+        inverse = (total, 0.0)
+    else:
+        discriminant = total**2 - 4 * product
+        if discriminant < 0:
+            raise ModelError(f"the OTA's gain needs complex poles: 1/wp + 1/wq = {total:.4g} s, 1/(wp wq) = {product:.4g} s^2")
+        inverse = ((total + math.sqrt(discriminant)) / 2, (total - math.sqrt(discriminant)) / 2)
+    if not (g > 0 and gd > 0 and cp > -0.01):
+        raise ModelError(f"the integrator does not invert from both its input and its dac port (g = {g:.4g}, gd = {gd:.4g} rad/s, cp = {cp:.4g})")
+    if not inverse[0] > 0 or inverse[1] < 0:
+        raise ModelError(f"the OTA's gain has no real poles in the left half-plane: 1/wp + 1/wq = {total:.4g} s")
+
+    found = Integrator(g=float(g), gd=float(gd), a0=a0, cp=max(float(cp), 0.0), wp=1.0 / inverse[0],
+                       wq=1.0 / inverse[1] if inverse[1] > 0 else math.inf, vos=-vsum_dc * (1.0 + gd / g))
+    for run in runs:
+        s = 2j * math.pi * run.frequency
+        model = a0 / ((1 + s / found.wp) * (1 + s / found.wq))
+        measured = -run.output / run.vsum
+        if abs(model - measured) > GAIN_TOLERANCE * abs(measured):
+            raise ModelError(f"the fitted OTA gives {model:.4g} at {run.frequency:g} Hz against {measured:.4g} from the runs")
+    return found
+
+
+def fit_comparator(amplitudes, delays):
+    """TD0 and TAU of td = TD0 + TAU ln(1 V / |x2|), by least squares."""
+    x = np.log(1.0 / np.asarray(amplitudes, float))
+    y = np.asarray(delays, float)
+    if x.size < 2 or x.size != y.size or not np.isfinite(y).all() or (y <= 0).any():
+        raise ModelError(f"comparator delays {y.tolist()} at {list(amplitudes)} V cannot be fitted")
+    tau, td0 = np.polyfit(x, y, 1)
+    if tau <= 0:
+        raise ModelError(f"the comparator's delay does not grow as its input falls: {y.tolist()} s")
+    return float(td0), float(tau)
+
+
+def worst_difference(model_means, transistor_means):
+    if len(model_means) != len(transistor_means) or not model_means:
+        raise ModelError("the model and the transistors must give a mean for each dc level")
+    return max(abs(m - t) for m, t in zip(model_means, transistor_means))
+
+
+def complex_point(values, name, point):
+    return complex(values[f"{name}_re{point}"], values[f"{name}_im{point}"])
+
+
+def block_parameters(folder, chop_div=0):
+    folder = Path(folder)
+    names = ["vsum1", "vsum2", "vd1_high", "vd1_low", "vd2_high", "vd2_low"]
+    names += [f"{name}_{part}{point}" for name in RESPONSES for part in ("re", "im") for point in range(3)]
+    try:
+        blocks = read_params(folder / "integrators.txt", names)
+        count = len(AMPLITUDES)
+        comparator = read_params(folder / "comparator.txt", ["supply"] + [f"{name}{k}" for k in range(2 * count) for name in ("delay", "dac_delay", "sr")])
+        noise = read_params(folder / "noise.txt", ["noise_rms"])
+    except PostError as error:
+        raise ModelError(str(error)) from None
+
+    # each integrator driven at its input (u, b) and at its dac port (a, c)
+    int1_runs, int2_runs = [], []
+    for k, frequency in enumerate(FREQUENCIES):
+        point = {name: complex_point(blocks, name, k) for name in RESPONSES}
+        int1_runs += [Drive(frequency, 1.0, 0.0, point["s1u"], point["x1u"]), Drive(frequency, 0.0, 1.0, point["s1a"], point["x1a"])]
+        int2_runs += [Drive(frequency, 1.0, 0.0, point["s2b"], point["x2b"]), Drive(frequency, 0.0, 1.0, point["s2c"], point["x2c"])]
+    int1 = extract_integrator(int1_runs, blocks["vsum1"])
+    int2 = extract_integrator(int2_runs, blocks["vsum2"])
+
+    # decisions alternate from positive; a wrong one voids the run
+    delays = []
+    for k in range(len(AMPLITUDES)):
+        for side in (2 * k, 2 * k + 1):
+            if (comparator[f"sr{side}"] > comparator["supply"] / 2) != (side % 2 == 0):
+                raise ModelError(f"comparator.txt: decision {side} at {AMPLITUDES[k] * 1e3:g} mV has the wrong sign")
+        delays.append(max(comparator[f"delay{2 * k}"], comparator[f"delay{2 * k + 1}"]))
+    td0, tau = fit_comparator(AMPLITUDES, delays)
+    retime = max(comparator[f"dac_delay{k}"] for k in range(2 * len(AMPLITUDES)))
+    if not 0 < retime < 0.5 / FS:
+        raise ModelError(f"comparator.txt: the dac edge comes {retime:.4g} s after the falling clock edge")
+
+    if not 0 <= noise["noise_rms"] < 0.1:
+        raise ModelError(f"noise.txt: {noise['noise_rms']} V rms is no input-referred noise")
+    return Parameters(int1=int1, int2=int2,
+                      vd1_high=blocks["vd1_high"], vd1_low=blocks["vd1_low"],
+                      vd2_high=blocks["vd2_high"], vd2_low=blocks["vd2_low"],
+                      td0=td0, tau=tau, t_retime=retime, noise_rms=noise["noise_rms"], chop_div=chop_div)
+
+
+def render(template, folder, header, netlist):
+    """A block deck with the corner's models and the cells under test."""
+    lines = Path(template).read_text().splitlines(keepends=True)
+    body = "".join(lines[1:]).replace(".include cells/modulator.spice", f".include {ROOT / 'cells' / 'modulator.spice'}")
+    deck = Path(folder) / Path(template).name
+    deck.write_text(lines[0] + f".include {header}\n.include {netlist}\n" + body)
+    return deck
+
+
+def simulate(deck, folder):
+    log = Path(folder) / (Path(deck).stem + ".log")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "aborted" in text or "\nError" in text or text.startswith("Error"):
+        raise ModelError(f"{deck}: ngspice failed (exit {result.returncode}); see {log}")
+
+
+def run_model(parameters, folder, level=0.0, amplitude=0.0, tone_hz=0.0, clocks=1000, noise=True):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    defines = parameters.defines(noise) | {"LEVEL": f"{level:.9e}", "AMPLITUDE": f"{amplitude:.9e}",
+                                           "TONE_HZ": f"{tone_hz:.9e}", "CLOCKS": str(clocks)}
+    command = ["iverilog", "-g2012", "-s", "model_run", "-o", "model.vvp"]
+    command += [f"-Pmodel_run.{name}={value}" for name, value in defines.items()]
+    command += [str(source) for source in SOURCES]
+    for step in (command, ["vvp", "-n", "model.vvp"]):
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise ModelError(f"{step[0]} failed in {folder}: {result.stderr.strip() or result.stdout.strip()}")
+    bits = read_bitstream(folder / "bitstream.txt").bits
+    if bits.size != clocks:
+        raise ModelError(f"{folder}: the model wrote {bits.size} bits, not {clocks}")
+    return bits
+
+
+def transistor_means(folder, header, netlist):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    simulate(render(ROOT / "benches" / "modulator.sp", folder, header, netlist), folder)
+    figures, _ = modulator(folder)
+    return float(figures["mean_pos"]), float(figures["mean_neg"])
+
+
+def bench(folder, header, netlist):
+    folder = Path(folder)
+    blocks = folder / "blocks"
+    blocks.mkdir(parents=True, exist_ok=True)
+    for name in ("integrators.sp", "comparator.sp", "noise.sp"):
+        simulate(render(DECKS / name, blocks, header, netlist), blocks)
+    parameters = block_parameters(blocks)
+    (folder / "parameters.json").write_text(json.dumps(asdict(parameters), indent=2) + "\n")
+
+    # agreement on the mean, both from reset and noiseless, as the transistors are in transient
+    transistors = transistor_means(folder / "transistors", header, netlist)
+    models = []
+    for name, level in (("pos", DC_LEVEL), ("neg", -DC_LEVEL)):
+        bits = run_model(parameters, folder / f"model_{name}", level=level, clocks=DC_SETTLE + DC_COUNT, noise=False)
+        models.append(mean(bits[DC_SETTLE:]))
+
+    clocks = MODEL.settle + MODEL.length
+    tone = sndr(levels(run_model(parameters, folder / "tone", amplitude=TONE_AMPLITUDE, tone_hz=TONE_HZ, clocks=clocks)),
+                MODEL, TONE_BIN)
+    quiet = sndr(levels(run_model(parameters, folder / "tone_noiseless", amplitude=TONE_AMPLITUDE, tone_hz=TONE_HZ,
+                                  clocks=clocks, noise=False)), MODEL, TONE_BIN)
+
+    notes = [f"the model's noise is an estimate from .noise: the first integrator's {1e6 * parameters.noise_rms:.1f} uV "
+             "rms in the band, input-referred, as a seeded white sequence; transient devices are silent",
+             "the first OTA is not chopped" if parameters.chop_div == 0 else f"the first OTA is chopped at fs/{parameters.chop_div}"]
+    figures = {
+        "sndr_db": f"{tone.sndr_db:.2f}",
+        "sndr_noiseless_db": f"{quiet.sndr_db:.2f}",
+        "mean_agree": f"{worst_difference(models, transistors):.6f}",
+        "mean_pos_model": f"{models[0]:.6f}",
+        "mean_neg_model": f"{models[1]:.6f}",
+        "mean_pos_transistors": f"{transistors[0]:.6f}",
+        "mean_neg_transistors": f"{transistors[1]:.6f}",
+        "gain1_db": f"{parameters.int1.gain_db:.2f}",
+        "gain2_db": f"{parameters.int2.gain_db:.2f}",
+        "gbw1_mhz": f"{parameters.int1.gbw_hz / 1e6:.2f}",
+        "gbw2_mhz": f"{parameters.int2.gbw_hz / 1e6:.2f}",
+        "w1t": f"{parameters.int1.g / FS:.5f}",
+        "w2t": f"{parameters.int2.g / FS:.5f}",
+        "c_ratio": f"{parameters.int2.gd / parameters.int2.g:.5f}",
+        "cp1": f"{parameters.int1.cp:.4f}",
+        "cp2": f"{parameters.int2.cp:.4f}",
+        "vos1_uv": f"{1e6 * parameters.int1.vos:.3f}",
+        "noise_uv": f"{1e6 * parameters.noise_rms:.2f}",
+        "comparator_td0_ns": f"{1e9 * parameters.td0:.4f}",
+        "comparator_tau_ns": f"{1e9 * parameters.tau:.4f}",
+        "dac_edge_ns": f"{1e9 * parameters.t_retime:.4f}",
+    }
+    return figures, notes
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["bench"]:
+        print("usage: python3 -m suisigma.model bench, with signoff's SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
+        return 2
+    try:
+        folder, header, netlist = (os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        if not (folder and Path(folder).is_dir()):
+            raise ModelError(f"SIGNOFF_DIR must name the run's folder, not {folder!r}")
+        for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+            if not (path and Path(path).is_file()):
+                raise ModelError(f"{name} must name a file, not {path!r}")
+        for tool in ("ngspice", "iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise ModelError(f"{tool} is not on the PATH")
+        figures, notes = bench(folder, header, netlist)
+    except (ModelError, PostError, ValueError) as error:
+        print(f"suisigma.model: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,8 +5,10 @@ fully differential, 1-bit, second-order continuous-time delta-sigma modulator
 clocked at 11.264 MHz, with a 22 kHz signal band (OSR 256). Both integrators
 are active-RC on Nauta's inverter-only transconductor. A StrongARM comparator
 with an SR latch and a retiming latch drives a resistor-switched feedback DAC.
-A sinc3 decimate-by-64 filter and a real-number SystemVerilog model complete
-the IP; both are still to be built (see Open items).
+A sinc3 decimate-by-64 filter (rtl/sinc3_decim.sv) turns the bitstream
+into 20-bit words, and a real-number SystemVerilog model
+(model/suisigma_model.sv) carries each corner's block parameters into long
+runs. doc/datasheet.rst is the reference manual.
 
 ```
          R1         C1               R2         C2
@@ -103,8 +105,14 @@ limit there.
 | int2_phase_margin | >= 60 deg | 89.5 deg | 29.5 deg | tt | schematic, loop broken at otap/otan | int2_loop |
 | int1_offset | <= 9 mV (3 sigma) | 31.4 mV, **not met** | -22.4 mV | tt, 30 samples | extracted | int1_offset |
 | int1_offset_stretch | <= 5 mV (3 sigma) | 31.4 mV, not met | -26.4 mV | tt, 30 samples | extracted | int1_offset |
-| sndr, sndr_stretch, model_mean_agreement | | not measured: no model yet | | | | |
-| decim_* | | not measured: no decimator yet | | | | |
+| sndr | >= 72 dB | 62.52 dB, **not met** (65.10 dB at tt) | -9.48 dB | ff_hot | model, int1 extracted | model |
+| sndr_stretch | >= 80 dB | 62.52 dB, not met | -17.48 dB | ff_hot | model, int1 extracted | model |
+| model_mean_agreement | <= 0.015 FS | 0.01 FS | 0.005 FS | tt, ss_hot, ff_hot | model and int1 extracted | model |
+| decim_failures | 0 | 0 | | once | RTL, Icarus | decim_sim |
+| decim_checked | >= 1000 | 1093 words | 93 | once | RTL, Icarus | decim_sim |
+| decim_setup_slack | >= 0 ns | 24.595 ns | 24.595 ns | ss_100C_1v60 | routed, sky130hd | decim_flow |
+| decim_hold_slack | >= 0 ns | 0.211 ns | 0.211 ns | ff_n40C_1v95 | routed, sky130hd | decim_flow |
+| decim_drc | 0 | 0 | | once | routed GDS, KLayout | decim_flow |
 
 The project's own rows:
 
@@ -132,6 +140,73 @@ leg on-resistance 0.126 % of its resistor, leg skew 0.049 ns and level error
 The spectrum of the tt tone run (`make sim`, first integrator extracted) is
 in doc/spectrum_tt.png (made by
 `make plots` from build/bitstream_tt.txt with suisigma/plot.py).
+The first integrator's loop gain and phase at tt (doc/int1_loop_gain.png)
+and the histogram of its 30 offset samples (doc/int1_offset_histogram.png)
+are made by `make plots` with suisigma/loop_gain.py and
+suisigma/offset_histogram.py, after it has run both benches at tt. The loop
+plot reads loop.txt, which benches/int1_loop.sp writes in its run folder.
+signoff's values.csv holds only the offset row's two 3-sigma bounds, so the
+histogram reads each sample's vos_mv from its run.log and must reproduce
+those bounds.
+
+## Model
+
+`suisigma_model` (model/suisigma_model.sv, Icarus -g2012) integrates the
+loop with each corner's measured blocks: both integrators with their
+resistor and capacitor ratios, the summing node's own capacitance, a
+two-pole OTA of measured DC gain, the residual offset at the summing nodes,
+the DAC levels with the bit forced, the comparator's decision time against
+x2, the retimed DAC edge and the first integrator's input-referred noise
+from .noise. The `model` bench (`python3 -m suisigma.model bench`) runs the
+block decks of benches/model around $SIGNOFF_HEADER and $SIGNOFF_NETLIST at
+its corner, extracts the parameters in Python (suisigma/model.py), runs the
+transistor modulator of benches/modulator.sp and the model from the same
+reset at +0.3 and -0.3 FS, and runs the model for a 1031 Hz tone at
+-6 dBFS over 2^16 clocks after 4096. It prints sndr_db, mean_agree and the
+parameters. The noise is an estimate from .noise, added at the input as a
+line at every multiple of fs/2^16 up to 22 kHz with seeded random phases,
+and the bench says so in a note. The first OTA is not chopped.
+
+Model figures at each corner (model bench, int1 extracted):
+
+| corner | OTA1 gain | OTA2 gain | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 36.28 dB | 40.38 dB | 0.0957 | 0.368 | 0.252 | 0.41, 0.69 | 170.6 uV | 0.63, 0.047 ns | 0.55 ns | 65.10 dB | 88.85 dB | 0.010 FS |
+| ss_cold | 40.77 dB | 48.70 dB | 0.0783 | 0.300 | 0.252 | 0.36, 0.64 | 124.9 uV | 0.79, 0.084 ns | 0.71 ns | 67.78 dB | 91.84 dB | 0.000 FS |
+| ss_hot | 36.00 dB | 40.38 dB | 0.0749 | 0.287 | 0.252 | 0.36, 0.65 | 166.8 uV | 0.86, 0.066 ns | 0.68 ns | 65.23 dB | 89.84 dB | 0.010 FS |
+| ff_cold | 35.19 dB | 38.55 dB | 0.1241 | 0.480 | 0.252 | 0.46, 0.72 | 187.1 uV | 0.48, 0.033 ns | 0.46 ns | 64.26 dB | 86.11 dB | 0.005 FS |
+| ff_hot | 30.05 dB | 32.45 dB | 0.1189 | 0.460 | 0.252 | 0.44, 0.70 | 229.3 uV | 0.50, 0.036 ns | 0.45 ns | 62.52 dB | 82.94 dB | 0.010 FS |
+
+sndr is held by the first integrator's noise: 170.6 uV in band at tt
+against a 318 mV rms signal sets 65.4 dB alone, and the noiseless model
+gives 82.9 to 91.8 dB. The integrator runs hold int2's summing node at a
+virtual ground with 400 kohm from each of its outputs, as the running loop
+does in the band, so OTA1's gain there is 36.3 dB at tt and 30.05 dB at
+ff_hot. The `ota_gain` bench closes int2 at DC with an inductor, which
+bootstraps R2, and reads 38.8 dB and 31.13 dB for the same OTA.
+
+`make sweep` runs the model with the tt parameters that `make model`
+leaves at 13 input levels, with and without the noise, and writes
+doc/sndr_vs_level.csv and doc/sndr_vs_level.png (suisigma/sweep.py).
+
+## Decimator
+
+`sinc3_decim` (rtl/sinc3_decim.sv) maps the bit to +1 or -1 and runs three
+20-bit wrapping integrators at fs and three combs every 64 clocks. dout is
+a signed word, +262144 for all ones, and dout_valid is high for one clock
+after each new word. The datasheet gives the word's timing after reset.
+The `decim_sim` bench (`python3 -m suisigma.decim_sim`) runs
+tb/sinc3_decim_tb.sv in Icarus: the model at its nominal parameters, fed a
+1 kHz tone at -6 dBFS, drives the decimator, and an independent 190-tap
+reference in the testbench checks every word, with a second reset in the
+middle of the run. Any unknown output after reset is a failure. The
+`decim_flow` bench (`python3 -m suisigma.decim_flow`) runs the stock
+OpenROAD flow for sky130hd with flow/config.mk and flow/sinc3_decim.sdc
+(88.78 ns, derate 0.95 and 1.05, CORNERS = slow fast), reads the slack
+after routing with one Liberty corner loaded at a time, and counts the
+flow's KLayout DRC items. Its planted fault, tests/faults/decim_comb_delay.patch,
+gives the second comb a differential delay of 2, and decim_sim must count
+the wrong words.
 
 With the first integrator extracted, each run of a bench took, on one
 thread of the design machine in the CI run of commit d5f5753: modulator up
@@ -187,8 +262,9 @@ summing node, and LVS must find it.
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on the
-design machines together with ngspice, xschem, Magic, netgen, KLayout and
-the SKY130 PDK under `$PDK_ROOT`. It judges every row of
+design machines together with ngspice, xschem, Magic, netgen, KLayout,
+Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` and the SKY130
+PDK under `$PDK_ROOT`. It judges every row of
 `signoff/suisigma.limits.toml` (a copy of the locked limits), and the drawn
 first integrator under `signoff/int1.toml`. Only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failure is on the list of
@@ -213,9 +289,11 @@ ones, runs the pytest cases, draws and extracts the first integrator
 | `make sndr FILE=...` | mean and SNDR of a bitstream file |
 | `make gds` | layout/int1.tcl in Magic, writing build/layout/int1.gds |
 | `make layout` | `make gds`, then `signoff extract`, which matches it to the schematic and writes build/extracted/int1.spice |
-| `make plots` | doc/spectrum_tt.png from build/bitstream_tt.txt and doc/int1_layout.png from build/layout/int1.gds |
-| `make test` | the pytest cases of the measurement code |
-| `make model`, `make decim` | not built yet: each exits with an error |
+| `make model` | the model bench at tt: block runs, the transistor means and the model's tone; the tone's bitstream is copied to build/model_tt.txt and measured, and the parameters to build/model_tt.json |
+| `make sweep` | SNDR against input level from the model with build/model_tt.json, into doc/sndr_vs_level.csv and .png (about 10 minutes on 4 cores) |
+| `make decim` | the decim_sim bench (Icarus) and the decim_flow bench (OpenROAD, sky130hd) |
+| `make plots` | doc/spectrum_tt.png from build/bitstream_tt.txt, doc/model_spectrum_tt.png from build/model_tt.txt, doc/int1_layout.png from build/layout/int1.gds, and doc/int1_loop_gain.png and doc/int1_offset_histogram.png from the int1_loop and int1_offset benches, which it runs at tt |
+| `make test` | the pytest cases of the measurement code, the model's parameter extraction, the decimator's report parsers and the plot scripts |
 
 One bench at one corner runs with
 `signoff sim signoff/suisigma.toml BENCH --corner tt`.
@@ -228,8 +306,12 @@ One bench at one corner runs with
 | cells/*.spice | netlists generated by xschem from the schematics |
 | cells/modulator.spice | the level above: the four leaves and their routing loads; it joins each integrator's otap/otan to its outp/outn |
 | benches/*.sp | ngspice testbenches, one for each group of rows |
+| benches/model/ | the model bench's block decks, which suisigma/model.py completes with the corner's header and cells |
+| model/ | the real-number model suisigma_model.sv and model_run.sv, which runs it from reset and writes the bitstream |
+| rtl/, tb/ | the decimator sinc3_decim.sv and its self-checking testbench |
+| flow/ | the decimator's OpenROAD configuration, SDC and timing scripts |
 | layout/ | the first integrator's Magic Tcl script and the layout plot script |
-| suisigma/ | measurement code: bitstream files, mean, SNDR, noise folding, bench post-processing, and the ideal loop equations (suisigma/loop.py) |
+| suisigma/ | measurement code: bitstream files, mean, SNDR, noise folding, bench post-processing, the ideal loop equations (suisigma/loop.py), the model bench (model.py) and its sweep (sweep.py), the decimator's benches (decim_sim.py, decim_flow.py) and the plot scripts |
 | tests/ | pytest cases; tests/cases holds the inputs written for them, tests/faults the planted faults |
 | signoff/ | sign-off configurations (suisigma.toml for the specification, int1.toml for the drawn cell), the copy of the locked limits, open items |
 | doc/ | datasheet, design review and design notes |
@@ -240,13 +322,12 @@ any other character, is refused.
 
 ## Open items
 
-Every row not yet met and every part not yet built is listed with its reason
-in `signoff/pending`, which CI prints. The first integrator's offset is
-31.4 mV (3 sigma, extracted) against 9 mV and its in-band noise 170.6 uV at
-tt against the 40 uV budget, because the load inverters' flicker and
-mismatch dominate. A chopped first OTA and an OTA with five times the nmos
-gate area were tried and dropped: the chopped integrator did not hold the
-tone's SNDR, and the larger nmos moved the first OTA's common mode past
-80 mV (doc/design_notes.rst). Not built yet: the real-number model and its
-SNDR and agreement rows, the decimator and its rows, and the planted faults
-of the model and the logic.
+Every row not yet met is listed with its reason in `signoff/pending`,
+which CI prints. The first integrator's offset is 31.4 mV (3 sigma,
+extracted) against 9 mV and its in-band noise 170.6 uV at tt against the
+40 uV budget, because the load inverters' flicker and mismatch dominate.
+That noise holds the model's SNDR at 62.5 to 67.8 dB against 72 dB. A
+chopped first OTA and an OTA with five times the nmos gate area were tried
+and dropped: the chopped integrator did not hold the tone's SNDR on
+transistors, and the larger nmos moved the first OTA's common mode past
+80 mV (doc/design_notes.rst).
