@@ -481,6 +481,11 @@ that ``make model`` leaves).
 
 .. image:: model_spectrum_tt.png
 
+With the noise estimate, the SNDR crosses 0 dB near -70 dBFS, so the
+dynamic range at tt is about 70 dB, and it peaks at 69.6 dB at -1 dBFS.
+Noiseless, it peaks at 91.2 dB at -3 dBFS and falls to 79.2 dB at -1 dBFS,
+where the loop begins to overload. The points are in doc/sndr_vs_level.csv.
+
 .. image:: sndr_vs_level.png
 
 The model does not hold the OTAs' nonlinearity, their output swing, the

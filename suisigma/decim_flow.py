@@ -17,9 +17,6 @@ KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 SLOW_LIB = "sky130_fd_sc_hd__ss_100C_1v60.lib"
 FAST_LIB = "sky130_fd_sc_hd__ff_n40C_1v95.lib"
 CORES = 3
-FLOW_SECONDS = 1200
-DRC_SECONDS = 300
-STA_SECONDS = 120
 
 # a slack this large means that no path was timed
 UNTIMED_NS = 1000.0
@@ -32,15 +29,12 @@ class FlowError(RuntimeError):
     pass
 
 
-def run(command, seconds, log, environment=None, folder=None):
+def run(command, log, environment=None, folder=None):
     try:
         with open(log, "w") as stream:
-            result = subprocess.run(command, cwd=folder, env=environment, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=seconds)
+            result = subprocess.run(command, cwd=folder, env=environment, stdout=stream, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise FlowError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{command[0]} did not finish in {seconds} s (log: {log})") from None
     if result.returncode != 0:
         tail = Path(log).read_text(errors="replace").splitlines()[-30:]
         print("\n".join(tail))
@@ -106,7 +100,7 @@ def sta(root, results, lib, delay, log, environment):
         if not Path(environment[name]).is_file():
             raise FlowError(f"the flow left no {environment[name]}")
     command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(root / SLACK_SCRIPT)]
-    return worst_slack(run(command, STA_SECONDS, log, environment), log)
+    return worst_slack(run(command, log, environment), log)
 
 
 def flow(root, folder):
@@ -123,8 +117,8 @@ def flow(root, folder):
 
     make = ["make", "-C", environment["FLOW_HOME"], f"DESIGN_CONFIG={root / CONFIG}",
             f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
-    run([*make, "finish"], FLOW_SECONDS, folder / "flow.log", environment)
-    run([*make, "drc"], DRC_SECONDS, folder / "drc.log", environment)
+    run([*make, "finish"], folder / "flow.log", environment)
+    run([*make, "drc"], folder / "drc.log", environment)
 
     results = work / "results" / PLATFORM / DESIGN / "base"
     reports = work / "reports" / PLATFORM / DESIGN / "base"

@@ -11,21 +11,17 @@ BENCH = "tb/sinc3_decim_tb.sv"
 TOP = "sinc3_decim_tb"
 FIGURES = ("failures", "checked")
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
-COMPILE_SECONDS = 120
-RUN_SECONDS = 900
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def run(command, folder, seconds, log):
+def run(command, folder, log):
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=seconds)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{command[0]} did not finish in {seconds} s") from None
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         sys.stdout.write(result.stdout + result.stderr)
@@ -60,8 +56,8 @@ def simulate(sources, folder):
     image = folder / f"{TOP}.vvp"
     image.unlink(missing_ok=True)
     sources = [str(source) for source in sources]
-    run(["iverilog", "-g2012", "-s", TOP, "-o", str(image), *sources], folder, COMPILE_SECONDS, folder / "compile.log")
-    output = run(["vvp", "-n", str(image)], folder, RUN_SECONDS, folder / "sim.log")
+    run(["iverilog", "-g2012", "-s", TOP, "-o", str(image), *sources], folder, folder / "compile.log")
+    output = run(["vvp", "-n", str(image)], folder, folder / "sim.log")
 
     # a fatal message in the log voids the run even if vvp exits with 0
     if re.search(r"^(FATAL|ERROR)\b", output, re.MULTILINE):

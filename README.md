@@ -167,7 +167,7 @@ parameters. The noise is an estimate from .noise, added at the input as a
 line at every multiple of fs/2^16 up to 22 kHz with seeded random phases,
 and the bench says so in a note. The first OTA is not chopped.
 
-Model figures at each corner (model bench, int1 extracted):
+Model figures at each corner, from `signoff sim` of the model bench at the five corners (int1 extracted):
 
 | corner | OTA1 gain | OTA2 gain | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -188,6 +188,8 @@ bootstraps R2, and reads 38.8 dB and 31.13 dB for the same OTA.
 `make sweep` runs the model with the tt parameters that `make model`
 leaves at 13 input levels, with and without the noise, and writes
 doc/sndr_vs_level.csv and doc/sndr_vs_level.png (suisigma/sweep.py).
+With the tt parameters and the noise, the SNDR crosses 0 dB near -70 dBFS
+and peaks at 69.6 dB at -1 dBFS. Noiseless, it peaks at 91.2 dB at -3 dBFS.
 
 ## Decimator
 
