@@ -490,6 +490,10 @@ where the loop begins to overload. The points are in doc/sndr_vs_level.csv.
 
 The model does not hold the OTAs' nonlinearity, their output swing, the
 comparator's offset or the distributed capacitance of the poly resistors.
+It takes one DAC edge time for both legs and both directions, so unequal
+edges are not in it. In a trial outside CI with one leg driver's nmos at
+L = 20 um, the DAC edges came up to 9.3 ns after the falling clock and the
+transistors' means moved 0.01 FS further than the model's.
 That capacitance shows at fs in the DAC path into int2, where the fitted
 integrator misses the measured response. The 400-clock means still agree
 within 0.01 FS at every corner, two counts in 400.

@@ -219,6 +219,11 @@ int1_loop, int2_loop and each int1_offset sample. In that run the spec check
 of `signoff run signoff/suisigma.toml` took 930 s on 8 cores, because its
 runs go in parallel, its fault 90 s, and the whole .ci/run 17 minutes.
 
+The new benches took, in single `signoff sim` runs on the design machine:
+model about 5 minutes for one corner on its own (the transistor means about
+100 s, each 2^16-clock model run about 100 s), decim_sim 95 s and
+decim_flow 3 minutes on 3 cores.
+
 In signoff's own table (build/signoff/suisigma/spec/table.md) every met
 row reads "met on the schematic", because each bench that holds int1 also holds
 int2, the comparator or the DAC, which are not drawn. In those benches int1
