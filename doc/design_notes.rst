@@ -274,9 +274,11 @@ Second integrator following at low frequency
 
 One pole was not enough
    A single-pole OTA fitted at 1 Hz and at fs missed the measured phase at
-   fs by 19 degrees on OTA1. The OTA now has two real poles, taken from the
-   gain and phase at fs: 370 kHz and 32 MHz for OTA1 at tt. The fit must
-   then reproduce the measured gain at 50 kHz within 5 %.
+   fs by 19 degrees on OTA1. The OTA now has two real poles, fitted by
+   least squares to its gain at 50 kHz and at fs: 370 kHz and 32 MHz for
+   OTA1 at tt. At ss_cold a fit to fs alone missed the gain at 50 kHz by
+   7 %, so both points now count alike, and the fitted OTA must
+   reproduce the measured gain within 10 % at every frequency of the runs.
 
 Summing node capacitance
    With g and gd alone fitted to the capacitor current, c = gd/g read 0.194

@@ -218,6 +218,11 @@ comparator up to 34 s, dac 4 s, and about 1 s for int1_noise, ota_gain,
 int1_loop, int2_loop and each int1_offset sample. In that run the spec check
 of `signoff run signoff/suisigma.toml` took 930 s on 8 cores, because its
 runs go in parallel, its fault 90 s, and the whole .ci/run 17 minutes.
+With the model and the decimator in, a clean-clone run of .ci/run of
+commit 95c7812 on 8
+cores took 40 minutes: 1111 s in the spec check, still led by
+modulator_tone, and 1213 s in the three planted faults, of which the
+model's reruns the model bench at every corner (about 6 minutes each).
 
 The new benches took, in single `signoff sim` runs on the design machine:
 model about 5 minutes for one corner on its own (the transistor means about
@@ -297,7 +302,7 @@ ones, runs the pytest cases, draws and extracts the first integrator
 | `make gds` | layout/int1.tcl in Magic, writing build/layout/int1.gds |
 | `make layout` | `make gds`, then `signoff extract`, which matches it to the schematic and writes build/extracted/int1.spice |
 | `make model` | the model bench at tt: block runs, the transistor means and the model's tone; the tone's bitstream is copied to build/model_tt.txt and measured, and the parameters to build/model_tt.json |
-| `make sweep` | SNDR against input level from the model with build/model_tt.json, into doc/sndr_vs_level.csv and .png (about 10 minutes on 4 cores) |
+| `make sweep` | SNDR against input level from the model with build/model_tt.json, into doc/sndr_vs_level.csv and .png (about 15 minutes on 4 cores) |
 | `make decim` | the decim_sim bench (Icarus) and the decim_flow bench (OpenROAD, sky130hd) |
 | `make plots` | doc/spectrum_tt.png from build/bitstream_tt.txt, doc/model_spectrum_tt.png from build/model_tt.txt, doc/int1_layout.png from build/layout/int1.gds, and doc/int1_loop_gain.png and doc/int1_offset_histogram.png from the int1_loop and int1_offset benches, which it runs at tt |
 | `make test` | the pytest cases of the measurement code, the model's parameter extraction, the decimator's report parsers and the plot scripts |
