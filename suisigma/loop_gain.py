@@ -1,16 +1,14 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .post import PostError, read_wrdata
-from .runs import RunError, conditions, printed, view
+from .runs import RunError, conditions, printed, view, within_budget
 
 DATA = "loop.txt"
 COLUMNS = ("diff_db", "diff_deg", "cm_db", "cm_deg")
-MAX_BYTES = 100_000
 
 
 def unity_crossing(frequency, gain_db):
@@ -109,15 +107,11 @@ def main(argv=None):
         title = (f"{bench}, {corner} ({supply}), {view(folder)}\n"
                  f"differential loop: unity gain {ugf / 1e6:.1f} MHz, phase margin {margin:.1f} deg")
         draw(columns, ugf, margin, title, target)
+        size = within_budget(target)
     except (RunError, PostError) as error:
         print(f"suisigma.loop_gain: {error}", file=sys.stderr)
         return 1
 
-    size = os.path.getsize(target)
-    if size > MAX_BYTES:
-        target.unlink()
-        print(f"suisigma.loop_gain: {target}: {size} bytes, over the {MAX_BYTES} byte budget", file=sys.stderr)
-        return 1
     print(f"{target}: {bench} at {corner}, unity gain {ugf / 1e6:.2f} MHz, phase margin {margin:.2f} deg, {size} bytes")
     return 0
 

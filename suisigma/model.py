@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .bitstream import FS, levels, mean, read_bitstream
-from .post import PostError, modulator, read_params
+from .post import PostError, modulator, read_params, report
 from .spectrum import MODEL, sndr
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -293,6 +293,13 @@ def run_model(parameters, folder, level=0.0, amplitude=0.0, tone_hz=0.0, clocks=
     return bits
 
 
+def tone_sndr(parameters, folder, amplitude=TONE_AMPLITUDE, noise=True):
+    """SNDR of the model's coherent tone, Blackman-Harris over 2^16 clocks after 4096."""
+    bits = run_model(parameters, folder, amplitude=amplitude, tone_hz=TONE_HZ,
+                     clocks=MODEL.settle + MODEL.length, noise=noise)
+    return sndr(levels(bits), MODEL, TONE_BIN).sndr_db
+
+
 def transistor_means(folder, header, netlist):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -317,18 +324,15 @@ def bench(folder, header, netlist):
         bits = run_model(parameters, folder / f"model_{name}", level=level, clocks=DC_SETTLE + DC_COUNT, noise=False)
         models.append(mean(bits[DC_SETTLE:]))
 
-    clocks = MODEL.settle + MODEL.length
-    tone = sndr(levels(run_model(parameters, folder / "tone", amplitude=TONE_AMPLITUDE, tone_hz=TONE_HZ, clocks=clocks)),
-                MODEL, TONE_BIN)
-    quiet = sndr(levels(run_model(parameters, folder / "tone_noiseless", amplitude=TONE_AMPLITUDE, tone_hz=TONE_HZ,
-                                  clocks=clocks, noise=False)), MODEL, TONE_BIN)
+    tone = tone_sndr(parameters, folder / "tone")
+    quiet = tone_sndr(parameters, folder / "tone_noiseless", noise=False)
 
     notes = [f"the model's noise is an estimate from .noise: the first integrator's {1e6 * parameters.noise_rms:.1f} uV "
              "rms in the band, input-referred, as a seeded white sequence; transient devices are silent",
              "the first OTA is not chopped" if parameters.chop_div == 0 else f"the first OTA is chopped at fs/{parameters.chop_div}"]
     figures = {
-        "sndr_db": f"{tone.sndr_db:.2f}",
-        "sndr_noiseless_db": f"{quiet.sndr_db:.2f}",
+        "sndr_db": f"{tone:.2f}",
+        "sndr_noiseless_db": f"{quiet:.2f}",
         "mean_agree": f"{worst_difference(models, transistors):.6f}",
         "mean_pos_model": f"{models[0]:.6f}",
         "mean_neg_model": f"{models[1]:.6f}",
@@ -368,14 +372,11 @@ def main(argv=None):
             if shutil.which(tool) is None:
                 raise ModelError(f"{tool} is not on the PATH")
         figures, notes = bench(folder, header, netlist)
-    except (ModelError, PostError, ValueError) as error:
+    except ValueError as error:
         print(f"suisigma.model: {error}", file=sys.stderr)
         return 1
 
-    for note in notes:
-        print(f"note: {note}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    report(figures, notes)
     return 0
 
 

@@ -1,6 +1,5 @@
 import csv
 import math
-import os
 import re
 import statistics
 import sys
@@ -8,14 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .runs import RunError, conditions, printed, read_text, view
+from .runs import RunError, conditions, printed, read_text, view, within_budget
 
 BENCH = "int1_offset"
 ROW = "int1_offset"
 FIGURE = "vos_mv"
 WHERE = re.compile(r"(\w+), 3sigma of (\d+) samples")
 SAMPLE = re.compile(r"(\w+)_sample_(\d+)")
-MAX_BYTES = 100_000
 
 
 def judged(spec):
@@ -132,15 +130,11 @@ def main(argv=None):
         title = (f"{BENCH}, {corner} ({supply}), {values.size} mismatch samples, {label}\n"
                  f"mean {mean:.2f} mV, sigma {sigma:.2f} mV, 3 sigma bounds {mean - 3 * sigma:.1f} and {mean + 3 * sigma:.1f} mV")
         draw(values, mean, sigma, title, target)
+        size = within_budget(target)
     except RunError as error:
         print(f"suisigma.offset_histogram: {error}", file=sys.stderr)
         return 1
 
-    size = os.path.getsize(target)
-    if size > MAX_BYTES:
-        target.unlink()
-        print(f"suisigma.offset_histogram: {target}: {size} bytes, over the {MAX_BYTES} byte budget", file=sys.stderr)
-        return 1
     print(f"{target}: {values.size} samples at {corner}, mean {mean:.3f} mV, sigma {sigma:.3f} mV, "
           f"3 sigma bounds {mean - 3 * sigma:.3f} and {mean + 3 * sigma:.3f} mV, {size} bytes")
     return 0

@@ -374,6 +374,14 @@ def overload(folder):
     return {"recovery_clocks": str(search + 1), "overload_mean": f"{mean(bits[:step]):.6f}"}, [note]
 
 
+def report(figures, notes):
+    """Notes to stderr, and each figure as signoff reads it."""
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
 BENCHES = {"modulator": modulator, "modulator_tone": modulator_tone, "startup": startup, "int1_noise": int1_noise, "overload": overload}
 
 
@@ -393,10 +401,7 @@ def main(argv=None):
         print(f"suisigma.post {bench}: {error}", file=sys.stderr)
         return 1
 
-    for note in notes:
-        print(f"note: {note}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    report(figures, notes)
     return 0
 
 

@@ -12,6 +12,18 @@ class RunError(ValueError):
     pass
 
 
+MAX_BYTES = 100_000
+
+
+def within_budget(target):
+    """The plot's size in bytes; a plot over the budget is removed and refused."""
+    size = Path(target).stat().st_size
+    if size > MAX_BYTES:
+        Path(target).unlink()
+        raise RunError(f"{target}: {size} bytes, over the {MAX_BYTES} byte budget")
+    return size
+
+
 def read_text(path):
     try:
         return Path(path).read_text(errors="replace")

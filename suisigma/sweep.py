@@ -4,18 +4,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .bitstream import levels
-from .model import TONE_BIN, TONE_HZ, ModelError, load_parameters, run_model
-from .spectrum import MODEL, sndr
+from .model import ModelError, load_parameters, tone_sndr
 
 LEVELS_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -12, -6, -3, -1)
 
 
 def point(parameters, folder, level_dbfs, noise):
-    amplitude = 10 ** (level_dbfs / 20)
-    bits = run_model(parameters, folder, amplitude=amplitude, tone_hz=TONE_HZ,
-                     clocks=MODEL.settle + MODEL.length, noise=noise)
-    return sndr(levels(bits), MODEL, TONE_BIN).sndr_db
+    return tone_sndr(parameters, folder, amplitude=10 ** (level_dbfs / 20), noise=noise)
 
 
 def main(argv=None):
