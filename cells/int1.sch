@@ -126,123 +126,219 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 600 0 0 {name=CINTN4 W=16.5 L=16.5 MF=1 m
 C {lab_pin.sym} 2600 570 0 0 {name=l63 lab=sumn}
 C {lab_pin.sym} 2600 630 0 0 {name=l64 lab=outn}
 T {2.2 pF in 4 units; bottom plate on the driven output} 2660 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MINV1NA L=1 W=1.36 nf=1 mult=1 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 nrd=0.213235 nrs=0.213235 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MINV1NA L=6 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l65 lab=otap}
 C {lab_pin.sym} -20 800 0 0 {name=l66 lab=sump}
 C {lab_pin.sym} 20 830 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l68 lab=vss}
-T {gm near 500 uS at tt: loop near 41 MHz, OTA near 530 uA; finger 1 of 2} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 800 0 0 {name=MINV1NB L=1 W=1.36 nf=1 mult=1 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 nrd=0.213235 nrs=0.213235 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {gm sets the int1 loop; fingers common-centroid; finger 1 of 2} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MINV1NB L=6 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 770 0 0 {name=l69 lab=otap}
 C {lab_pin.sym} 500 800 0 0 {name=l70 lab=sump}
 C {lab_pin.sym} 540 830 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 540 800 0 0 {name=l72 lab=vss}
-T {gm near 500 uS at tt: loop near 41 MHz, OTA near 530 uA; finger 2 of 2} 580 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 800 0 0 {name=MINV1PA L=2.5 W=13.13 nf=1 mult=1 ad=3.8077 as=3.8077 pd=26.84 ps=26.84 nrd=0.0220868 nrs=0.0220868 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gm sets the int1 loop; fingers common-centroid; finger 2 of 2} 580 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 800 0 0 {name=MINV1PA L=4 W=13.2 nf=1 mult=1 ad=3.828 as=3.828 pd=26.98 ps=26.98 nrd=0.0219697 nrs=0.0219697 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 830 0 0 {name=l73 lab=otap}
 C {lab_pin.sym} 1020 800 0 0 {name=l74 lab=sump}
 C {lab_pin.sym} 1060 770 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 1060 800 0 0 {name=l76 lab=vdd}
-T {10.1 x nmos in 2 fingers} 1100 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 800 0 0 {name=MINV1PB L=2.5 W=13.13 nf=1 mult=1 ad=3.8077 as=3.8077 pd=26.84 ps=26.84 nrd=0.0220868 nrs=0.0220868 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2.2 x nmos; finger 1 of 4} 1100 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 800 0 0 {name=MINV1PB L=4 W=13.2 nf=1 mult=1 ad=3.828 as=3.828 pd=26.98 ps=26.98 nrd=0.0219697 nrs=0.0219697 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 830 0 0 {name=l77 lab=otap}
 C {lab_pin.sym} 1540 800 0 0 {name=l78 lab=sump}
 C {lab_pin.sym} 1580 770 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1580 800 0 0 {name=l80 lab=vdd}
-T {10.1 x nmos in 2 fingers} 1620 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 800 0 0 {name=MINV2NA L=1 W=1.36 nf=1 mult=1 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 nrd=0.213235 nrs=0.213235 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2100 770 0 0 {name=l81 lab=otan}
-C {lab_pin.sym} 2060 800 0 0 {name=l82 lab=sumn}
-C {lab_pin.sym} 2100 830 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 2100 800 0 0 {name=l84 lab=vss}
-T {matched to INV1; finger 1 of 2} 2140 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 800 0 0 {name=MINV2NB L=1 W=1.36 nf=1 mult=1 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 nrd=0.213235 nrs=0.213235 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2620 770 0 0 {name=l85 lab=otan}
-C {lab_pin.sym} 2580 800 0 0 {name=l86 lab=sumn}
-C {lab_pin.sym} 2620 830 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 2620 800 0 0 {name=l88 lab=vss}
-T {matched to INV1; finger 2 of 2} 2660 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MINV2PA L=2.5 W=13.13 nf=1 mult=1 ad=3.8077 as=3.8077 pd=26.84 ps=26.84 nrd=0.0220868 nrs=0.0220868 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 0 {name=l89 lab=otan}
+T {2.2 x nmos; finger 2 of 4} 1620 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 800 0 0 {name=MINV1PC L=4 W=13.2 nf=1 mult=1 ad=3.828 as=3.828 pd=26.98 ps=26.98 nrd=0.0219697 nrs=0.0219697 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 830 0 0 {name=l81 lab=otap}
+C {lab_pin.sym} 2060 800 0 0 {name=l82 lab=sump}
+C {lab_pin.sym} 2100 770 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 2100 800 0 0 {name=l84 lab=vdd}
+T {2.2 x nmos; finger 3 of 4} 2140 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 800 0 0 {name=MINV1PD L=4 W=13.2 nf=1 mult=1 ad=3.828 as=3.828 pd=26.98 ps=26.98 nrd=0.0219697 nrs=0.0219697 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 830 0 0 {name=l85 lab=otap}
+C {lab_pin.sym} 2580 800 0 0 {name=l86 lab=sump}
+C {lab_pin.sym} 2620 770 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 2620 800 0 0 {name=l88 lab=vdd}
+T {2.2 x nmos; finger 4 of 4} 2660 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MINV2NA L=6 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l89 lab=otan}
 C {lab_pin.sym} -20 1000 0 0 {name=l90 lab=sumn}
-C {lab_pin.sym} 20 970 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 20 1000 0 0 {name=l92 lab=vdd}
-T {10.1 x nmos in 2 fingers} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1000 0 0 {name=MINV2PB L=2.5 W=13.13 nf=1 mult=1 ad=3.8077 as=3.8077 pd=26.84 ps=26.84 nrd=0.0220868 nrs=0.0220868 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1030 0 0 {name=l93 lab=otan}
+C {lab_pin.sym} 20 1030 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l92 lab=vss}
+T {matched to INV1; finger 1 of 2} 60 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MINV2NB L=6 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 970 0 0 {name=l93 lab=otan}
 C {lab_pin.sym} 500 1000 0 0 {name=l94 lab=sumn}
-C {lab_pin.sym} 540 970 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 540 1000 0 0 {name=l96 lab=vdd}
-T {10.1 x nmos in 2 fingers} 580 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1000 0 0 {name=MINV3N L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 970 0 0 {name=l97 lab=otan}
-C {lab_pin.sym} 1020 1000 0 0 {name=l98 lab=otap}
-C {lab_pin.sym} 1060 1030 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 1060 1000 0 0 {name=l100 lab=vss}
-T {cross-coupled: 2.12 % wider than INV4, gain boost} 1100 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1000 0 0 {name=MINV3PA L=2.25 W=22.96 nf=1 mult=1 ad=6.6584 as=6.6584 pd=46.5 ps=46.5 nrd=0.0126307 nrs=0.0126307 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 1030 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 540 1000 0 0 {name=l96 lab=vss}
+T {matched to INV1; finger 2 of 2} 580 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1000 0 0 {name=MINV2PA L=4 W=13.2 nf=1 mult=1 ad=3.828 as=3.828 pd=26.98 ps=26.98 nrd=0.0219697 nrs=0.0219697 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 1030 0 0 {name=l97 lab=otan}
+C {lab_pin.sym} 1020 1000 0 0 {name=l98 lab=sumn}
+C {lab_pin.sym} 1060 970 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 1060 1000 0 0 {name=l100 lab=vdd}
+T {2.2 x nmos; finger 1 of 4} 1100 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1000 0 0 {name=MINV2PB L=4 W=13.2 nf=1 mult=1 ad=3.828 as=3.828 pd=26.98 ps=26.98 nrd=0.0219697 nrs=0.0219697 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1030 0 0 {name=l101 lab=otan}
-C {lab_pin.sym} 1540 1000 0 0 {name=l102 lab=otap}
+C {lab_pin.sym} 1540 1000 0 0 {name=l102 lab=sumn}
 C {lab_pin.sym} 1580 970 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 1580 1000 0 0 {name=l104 lab=vdd}
-T {9.2 x nmos in 2 fingers} 1620 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1000 0 0 {name=MINV3PB L=2.25 W=22.96 nf=1 mult=1 ad=6.6584 as=6.6584 pd=46.5 ps=46.5 nrd=0.0126307 nrs=0.0126307 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2.2 x nmos; finger 2 of 4} 1620 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1000 0 0 {name=MINV2PC L=4 W=13.2 nf=1 mult=1 ad=3.828 as=3.828 pd=26.98 ps=26.98 nrd=0.0219697 nrs=0.0219697 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 1030 0 0 {name=l105 lab=otan}
-C {lab_pin.sym} 2060 1000 0 0 {name=l106 lab=otap}
+C {lab_pin.sym} 2060 1000 0 0 {name=l106 lab=sumn}
 C {lab_pin.sym} 2100 970 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 2100 1000 0 0 {name=l108 lab=vdd}
-T {9.2 x nmos in 2 fingers} 2140 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 1000 0 0 {name=MINV6N L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2620 970 0 0 {name=l109 lab=otap}
-C {lab_pin.sym} 2580 1000 0 0 {name=l110 lab=otan}
-C {lab_pin.sym} 2620 1030 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 2620 1000 0 0 {name=l112 lab=vss}
-T {matched to INV3} 2660 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MINV6PA L=2.25 W=22.96 nf=1 mult=1 ad=6.6584 as=6.6584 pd=46.5 ps=46.5 nrd=0.0126307 nrs=0.0126307 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=l113 lab=otap}
-C {lab_pin.sym} -20 1200 0 0 {name=l114 lab=otan}
-C {lab_pin.sym} 20 1170 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 20 1200 0 0 {name=l116 lab=vdd}
-T {9.2 x nmos in 2 fingers} 60 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1200 0 0 {name=MINV6PB L=2.25 W=22.96 nf=1 mult=1 ad=6.6584 as=6.6584 pd=46.5 ps=46.5 nrd=0.0126307 nrs=0.0126307 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1230 0 0 {name=l117 lab=otap}
-C {lab_pin.sym} 500 1200 0 0 {name=l118 lab=otan}
-C {lab_pin.sym} 540 1170 0 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 540 1200 0 0 {name=l120 lab=vdd}
-T {9.2 x nmos in 2 fingers} 580 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1200 0 0 {name=MINV4N L=1 W=4.89 nf=1 mult=1 ad=1.4181 as=1.4181 pd=10.36 ps=10.36 nrd=0.0593047 nrs=0.0593047 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 0 {name=l121 lab=otan}
-C {lab_pin.sym} 1020 1200 0 0 {name=l122 lab=otan}
-C {lab_pin.sym} 1060 1230 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 1060 1200 0 0 {name=l124 lab=vss}
-T {diode: with INV3 sets common-mode gain 0.26} 1100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1200 0 0 {name=MINV4PA L=2.25 W=22.48 nf=1 mult=1 ad=6.5192 as=6.5192 pd=45.54 ps=45.54 nrd=0.0129004 nrs=0.0129004 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2.2 x nmos; finger 3 of 4} 2140 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1000 0 0 {name=MINV2PD L=4 W=13.2 nf=1 mult=1 ad=3.828 as=3.828 pd=26.98 ps=26.98 nrd=0.0219697 nrs=0.0219697 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 1030 0 0 {name=l109 lab=otan}
+C {lab_pin.sym} 2580 1000 0 0 {name=l110 lab=sumn}
+C {lab_pin.sym} 2620 970 0 0 {name=l111 lab=vdd}
+C {lab_pin.sym} 2620 1000 0 0 {name=l112 lab=vdd}
+T {2.2 x nmos; finger 4 of 4} 2660 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MINV3NA L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l113 lab=otan}
+C {lab_pin.sym} -20 1200 0 0 {name=l114 lab=otap}
+C {lab_pin.sym} 20 1230 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 20 1200 0 0 {name=l116 lab=vss}
+T {cross-coupled: 0.7 % wider than INV4, gain boost; finger 1 of 2} 60 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=MINV3NB L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1170 0 0 {name=l117 lab=otan}
+C {lab_pin.sym} 500 1200 0 0 {name=l118 lab=otap}
+C {lab_pin.sym} 540 1230 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 540 1200 0 0 {name=l120 lab=vss}
+T {cross-coupled: 0.7 % wider than INV4, gain boost; finger 2 of 2} 580 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1200 0 0 {name=MINV3PA L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 1230 0 0 {name=l121 lab=otan}
+C {lab_pin.sym} 1020 1200 0 0 {name=l122 lab=otap}
+C {lab_pin.sym} 1060 1170 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 1060 1200 0 0 {name=l124 lab=vdd}
+T {2.12 x nmos; finger 1 of 4} 1100 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1200 0 0 {name=MINV3PB L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1230 0 0 {name=l125 lab=otan}
-C {lab_pin.sym} 1540 1200 0 0 {name=l126 lab=otan}
+C {lab_pin.sym} 1540 1200 0 0 {name=l126 lab=otap}
 C {lab_pin.sym} 1580 1170 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 1580 1200 0 0 {name=l128 lab=vdd}
-T {9.2 x nmos in 2 fingers} 1620 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1200 0 0 {name=MINV4PB L=2.25 W=22.48 nf=1 mult=1 ad=6.5192 as=6.5192 pd=45.54 ps=45.54 nrd=0.0129004 nrs=0.0129004 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2.12 x nmos; finger 2 of 4} 1620 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1200 0 0 {name=MINV3PC L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 1230 0 0 {name=l129 lab=otan}
-C {lab_pin.sym} 2060 1200 0 0 {name=l130 lab=otan}
+C {lab_pin.sym} 2060 1200 0 0 {name=l130 lab=otap}
 C {lab_pin.sym} 2100 1170 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 2100 1200 0 0 {name=l132 lab=vdd}
-T {9.2 x nmos in 2 fingers} 2140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 1200 0 0 {name=MINV5N L=1 W=4.89 nf=1 mult=1 ad=1.4181 as=1.4181 pd=10.36 ps=10.36 nrd=0.0593047 nrs=0.0593047 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2620 1170 0 0 {name=l133 lab=otap}
+T {2.12 x nmos; finger 3 of 4} 2140 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1200 0 0 {name=MINV3PD L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 1230 0 0 {name=l133 lab=otan}
 C {lab_pin.sym} 2580 1200 0 0 {name=l134 lab=otap}
-C {lab_pin.sym} 2620 1230 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 2620 1200 0 0 {name=l136 lab=vss}
-T {matched to INV4} 2660 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MINV5PA L=2.25 W=22.48 nf=1 mult=1 ad=6.5192 as=6.5192 pd=45.54 ps=45.54 nrd=0.0129004 nrs=0.0129004 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 0 {name=l137 lab=otap}
-C {lab_pin.sym} -20 1400 0 0 {name=l138 lab=otap}
-C {lab_pin.sym} 20 1370 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 20 1400 0 0 {name=l140 lab=vdd}
-T {9.2 x nmos in 2 fingers} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1400 0 0 {name=MINV5PB L=2.25 W=22.48 nf=1 mult=1 ad=6.5192 as=6.5192 pd=45.54 ps=45.54 nrd=0.0129004 nrs=0.0129004 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1430 0 0 {name=l141 lab=otap}
-C {lab_pin.sym} 500 1400 0 0 {name=l142 lab=otap}
-C {lab_pin.sym} 540 1370 0 0 {name=l143 lab=vdd}
-C {lab_pin.sym} 540 1400 0 0 {name=l144 lab=vdd}
-T {9.2 x nmos in 2 fingers} 580 1340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 1170 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 2620 1200 0 0 {name=l136 lab=vdd}
+T {2.12 x nmos; finger 4 of 4} 2660 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MINV6NA L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l137 lab=otap}
+C {lab_pin.sym} -20 1400 0 0 {name=l138 lab=otan}
+C {lab_pin.sym} 20 1430 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 20 1400 0 0 {name=l140 lab=vss}
+T {matched to INV3; finger 1 of 2} 60 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=MINV6NB L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1370 0 0 {name=l141 lab=otap}
+C {lab_pin.sym} 500 1400 0 0 {name=l142 lab=otan}
+C {lab_pin.sym} 540 1430 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 540 1400 0 0 {name=l144 lab=vss}
+T {matched to INV3; finger 2 of 2} 580 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1400 0 0 {name=MINV6PA L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 1430 0 0 {name=l145 lab=otap}
+C {lab_pin.sym} 1020 1400 0 0 {name=l146 lab=otan}
+C {lab_pin.sym} 1060 1370 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 1060 1400 0 0 {name=l148 lab=vdd}
+T {2.12 x nmos; finger 1 of 4} 1100 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1400 0 0 {name=MINV6PB L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1430 0 0 {name=l149 lab=otap}
+C {lab_pin.sym} 1540 1400 0 0 {name=l150 lab=otan}
+C {lab_pin.sym} 1580 1370 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 1580 1400 0 0 {name=l152 lab=vdd}
+T {2.12 x nmos; finger 2 of 4} 1620 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1400 0 0 {name=MINV6PC L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 1430 0 0 {name=l153 lab=otap}
+C {lab_pin.sym} 2060 1400 0 0 {name=l154 lab=otan}
+C {lab_pin.sym} 2100 1370 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 2100 1400 0 0 {name=l156 lab=vdd}
+T {2.12 x nmos; finger 3 of 4} 2140 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1400 0 0 {name=MINV6PD L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 1430 0 0 {name=l157 lab=otap}
+C {lab_pin.sym} 2580 1400 0 0 {name=l158 lab=otan}
+C {lab_pin.sym} 2620 1370 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} 2620 1400 0 0 {name=l160 lab=vdd}
+T {2.12 x nmos; finger 4 of 4} 2660 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MINV4NA L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l161 lab=otan}
+C {lab_pin.sym} -20 1600 0 0 {name=l162 lab=otan}
+C {lab_pin.sym} 20 1630 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 20 1600 0 0 {name=l164 lab=vss}
+T {diode: with INV3 sets common-mode gain 0.3; finger 1 of 2} 60 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=MINV4NB L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1570 0 0 {name=l165 lab=otan}
+C {lab_pin.sym} 500 1600 0 0 {name=l166 lab=otan}
+C {lab_pin.sym} 540 1630 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 540 1600 0 0 {name=l168 lab=vss}
+T {diode: with INV3 sets common-mode gain 0.3; finger 2 of 2} 580 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1600 0 0 {name=MINV4PA L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 1630 0 0 {name=l169 lab=otan}
+C {lab_pin.sym} 1020 1600 0 0 {name=l170 lab=otan}
+C {lab_pin.sym} 1060 1570 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 1060 1600 0 0 {name=l172 lab=vdd}
+T {2.12 x nmos; finger 1 of 4} 1100 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1600 0 0 {name=MINV4PB L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1630 0 0 {name=l173 lab=otan}
+C {lab_pin.sym} 1540 1600 0 0 {name=l174 lab=otan}
+C {lab_pin.sym} 1580 1570 0 0 {name=l175 lab=vdd}
+C {lab_pin.sym} 1580 1600 0 0 {name=l176 lab=vdd}
+T {2.12 x nmos; finger 2 of 4} 1620 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1600 0 0 {name=MINV4PC L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 1630 0 0 {name=l177 lab=otan}
+C {lab_pin.sym} 2060 1600 0 0 {name=l178 lab=otan}
+C {lab_pin.sym} 2100 1570 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 2100 1600 0 0 {name=l180 lab=vdd}
+T {2.12 x nmos; finger 3 of 4} 2140 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1600 0 0 {name=MINV4PD L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 1630 0 0 {name=l181 lab=otan}
+C {lab_pin.sym} 2580 1600 0 0 {name=l182 lab=otan}
+C {lab_pin.sym} 2620 1570 0 0 {name=l183 lab=vdd}
+C {lab_pin.sym} 2620 1600 0 0 {name=l184 lab=vdd}
+T {2.12 x nmos; finger 4 of 4} 2660 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MINV5NA L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l185 lab=otap}
+C {lab_pin.sym} -20 1800 0 0 {name=l186 lab=otap}
+C {lab_pin.sym} 20 1830 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 20 1800 0 0 {name=l188 lab=vss}
+T {matched to INV4; finger 1 of 2} 60 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=MINV5NB L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1770 0 0 {name=l189 lab=otap}
+C {lab_pin.sym} 500 1800 0 0 {name=l190 lab=otap}
+C {lab_pin.sym} 540 1830 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 540 1800 0 0 {name=l192 lab=vss}
+T {matched to INV4; finger 2 of 2} 580 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1800 0 0 {name=MINV5PA L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 1830 0 0 {name=l193 lab=otap}
+C {lab_pin.sym} 1020 1800 0 0 {name=l194 lab=otap}
+C {lab_pin.sym} 1060 1770 0 0 {name=l195 lab=vdd}
+C {lab_pin.sym} 1060 1800 0 0 {name=l196 lab=vdd}
+T {2.12 x nmos; finger 1 of 4} 1100 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1800 0 0 {name=MINV5PB L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1830 0 0 {name=l197 lab=otap}
+C {lab_pin.sym} 1540 1800 0 0 {name=l198 lab=otap}
+C {lab_pin.sym} 1580 1770 0 0 {name=l199 lab=vdd}
+C {lab_pin.sym} 1580 1800 0 0 {name=l200 lab=vdd}
+T {2.12 x nmos; finger 2 of 4} 1620 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1800 0 0 {name=MINV5PC L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 1830 0 0 {name=l201 lab=otap}
+C {lab_pin.sym} 2060 1800 0 0 {name=l202 lab=otap}
+C {lab_pin.sym} 2100 1770 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 2100 1800 0 0 {name=l204 lab=vdd}
+T {2.12 x nmos; finger 3 of 4} 2140 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1800 0 0 {name=MINV5PD L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 1830 0 0 {name=l205 lab=otap}
+C {lab_pin.sym} 2580 1800 0 0 {name=l206 lab=otap}
+C {lab_pin.sym} 2620 1770 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 2620 1800 0 0 {name=l208 lab=vdd}
+T {2.12 x nmos; finger 4 of 4} 2660 1740 0 0 0.2 0.2 {}
