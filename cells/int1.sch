@@ -210,135 +210,87 @@ C {lab_pin.sym} 500 1200 0 0 {name=l118 lab=otap}
 C {lab_pin.sym} 540 1230 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 540 1200 0 0 {name=l120 lab=vss}
 T {cross-coupled: 0.7 % wider than INV4, gain boost; finger 2 of 2} 580 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1200 0 0 {name=MINV3PA L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1200 0 0 {name=MINV3PA L=4 W=42.65 nf=1 mult=1 ad=12.3685 as=12.3685 pd=85.88 ps=85.88 nrd=0.00679953 nrs=0.00679953 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1230 0 0 {name=l121 lab=otan}
 C {lab_pin.sym} 1020 1200 0 0 {name=l122 lab=otap}
 C {lab_pin.sym} 1060 1170 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 1060 1200 0 0 {name=l124 lab=vdd}
-T {2.12 x nmos; finger 1 of 4} 1100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1200 0 0 {name=MINV3PB L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2.12 x nmos; finger 1 of 2} 1100 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1200 0 0 {name=MINV3PB L=4 W=42.65 nf=1 mult=1 ad=12.3685 as=12.3685 pd=85.88 ps=85.88 nrd=0.00679953 nrs=0.00679953 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1230 0 0 {name=l125 lab=otan}
 C {lab_pin.sym} 1540 1200 0 0 {name=l126 lab=otap}
 C {lab_pin.sym} 1580 1170 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 1580 1200 0 0 {name=l128 lab=vdd}
-T {2.12 x nmos; finger 2 of 4} 1620 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1200 0 0 {name=MINV3PC L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2100 1230 0 0 {name=l129 lab=otan}
-C {lab_pin.sym} 2060 1200 0 0 {name=l130 lab=otap}
-C {lab_pin.sym} 2100 1170 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 2100 1200 0 0 {name=l132 lab=vdd}
-T {2.12 x nmos; finger 3 of 4} 2140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1200 0 0 {name=MINV3PD L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2620 1230 0 0 {name=l133 lab=otan}
-C {lab_pin.sym} 2580 1200 0 0 {name=l134 lab=otap}
-C {lab_pin.sym} 2620 1170 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 2620 1200 0 0 {name=l136 lab=vdd}
-T {2.12 x nmos; finger 4 of 4} 2660 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MINV6NA L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=l137 lab=otap}
+T {2.12 x nmos; finger 2 of 2} 1620 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1200 0 0 {name=MINV6NA L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 0 {name=l129 lab=otap}
+C {lab_pin.sym} 2060 1200 0 0 {name=l130 lab=otan}
+C {lab_pin.sym} 2100 1230 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 2100 1200 0 0 {name=l132 lab=vss}
+T {matched to INV3; finger 1 of 2} 2140 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1200 0 0 {name=MINV6NB L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1170 0 0 {name=l133 lab=otap}
+C {lab_pin.sym} 2580 1200 0 0 {name=l134 lab=otan}
+C {lab_pin.sym} 2620 1230 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 2620 1200 0 0 {name=l136 lab=vss}
+T {matched to INV3; finger 2 of 2} 2660 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MINV6PA L=4 W=42.65 nf=1 mult=1 ad=12.3685 as=12.3685 pd=85.88 ps=85.88 nrd=0.00679953 nrs=0.00679953 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 0 {name=l137 lab=otap}
 C {lab_pin.sym} -20 1400 0 0 {name=l138 lab=otan}
-C {lab_pin.sym} 20 1430 0 0 {name=l139 lab=vss}
-C {lab_pin.sym} 20 1400 0 0 {name=l140 lab=vss}
-T {matched to INV3; finger 1 of 2} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=MINV6NB L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1370 0 0 {name=l141 lab=otap}
+C {lab_pin.sym} 20 1370 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 20 1400 0 0 {name=l140 lab=vdd}
+T {2.12 x nmos; finger 1 of 2} 60 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1400 0 0 {name=MINV6PB L=4 W=42.65 nf=1 mult=1 ad=12.3685 as=12.3685 pd=85.88 ps=85.88 nrd=0.00679953 nrs=0.00679953 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 1430 0 0 {name=l141 lab=otap}
 C {lab_pin.sym} 500 1400 0 0 {name=l142 lab=otan}
-C {lab_pin.sym} 540 1430 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 540 1400 0 0 {name=l144 lab=vss}
-T {matched to INV3; finger 2 of 2} 580 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1400 0 0 {name=MINV6PA L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1430 0 0 {name=l145 lab=otap}
+C {lab_pin.sym} 540 1370 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 540 1400 0 0 {name=l144 lab=vdd}
+T {2.12 x nmos; finger 2 of 2} 580 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1400 0 0 {name=MINV4NA L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1370 0 0 {name=l145 lab=otan}
 C {lab_pin.sym} 1020 1400 0 0 {name=l146 lab=otan}
-C {lab_pin.sym} 1060 1370 0 0 {name=l147 lab=vdd}
-C {lab_pin.sym} 1060 1400 0 0 {name=l148 lab=vdd}
-T {2.12 x nmos; finger 1 of 4} 1100 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1400 0 0 {name=MINV6PB L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1430 0 0 {name=l149 lab=otap}
+C {lab_pin.sym} 1060 1430 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 1060 1400 0 0 {name=l148 lab=vss}
+T {diode: with INV3 sets common-mode gain 0.3; finger 1 of 2} 1100 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1400 0 0 {name=MINV4NB L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1370 0 0 {name=l149 lab=otan}
 C {lab_pin.sym} 1540 1400 0 0 {name=l150 lab=otan}
-C {lab_pin.sym} 1580 1370 0 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 1580 1400 0 0 {name=l152 lab=vdd}
-T {2.12 x nmos; finger 2 of 4} 1620 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1400 0 0 {name=MINV6PC L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2100 1430 0 0 {name=l153 lab=otap}
+C {lab_pin.sym} 1580 1430 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 1580 1400 0 0 {name=l152 lab=vss}
+T {diode: with INV3 sets common-mode gain 0.3; finger 2 of 2} 1620 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1400 0 0 {name=MINV4PA L=4 W=42.36 nf=1 mult=1 ad=12.2844 as=12.2844 pd=85.3 ps=85.3 nrd=0.00684608 nrs=0.00684608 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 1430 0 0 {name=l153 lab=otan}
 C {lab_pin.sym} 2060 1400 0 0 {name=l154 lab=otan}
 C {lab_pin.sym} 2100 1370 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 2100 1400 0 0 {name=l156 lab=vdd}
-T {2.12 x nmos; finger 3 of 4} 2140 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1400 0 0 {name=MINV6PD L=4 W=21.33 nf=1 mult=1 ad=6.1857 as=6.1857 pd=43.24 ps=43.24 nrd=0.0135959 nrs=0.0135959 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2620 1430 0 0 {name=l157 lab=otap}
+T {2.12 x nmos; finger 1 of 2} 2140 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1400 0 0 {name=MINV4PB L=4 W=42.36 nf=1 mult=1 ad=12.2844 as=12.2844 pd=85.3 ps=85.3 nrd=0.00684608 nrs=0.00684608 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 1430 0 0 {name=l157 lab=otan}
 C {lab_pin.sym} 2580 1400 0 0 {name=l158 lab=otan}
 C {lab_pin.sym} 2620 1370 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 2620 1400 0 0 {name=l160 lab=vdd}
-T {2.12 x nmos; finger 4 of 4} 2660 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MINV4NA L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l161 lab=otan}
-C {lab_pin.sym} -20 1600 0 0 {name=l162 lab=otan}
+T {2.12 x nmos; finger 2 of 2} 2660 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MINV5NA L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l161 lab=otap}
+C {lab_pin.sym} -20 1600 0 0 {name=l162 lab=otap}
 C {lab_pin.sym} 20 1630 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=l164 lab=vss}
-T {diode: with INV3 sets common-mode gain 0.3; finger 1 of 2} 60 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=MINV4NB L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1570 0 0 {name=l165 lab=otan}
-C {lab_pin.sym} 500 1600 0 0 {name=l166 lab=otan}
+T {matched to INV4; finger 1 of 2} 60 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=MINV5NB L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1570 0 0 {name=l165 lab=otap}
+C {lab_pin.sym} 500 1600 0 0 {name=l166 lab=otap}
 C {lab_pin.sym} 540 1630 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 540 1600 0 0 {name=l168 lab=vss}
-T {diode: with INV3 sets common-mode gain 0.3; finger 2 of 2} 580 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1600 0 0 {name=MINV4PA L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1630 0 0 {name=l169 lab=otan}
-C {lab_pin.sym} 1020 1600 0 0 {name=l170 lab=otan}
+T {matched to INV4; finger 2 of 2} 580 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1600 0 0 {name=MINV5PA L=4 W=42.36 nf=1 mult=1 ad=12.2844 as=12.2844 pd=85.3 ps=85.3 nrd=0.00684608 nrs=0.00684608 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 1630 0 0 {name=l169 lab=otap}
+C {lab_pin.sym} 1020 1600 0 0 {name=l170 lab=otap}
 C {lab_pin.sym} 1060 1570 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 1060 1600 0 0 {name=l172 lab=vdd}
-T {2.12 x nmos; finger 1 of 4} 1100 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1600 0 0 {name=MINV4PB L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1630 0 0 {name=l173 lab=otan}
-C {lab_pin.sym} 1540 1600 0 0 {name=l174 lab=otan}
+T {2.12 x nmos; finger 1 of 2} 1100 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1600 0 0 {name=MINV5PB L=4 W=42.36 nf=1 mult=1 ad=12.2844 as=12.2844 pd=85.3 ps=85.3 nrd=0.00684608 nrs=0.00684608 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1630 0 0 {name=l173 lab=otap}
+C {lab_pin.sym} 1540 1600 0 0 {name=l174 lab=otap}
 C {lab_pin.sym} 1580 1570 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} 1580 1600 0 0 {name=l176 lab=vdd}
-T {2.12 x nmos; finger 2 of 4} 1620 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1600 0 0 {name=MINV4PC L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2100 1630 0 0 {name=l177 lab=otan}
-C {lab_pin.sym} 2060 1600 0 0 {name=l178 lab=otan}
-C {lab_pin.sym} 2100 1570 0 0 {name=l179 lab=vdd}
-C {lab_pin.sym} 2100 1600 0 0 {name=l180 lab=vdd}
-T {2.12 x nmos; finger 3 of 4} 2140 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1600 0 0 {name=MINV4PD L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2620 1630 0 0 {name=l181 lab=otan}
-C {lab_pin.sym} 2580 1600 0 0 {name=l182 lab=otan}
-C {lab_pin.sym} 2620 1570 0 0 {name=l183 lab=vdd}
-C {lab_pin.sym} 2620 1600 0 0 {name=l184 lab=vdd}
-T {2.12 x nmos; finger 4 of 4} 2660 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MINV5NA L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l185 lab=otap}
-C {lab_pin.sym} -20 1800 0 0 {name=l186 lab=otap}
-C {lab_pin.sym} 20 1830 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 20 1800 0 0 {name=l188 lab=vss}
-T {matched to INV4; finger 1 of 2} 60 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=MINV5NB L=6 W=19.98 nf=1 mult=1 ad=5.7942 as=5.7942 pd=40.54 ps=40.54 nrd=0.0145145 nrs=0.0145145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1770 0 0 {name=l189 lab=otap}
-C {lab_pin.sym} 500 1800 0 0 {name=l190 lab=otap}
-C {lab_pin.sym} 540 1830 0 0 {name=l191 lab=vss}
-C {lab_pin.sym} 540 1800 0 0 {name=l192 lab=vss}
-T {matched to INV4; finger 2 of 2} 580 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1800 0 0 {name=MINV5PA L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1830 0 0 {name=l193 lab=otap}
-C {lab_pin.sym} 1020 1800 0 0 {name=l194 lab=otap}
-C {lab_pin.sym} 1060 1770 0 0 {name=l195 lab=vdd}
-C {lab_pin.sym} 1060 1800 0 0 {name=l196 lab=vdd}
-T {2.12 x nmos; finger 1 of 4} 1100 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1800 0 0 {name=MINV5PB L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1830 0 0 {name=l197 lab=otap}
-C {lab_pin.sym} 1540 1800 0 0 {name=l198 lab=otap}
-C {lab_pin.sym} 1580 1770 0 0 {name=l199 lab=vdd}
-C {lab_pin.sym} 1580 1800 0 0 {name=l200 lab=vdd}
-T {2.12 x nmos; finger 2 of 4} 1620 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1800 0 0 {name=MINV5PC L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2100 1830 0 0 {name=l201 lab=otap}
-C {lab_pin.sym} 2060 1800 0 0 {name=l202 lab=otap}
-C {lab_pin.sym} 2100 1770 0 0 {name=l203 lab=vdd}
-C {lab_pin.sym} 2100 1800 0 0 {name=l204 lab=vdd}
-T {2.12 x nmos; finger 3 of 4} 2140 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1800 0 0 {name=MINV5PD L=4 W=21.18 nf=1 mult=1 ad=6.1422 as=6.1422 pd=42.94 ps=42.94 nrd=0.0136922 nrs=0.0136922 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2620 1830 0 0 {name=l205 lab=otap}
-C {lab_pin.sym} 2580 1800 0 0 {name=l206 lab=otap}
-C {lab_pin.sym} 2620 1770 0 0 {name=l207 lab=vdd}
-C {lab_pin.sym} 2620 1800 0 0 {name=l208 lab=vdd}
-T {2.12 x nmos; finger 4 of 4} 2660 1740 0 0 0.2 0.2 {}
+T {2.12 x nmos; finger 2 of 2} 1620 1540 0 0 0.2 0.2 {}
