@@ -47,129 +47,182 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# place a kit transistor by its diffusion: nmos with the top edge at edge, pmos with the bottom edge there
-proc mos {name model w l x edge} {
+# place a kit transistor by its diffusion: x is the gate's centre, edge the diffusion
+# edge on the gate contact's side, toward +1 with that contact above the diffusion
+proc mos {name model w l x edge toward} {
+    set bottom [expr {$toward > 0 ? $edge - $w : $edge}]
     if {$model eq "nfet"} {
+        set device sky130_fd_pr__nfet_01v8
         set llx [expr {$x - $l / 2 - 0.29}]
-        set lly [expr {$edge - $w - 0.13}]
-        box $llx $lly $llx $lly
-        magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w $w l $l nf 1 guard 0 topc 1 botc 0
+        set lly [expr {$bottom - ($toward > 0 ? 0.13 : 0.44)}]
     } else {
+        set device sky130_fd_pr__pfet_01v8_lvt
         set llx [expr {$x - $l / 2 - 0.47}]
-        set lly [expr {$edge - 0.5}]
-        box $llx $lly $llx $lly
-        magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name w $w l $l nf 1 guard 0 topc 0 botc 1
+        set lly [expr {$bottom - ($toward > 0 ? 0.31 : 0.5)}]
     }
+    box $llx $lly $llx $lly
+    magic::gencell sky130::$device $name w $w l $l nf 1 guard 0 \
+        topc [expr {$toward > 0}] botc [expr {$toward < 0}]
     select clear
 }
 
-# floorplan
-set axis 58.5
-set vss_top 1.0
-set n_edge 6.7
-set p_edge 11.05
-set track(otan) 7.7
-set track(sump) 8.5
-set track(sumn) 9.3
-set track(otap) 10.1
-set nbus(otap) [expr {$n_edge - 0.35}]
-set nbus(otan) [expr {$n_edge - 1.0}]
-set pbus(otap) [expr {$p_edge + 1.0}]
-set pbus(otan) [expr {$p_edge + 1.8}]
-set vdd_rail 34.6
-set strap(otap) [expr {$axis - 30}]
-set strap(otan) [expr {$axis + 30}]
-set right [expr {$axis + 31.5}]
+# floorplan: resistor bank on the left, OTA rows to its right, C1 over the load rows
+set axis 52.6
+set half_width 25.9
+set right [expr {$axis + $half_width}]
+set vss_rail 0.5
+set n1_edge 13.6
+set track(sump) 14.6
+set track(sumn) 15.4
+set p1_edge 16.25
+set vdd_rail 30.55
+set p2_edge 74.4
+set n2_edge 75.8
+set load_rail 97.0
+set n3_edge 118.08
+set strap(otap) [expr {$axis - 21.5}]
+set strap(otan) [expr {$axis + 21.5}]
+set riser [expr {$axis + 24.5}]
 
-# rows from the left, with the sizes of cells/int1.spice, which LVS holds them to.
-# Each load pair and INV1/2 have their centroid on the axis, so a gradient
-# along the row moves both halves alike.
-set nmos_row {
-    {dummy 5.0 1.0 vss} {INV4N 4.89 1.0 otan otan} {INV3N 5.0 1.0 otan otap}
-    {INV1NA 1.36 1.0 otap sump} {INV2NA 1.36 1.0 otan sumn} {INV2NB 1.36 1.0 otan sumn} {INV1NB 1.36 1.0 otap sump}
-    {INV6N 5.0 1.0 otap otan} {INV5N 4.89 1.0 otap otap} {dummy 5.0 1.0 vss}
+# rows with the sizes of cells/int1.spice, which LVS holds them to: {name width drain gate}.
+# INV1/2 are common-centroid in both rows. Each load pair has its centroid on the
+# axis, so a gradient along the rows moves both halves alike.
+set n1_row {
+    {dummy 12} {INV1NA 12 otap sump} {INV2NA 12 otan sumn} {INV2NB 12 otan sumn} {INV1NB 12 otap sump} {dummy 12}
 }
-set pmos_row {
-    {dummy 22.96 2.25} {INV4PA 22.48 2.25 otan otan} {INV5PA 22.48 2.25 otap otap}
-    {INV3PA 22.96 2.25 otan otap} {INV6PA 22.96 2.25 otap otan}
-    {INV1PA 13.13 2.5 otap sump} {INV2PA 13.13 2.5 otan sumn}
-    {INV2PB 13.13 2.5 otan sumn} {INV1PB 13.13 2.5 otap sump}
-    {INV6PB 22.96 2.25 otap otan} {INV3PB 22.96 2.25 otan otap}
-    {INV5PB 22.48 2.25 otap otap} {INV4PB 22.48 2.25 otan otan} {dummy 22.96 2.25}
+set p1_row {
+    {dummy 13.2} {INV1PA 13.2 otap sump} {INV2PA 13.2 otan sumn} {INV2PB 13.2 otan sumn} {INV1PB 13.2 otap sump}
+    {INV1PC 13.2 otap sump} {INV2PC 13.2 otan sumn} {INV2PD 13.2 otan sumn} {INV1PD 13.2 otap sump} {dummy 13.2}
+}
+set p2_row {
+    {dummy 42.36} {INV4PA 42.36 otan otan} {INV3PA 42.65 otan otap} {INV6PA 42.65 otap otan} {INV5PA 42.36 otap otap}
+    {INV5PB 42.36 otap otap} {INV6PB 42.65 otap otan} {INV3PB 42.65 otan otap} {INV4PB 42.36 otan otan} {dummy 42.36}
+}
+set n2_row {
+    {dummy 20.12} {INV3NA 20.12 otan otap} {INV6NA 20.12 otap otan}
+    {INV6NB 20.12 otap otan} {INV3NB 20.12 otan otap} {dummy 20.12}
+}
+set n3_row {
+    {dummy 19.98} {INV4NA 19.98 otan otan} {INV5NA 19.98 otap otap}
+    {INV5NB 19.98 otap otap} {INV4NB 19.98 otan otan} {dummy 19.98}
 }
 
-# one row: sources run to the rail, drains drop onto their bus, gates rise or fall
-# to their track; dummies tie gate, source and drain to the rail
-proc draw_row {devices model pitch edge rail buses} {
-    global axis track taps drains
-    set toward [expr {$model eq "nfet" ? 1 : -1}]
+# one row: sources run to the rail, drains drop onto the otap and otan buses inside the
+# row, gates reach their track (the buses themselves in the load rows); dummies tie
+# gate, source and drain to the rail. gap widens the middle for a tap strip.
+proc draw_row {row devices model l pitch gap edge toward rail tracks} {
+    global axis bus ends
+    set strip [expr {$edge + $toward * ($model eq "nfet" ? 0.275 : 0.32)}]
+    set bus($row,otap) [expr {$edge - $toward * 0.35}]
+    set bus($row,otan) [expr {$edge - $toward * 1.0}]
+    set own [expr {$tracks eq ""}]
+    if {$own} {
+        set tracks [list otap $bus($row,otap) otan $bus($row,otan)]
+    }
     set count [llength $devices]
     set i 0
     foreach device $devices {
-        lassign $device name w l drain gate
-        set x [expr {$axis + ($i - ($count - 1) / 2.0) * $pitch}]
+        lassign $device name w drain gate
+        set offset [expr {$i - ($count - 1) / 2.0}]
+        set x [expr {$axis + $offset * $pitch + ($offset < 0 ? -$gap : $gap) / 2.0}]
         set inner [expr {$x < $axis ? 1 : -1}]
         set source_x [expr {$x - $inner * ($l / 2 + 0.145)}]
         set drain_x [expr {$x + $inner * ($l / 2 + 0.145)}]
-        set far [expr {$edge - $toward * ($w - 0.1)}]
-        mos [expr {$name eq "dummy" ? "xd[string index $model 0]$i" : "x$name"}] $model $w $l $x $edge
+        set far [expr {$edge - $toward * $w}]
+        mos [expr {$name eq "dummy" ? "xd$row$i" : "x$name"}] $model $w $l $x $edge $toward
         vwire m1 $source_x $rail $far 0.23
         if {$name eq "dummy"} {
             vwire m1 $drain_x $rail $far 0.23
-            set outer [expr {$x - $inner * 0.1}]
-            set gate_pad [expr {$model eq "nfet" ? 0.39 : -0.435}]
-            rect m1 [expr {min($source_x, $outer) - 0.115}] [expr {$edge + min($gate_pad, -$toward * 0.3)}] \
-                [expr {max($source_x, $outer) + 0.115}] [expr {$edge + max($gate_pad, -$toward * 0.3)}]
+            set outer_strip [expr {$edge + $toward * ($model eq "nfet" ? 0.39 : 0.435)}]
+            rect m1 [expr {min($source_x, $x) - 0.115}] [expr {min($edge - $toward * 0.3, $outer_strip)}] \
+                [expr {max($source_x, $x) + 0.115}] [expr {max($edge - $toward * 0.3, $outer_strip)}]
         } else {
-            via1 $drain_x [dict get $buses $drain]
-            vwire m1 $x [expr {$edge + $toward * 0.2}] $track($gate)
-            via1 $x $track($gate)
-            lappend taps($gate) $x
-            lappend drains($model,$drain) $drain_x
+            via1 $drain_x $bus($row,$drain)
+            set track [dict get $tracks $gate]
+            vwire m1 $x $strip $track 0.3
+            via1 $x $track
+            if {$own} {
+                lappend ends($row,$gate) $x
+            } else {
+                lappend ends($gate) $x
+            }
+            lappend ends($row,$drain) $drain_x
         }
         incr i
     }
 }
 
-# nmos at 2.2 um pitch, pmos at 4.2 um: the two rows' gate stubs clear each other
-draw_row $nmos_row nfet 2.2 $n_edge $vss_top [array get nbus]
-draw_row $pmos_row pfet 4.2 $p_edge $vdd_rail [array get pbus]
+# nmos at 6.9 um pitch, pmos at 4.9 um: the INV1/2 gate stubs of the two rows clear each other
+draw_row n1 $n1_row nfet 6.0 6.9 0 $n1_edge 1 $vss_rail [list sump $track(sump) sumn $track(sumn)]
+draw_row p1 $p1_row pfet 4.0 4.9 0 $p1_edge -1 $vdd_rail [list sump $track(sump) sumn $track(sumn)]
+draw_row p2 $p2_row pfet 4.0 4.9 0.9 $p2_edge 1 $vdd_rail ""
+draw_row n2 $n2_row nfet 6.0 6.9 0.9 $n2_edge -1 $load_rail ""
+draw_row n3 $n3_row nfet 6.0 6.9 0.9 $n3_edge 1 $load_rail ""
 
-# drain buses over the rows, joined to the gate tracks by m3 straps at the row ends
+# buses to the m3 straps beside C1
 foreach net {otap otan} {
-    hwire m2 $nbus($net) [tcl::mathfunc::min {*}$drains(nfet,$net) $strap($net)] [tcl::mathfunc::max {*}$drains(nfet,$net) $strap($net)]
-    hwire m2 $pbus($net) [tcl::mathfunc::min {*}$drains(pfet,$net) $strap($net)] [tcl::mathfunc::max {*}$drains(pfet,$net) $strap($net)]
-    hwire m2 $track($net) [tcl::mathfunc::min {*}$taps($net) $strap($net)] [tcl::mathfunc::max {*}$taps($net) $strap($net)]
-    vwire m3 $strap($net) [expr {$nbus($net) - 0.25}] [expr {$pbus($net) + 0.25}] 0.5
-    foreach y [list $nbus($net) $track($net) $pbus($net)] { via2 $strap($net) $y }
+    set levels {}
+    foreach row {n1 p1 p2 n2 n3} {
+        set xs [concat $ends($row,$net) $strap($net)]
+        hwire m2 $bus($row,$net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        via2 $strap($net) $bus($row,$net)
+        lappend levels $bus($row,$net)
+    }
+    vwire m3 $strap($net) [expr {[tcl::mathfunc::min {*}$levels] - 0.25}] [expr {[tcl::mathfunc::max {*}$levels] + 0.25}] 0.5
 }
 
-# supply rails: substrate taps under vss, well taps under vdd
+# bottom vss rail and substrate taps
 rect psd 0.3 0.1 $right 0.9
 rect psc 0.45 0.25 [expr {$right - 0.15}] 0.75
 rect li 0.3 0.1 $right 0.9
 rect mcon 0.5 0.3 [expr {$right - 0.2}] 0.7
-rect m1 0 0 [expr {$right + 0.3}] $vss_top
-set well_left [expr {$axis - 29.8}]
-set well_right [expr {$axis + 29.8}]
-rect nwell $well_left [expr {$p_edge - 0.6}] $well_right [expr {$vdd_rail + 1.6}]
-rect nsd [expr {$well_left + 0.4}] [expr {$vdd_rail + 0.1}] [expr {$well_right - 0.4}] [expr {$vdd_rail + 0.9}]
-rect nsc [expr {$well_left + 0.55}] [expr {$vdd_rail + 0.25}] [expr {$well_right - 0.55}] [expr {$vdd_rail + 0.75}]
-rect li [expr {$well_left + 0.4}] [expr {$vdd_rail + 0.1}] [expr {$well_right - 0.4}] [expr {$vdd_rail + 0.9}]
-rect mcon [expr {$well_left + 0.6}] [expr {$vdd_rail + 0.3}] [expr {$well_right - 0.6}] [expr {$vdd_rail + 0.7}]
-rect m1 [expr {$well_left + 0.3}] $vdd_rail [expr {$well_right - 0.3}] [expr {$vdd_rail + 1.0}]
+rect m1 0 0 [expr {$right + 0.3}] 1.0
 
-# well taps down the row, so no pmos diffusion is more than 15 um from one
-foreach offset {-29.3 -12.6 0 12.6 29.3} {
+# well and vdd rail between the pmos rows
+set well_left [expr {$axis - $half_width}]
+set well_right [expr {$axis + $half_width}]
+set well_bottom [expr {$p1_edge - 0.6}]
+set well_top [expr {$p2_edge + 0.5}]
+rect nwell $well_left $well_bottom $well_right $well_top
+set rail_bottom [expr {$vdd_rail - 0.5}]
+rect nsd [expr {$well_left + 0.4}] [expr {$rail_bottom + 0.1}] [expr {$well_right - 0.4}] [expr {$rail_bottom + 0.9}]
+rect nsc [expr {$well_left + 0.55}] [expr {$rail_bottom + 0.25}] [expr {$well_right - 0.55}] [expr {$rail_bottom + 0.75}]
+rect li [expr {$well_left + 0.4}] [expr {$rail_bottom + 0.1}] [expr {$well_right - 0.4}] [expr {$rail_bottom + 0.9}]
+rect mcon [expr {$well_left + 0.6}] [expr {$rail_bottom + 0.3}] [expr {$well_right - 0.6}] [expr {$rail_bottom + 0.7}]
+rect m1 [expr {$well_left + 0.3}] $rail_bottom [expr {$well_right - 0.3}] [expr {$rail_bottom + 1.0}]
+
+# The load pmos reach 43 um from the rail, so n-tap strips run through their row to
+# hold every point within 15 um of a tap (LU.3).
+foreach offset {-25.4 0 25.4} {
     set x [expr {$axis + $offset}]
-    rect nsd [expr {$x - 0.21}] $p_edge [expr {$x + 0.21}] [expr {$vdd_rail + 0.9}]
-    rect nsc [expr {$x - 0.085}] [expr {$p_edge + 0.15}] [expr {$x + 0.085}] $vdd_rail
-    rect li [expr {$x - 0.1}] [expr {$p_edge + 0.1}] [expr {$x + 0.1}] [expr {$vdd_rail + 0.5}]
+    rect nsd [expr {$x - 0.21}] [expr {$rail_bottom + 0.1}] [expr {$x + 0.21}] $p2_edge
+    rect nsc [expr {$x - 0.085}] [expr {$rail_bottom + 1.05}] [expr {$x + 0.085}] [expr {$p2_edge - 0.15}]
+    rect li [expr {$x - 0.1}] [expr {$rail_bottom + 0.1}] [expr {$x + 0.1}] [expr {$p2_edge - 0.1}]
 }
+
+# vss rail between the load nmos rows, with p-tap strips through both (LU.2)
+set rail_bottom [expr {$load_rail - 0.5}]
+rect psd [expr {$axis - 21.81}] [expr {$rail_bottom + 0.1}] [expr {$axis + 21.81}] [expr {$rail_bottom + 0.9}]
+rect psc [expr {$axis - 21.66}] [expr {$rail_bottom + 0.25}] [expr {$axis + 21.66}] [expr {$rail_bottom + 0.75}]
+rect li [expr {$axis - 21.81}] [expr {$rail_bottom + 0.1}] [expr {$axis + 21.81}] [expr {$rail_bottom + 0.9}]
+rect mcon [expr {$axis - 21.6}] [expr {$rail_bottom + 0.3}] [expr {$axis + 21.6}] [expr {$rail_bottom + 0.7}]
+rect m1 [expr {$axis - 21.9}] $rail_bottom [expr {$riser + 0.3}] [expr {$rail_bottom + 1.0}]
+foreach offset {-21.6 0 21.6} {
+    set x [expr {$axis + $offset}]
+    rect psd [expr {$x - 0.21}] $n2_edge [expr {$x + 0.21}] $n3_edge
+    rect psc [expr {$x - 0.085}] [expr {$n2_edge + 0.15}] [expr {$x + 0.085}] [expr {$rail_bottom - 0.05}]
+    rect psc [expr {$x - 0.085}] [expr {$rail_bottom + 1.05}] [expr {$x + 0.085}] [expr {$n3_edge - 0.15}]
+    rect li [expr {$x - 0.1}] [expr {$n2_edge + 0.1}] [expr {$x + 0.1}] [expr {$n3_edge - 0.1}]
+}
+
+# that rail joins the bottom one on m2, right of the buses
+vwire m2 $riser $vss_rail $load_rail 0.4
+via1 $riser $vss_rail
+via1 $riser $load_rail
 
 # resistor bank: 16 segments between two dummies, 1.3 um pitch, every chain's
 # centroid at slot 7.5; the four chains run inp, inn, dacp, dacn from the left
-set bank_bottom 7.3
+set bank_bottom [expr {$track(sump) - 1.2}]
 set bank_top [expr {$bank_bottom + 103.7}]
 proc slot_x {slot} { return [expr {2.2 + ($slot + 1) * 1.3}] }
 for {set slot -1} {$slot <= 16} {incr slot} {
@@ -181,7 +234,7 @@ for {set slot -1} {$slot <= 16} {incr slot} {
 set pad_low [expr {$bank_bottom + 0.03}]
 set pad_high [expr {$bank_top - 0.03}]
 
-# bottom: chain starts, chain ends on the summing tracks, and the seg2-seg3 links
+# bottom: chain starts down to the ports, chain ends on the summing tracks, and the seg2-seg3 links
 foreach {slot net} {0 inp 2 inn 4 dacp 6 dacn} {
     set x [slot_x $slot]
     via1 $x [expr {$pad_low + 0.25}]
@@ -191,7 +244,7 @@ foreach {slot net} {0 inp 2 inn 4 dacp 6 dacn} {
 }
 foreach {slot net} {1 sump 5 sump 3 sumn 7 sumn} {
     via1 [slot_x $slot] $track($net)
-    lappend taps($net) [slot_x $slot]
+    lappend ends($net) [slot_x $slot]
 }
 foreach {a b} {14 15 12 13 10 11 8 9} {
     rect m1 [expr {[slot_x $a] - 0.125}] $pad_low [expr {[slot_x $b] + 0.125}] [expr {$pad_low + 0.4}]
@@ -200,7 +253,7 @@ foreach {a b} {14 15 12 13 10 11 8 9} {
 # top: long links on their own m2 tracks
 set k 0
 foreach {a b} {0 15 14 1 2 13 12 3 4 11 10 5 6 9 8 7} {
-    set y [expr {$pad_high + 0.8 + $k * 0.7}]
+    set y [expr {$pad_high + 0.6 + $k * 0.5}]
     foreach slot [list $a $b] {
         vwire m1 [slot_x $slot] [expr {$pad_high - 0.4}] $y
         via1 [slot_x $slot] $y
@@ -208,29 +261,23 @@ foreach {a b} {0 15 14 1 2 13 12 3 4 11 10 5 6 9 8 7} {
     hwire m2 $y [slot_x $a] [slot_x $b]
     incr k
 }
-set top [expr {$pad_high + 0.8 + $k * 0.7}]
 
 # bank dummies and side taps to vss
 foreach {slot tap_x} {-1 0.35 16 25.85} {
     set x [slot_x $slot]
     rect m1 [expr {min($x, $tap_x) - 0.125}] $pad_low [expr {max($x, $tap_x) + 0.125}] [expr {$pad_low + 0.4}]
     rect m1 [expr {min($x, $tap_x) - 0.125}] [expr {$pad_high - 0.4}] [expr {max($x, $tap_x) + 0.125}] $pad_high
-    rect psd [expr {$tap_x - 0.25}] 0.1 [expr {$tap_x + 0.25}] $top
-    rect psc [expr {$tap_x - 0.1}] 0.25 [expr {$tap_x + 0.1}] [expr {$top - 0.15}]
-    rect li [expr {$tap_x - 0.25}] 0.1 [expr {$tap_x + 0.25}] $top
-    rect mcon [expr {$tap_x - 0.085}] 1.2 [expr {$tap_x + 0.085}] [expr {$top - 0.2}]
-    rect m1 [expr {$tap_x - 0.25}] 0 [expr {$tap_x + 0.25}] $top
+    rect psd [expr {$tap_x - 0.25}] 0.1 [expr {$tap_x + 0.25}] $pad_high
+    rect psc [expr {$tap_x - 0.1}] 0.25 [expr {$tap_x + 0.1}] [expr {$pad_high - 0.15}]
+    rect li [expr {$tap_x - 0.25}] 0.1 [expr {$tap_x + 0.25}] $pad_high
+    rect mcon [expr {$tap_x - 0.085}] 1.2 [expr {$tap_x + 0.085}] [expr {$pad_high - 0.2}]
+    rect m1 [expr {$tap_x - 0.25}] 0 [expr {$tap_x + 0.25}] $pad_high
 }
 
-# summing tracks from the bank to the OTA, and up to the capacitors
-foreach net {sump sumn} {
-    hwire m2 $track($net) [tcl::mathfunc::min {*}$taps($net)] [tcl::mathfunc::max {*}$taps($net)]
-}
-
-# C1: two columns of four 16.5 um units, one plate each, side by side over the OTA;
+# C1: two columns of four 16.5 um units, one plate each, side by side over the load rows;
 # the n column is mirrored, so the two are mirror images about the axis
 set unit_pitch 18.9
-set cap_bottom 38.0
+set cap_bottom [expr {$n3_edge + 0.44 - 3 * $unit_pitch - 16.9}]
 foreach {net plate column_x} [list sump outp [expr {$axis - 10.2}] sumn outn [expr {$axis + 10.2}]] {
     for {set unit 0} {$unit < 4} {incr unit} {
         set llx [expr {$column_x - 9.18}]
@@ -248,16 +295,20 @@ foreach {net plate column_x} [list sump outp [expr {$axis - 10.2}] sumn outn [ex
     set plate_right [expr {$net eq "sump" ? 6.825 : 8.285}]
     rect m3 [expr {$column_x - 9.18}] $cap_bottom [expr {$column_x + 9.18}] $column_top
     rect m4 [expr {$column_x + $plate_left}] [expr {$cap_bottom + 0.395}] [expr {$column_x + $plate_right}] [expr {$column_top - 0.395}]
-    set column($net) $column_x
 
-    # top plate down to the summing track
-    set join [expr {$cap_bottom - 1.5}]
+    # top plate down on m4 over the pmos rows to the summing track
+    set join [expr {$track(sumn) + 1.2}]
     vwire m4 $column_x $join [expr {$cap_bottom + 1.0}] 1.0
     via3 $column_x $join
     vwire m3 $column_x $track($net) $join 0.5
     via2 $column_x $track($net)
-    hwire m2 $track($net) [tcl::mathfunc::min {*}$taps($net)] $column_x
+    lappend ends($net) $column_x
     pin $plate m3 [expr {$column_x - 9.0}] [expr {$column_top - 1.0}] [expr {$column_x + 9.0}] $column_top [expr {$net eq "sump" ? 5 : 6}]
+}
+
+# summing tracks from the bank to the INV1/2 gates and C1
+foreach net {sump sumn} {
+    hwire m2 $track($net) [tcl::mathfunc::min {*}$ends($net)] [tcl::mathfunc::max {*}$ends($net)]
 }
 
 # ports, in the schematic's order
@@ -266,10 +317,11 @@ foreach net {inp inn dacp dacn} {
     pin $net m3 [expr {$terminal($net) - 0.25}] 0 [expr {$terminal($net) + 0.25}] 0.5 $pin
     incr pin
 }
-pin otap m3 [expr {$strap(otap) - 0.25}] $nbus(otap) [expr {$strap(otap) + 0.25}] $pbus(otap) 7
-pin otan m3 [expr {$strap(otan) - 0.25}] $nbus(otan) [expr {$strap(otan) + 0.25}] $pbus(otan) 8
-pin vdd m1 [expr {$well_left + 0.3}] $vdd_rail [expr {$well_right - 0.3}] [expr {$vdd_rail + 1.0}] 9
-pin vss m1 0 0 [expr {$right + 0.3}] $vss_top 10
+foreach net {otap otan} index {7 8} {
+    pin $net m3 [expr {$strap($net) - 0.25}] [expr {$bus(n1,$net) - 0.25}] [expr {$strap($net) + 0.25}] [expr {$bus(n3,$net) + 0.25}] $index
+}
+pin vdd m1 [expr {$well_left + 0.3}] [expr {$vdd_rail - 0.5}] [expr {$well_right - 0.3}] [expr {$vdd_rail + 0.5}] 9
+pin vss m1 0 0 [expr {$right + 0.3}] 1.0 10
 
 select top cell
 gds write int1.gds
