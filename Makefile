@@ -2,7 +2,7 @@ CELLS := int1 int2 comparator dac
 CONFIG := signoff/suisigma.toml
 PYTHON ?= python3
 
-.PHONY: all sim plots corners crossings netlist netlist-check sndr test check lock gds layout model sweep decim clean
+.PHONY: all sim plots corners crossings drift netlist netlist-check sndr test check lock gds layout model sweep decim clean
 
 all: netlist
 
@@ -60,6 +60,10 @@ CROSSINGS := ss_fast_supply_cold,ff_slow_supply_hot,ss_passives_low,ff_passives_
 crossings: netlist
 	for bench in ota_gain int1_loop int2_loop comparator dac startup modulator; do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 || exit 1; done
+
+# trip points of self-biased inverters at the five corners into doc/trip_drift.csv, outside CI
+drift:
+	$(PYTHON) -m suisigma.drift
 
 sndr:
 	@test -n "$(FILE)" || { echo "usage: make sndr FILE=bitstream.txt"; exit 2; }

@@ -1,4 +1,4 @@
-suisigma int1_noise: first integrator's in-band noise, and what a chopper at fs/2 would leave of it
+suisigma int1_noise: first integrator's input-referred noise in the band, with each device's share
 
 vsup vdd 0 {vdd}
 
@@ -18,29 +18,21 @@ xdut inp inn dacp dacn outp outn outp outn vdd 0 int1
 lfbp outp xdut.sump 1e9
 lfbn outn xdut.sumn 1e9
 
-* test current into the OTA's output
-iinj 0 outp dc 0 ac 1
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
 
-* unchopped, in band
+* in band
 noise v(outp,outn) vinp dec 20 20 22k
 setplot noise2
-let noise_unchopped_uv = 1e6*inoise_total
-print noise_unchopped_uv
+let noise_uv = 1e6*inoise_total
+print noise_uv
 
-* each device's share, up to the chopper's 157th harmonic
-noise v(outp,outn) vinp dec 20 20 1g 1
+* each device's share, swept past 22 kHz because the sweep stops at its last whole step
+noise v(outp,outn) vinp dec 20 20 25k 1
 setplot noise3
 wrdata noise.txt all
-
-* transfer from the test current
-noise v(outp,outn) iinj dec 20 20 1g
-setplot noise5
-wrdata current.txt onoise_spectrum inoise_spectrum
 .endc
 .end

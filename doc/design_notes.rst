@@ -52,9 +52,12 @@ Chopped first integrator
    every chop edge 1.3 to 4.2 ns after the rising clock edge. The chopper
    took the offset of 30 mismatch samples at tt to 0.36 mV (3 sigma, w_in =
    1.3 um sizing, ``int1_offset`` as a transient with the chopper running),
-   but no sizing held the tone's SNDR, so the OTA is unchopped again. The
-   chopped design is kept in the history of the project. What was found,
-   all at tt on the schematic unless named:
+   but no sizing held the tone's SNDR, so the OTA is unchopped again. It
+   cannot work in a single-stage OTA, because each chop edge swaps the
+   OTA's own output nodes, a conductance of 2 Co fs across the output that
+   caps the gain near gm1/(2 Co fs), about 15 with Co near 1.5 pF and gm1
+   near 0.5 mS. The chopped design is kept in the history of the project.
+   What was found, all at tt on the schematic unless named:
 
    - Minimum switches (0.42/0.84 um at the input, 1/2 um at the output) put
      about 10 kohm in series with the 0.55 pF of the INV1/2 gates, and the
@@ -334,11 +337,13 @@ Noise referred through the noise gain
    Dividing the OTA devices' output noise by the signal gain and by
    abs(1 + R1/Rd1 + j 2 pi f R1 C1) made the OTA's density fall above about
    5 MHz, because a source at the gate also sees the zero that C1 puts
-   near gm/(2 pi C1). ``int1_noise`` instead takes the OTA's noise as a
-   current at its output, from a test current injected there, and refers
-   it to the input by the in-band ratio of the two transfers. Reading R1 C1
+   near gm/(2 pi C1). The chopped OTA's estimate needed that density up to
+   the chopper's harmonics, so ``int1_noise`` took the OTA's noise as a
+   current at its output, from a test current injected there. Reading R1 C1
    from the gain at 1 kHz was also wrong by 2.2 to 3.5 times, because the
-   integrator with a 40 dB OTA leaks below about 3.5 kHz.
+   integrator with a 40 dB OTA leaks below about 3.5 kHz. With the chopper
+   retired the bench sweeps only the band, where the zero plays no part,
+   and refers every device's share to the input by the signal gain.
 
 Overload recovery criterion
    After 100 clocks at 1.2 FS the loop gives 14 (tt) to 17 (ss_cold) ones

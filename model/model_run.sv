@@ -11,7 +11,6 @@ module model_run;
   parameter real TD0 = 0.35e-9, TAU = 0.1e-9, T_RETIME = 0.3e-9;
   parameter real NOISE_RMS = 0.0;
   parameter integer SEED = 1;
-  parameter integer CHOP_DIV = 0;
   parameter real MAX_STEP = 4.0e-9;
 
   // input, in units of the 0.9 V differential full scale
@@ -40,7 +39,7 @@ module model_run;
     .G2(G2), .GD2(GD2), .A2(A2), .WP2(WP2), .WQ2(WQ2), .CP2(CP2), .VOS2(VOS2),
     .VD1_HIGH(VD1_HIGH), .VD1_LOW(VD1_LOW), .VD2_HIGH(VD2_HIGH), .VD2_LOW(VD2_LOW),
     .TD0(TD0), .TAU(TAU), .T_RETIME(T_RETIME),
-    .NOISE_RMS(NOISE_RMS), .FS(FS), .SEED(SEED), .CHOP_DIV(CHOP_DIV), .MAX_STEP(MAX_STEP)
+    .NOISE_RMS(NOISE_RMS), .FS(FS), .SEED(SEED), .MAX_STEP(MAX_STEP)
   ) dut (
     .clk(clk), .rst_n(rst_n), .inp(inp), .inn(inn), .bit_out(bit_out)
   );

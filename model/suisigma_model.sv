@@ -44,9 +44,6 @@ module suisigma_model #(
   parameter integer NOISE_PERIOD = 65536,
   parameter integer SEED = 1,
 
-  // 0: the first OTA is not chopped; else it is chopped at FS / CHOP_DIV
-  parameter integer CHOP_DIV = 0,
-
   parameter real MAX_STEP = 4.0e-9
 ) (
   input logic clk,
@@ -104,12 +101,6 @@ module suisigma_model #(
     return b ? VD2_HIGH : VD2_LOW;
   endfunction
 
-  function automatic real chop(input integer clock);
-    if (CHOP_DIV == 0)
-      return 1.0;
-    return ((clock / (CHOP_DIV / 2)) % 2) ? -1.0 : 1.0;
-  endfunction
-
   // loop equations, at probe[]
   task automatic slopes(input real u);
     rate[1] = WP1 * (-A1 * probe[0] - probe[1]);
@@ -159,7 +150,7 @@ module suisigma_model #(
 
   // input seen by the first integrator at this instant
   function automatic real input_now();
-    return inp - inn + chop(clocks) * (VOS1 + noise_now);
+    return inp - inn + (VOS1 + noise_now);
   endfunction
 
   always @(posedge clk) begin

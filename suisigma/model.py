@@ -74,7 +74,6 @@ class Parameters:
     tau: float
     t_retime: float
     noise_rms: float
-    chop_div: int = 0
 
     def defines(self, noise=True):
         values = {
@@ -88,7 +87,7 @@ class Parameters:
         }
         # an absent second pole goes to the model as a very high one
         values = {name: min(value, 1e15) for name, value in values.items()}
-        return {name: f"{value:.9e}" for name, value in values.items()} | {"CHOP_DIV": str(self.chop_div)}
+        return {name: f"{value:.9e}" for name, value in values.items()}
 
 
 @dataclass(frozen=True)
@@ -216,7 +215,7 @@ def complex_point(values, name, point):
     return complex(values[f"{name}_re{point}"], values[f"{name}_im{point}"])
 
 
-def block_parameters(folder, chop_div=0):
+def block_parameters(folder):
     folder = Path(folder)
     names = ["vsum1", "vsum2", "vd1_high", "vd1_low", "vd2_high", "vd2_low"]
     names += [f"{name}_{part}{point}" for name in RESPONSES for part in ("re", "im") for point in range(3)]
@@ -254,7 +253,7 @@ def block_parameters(folder, chop_div=0):
     return Parameters(int1=int1, int2=int2,
                       vd1_high=blocks["vd1_high"], vd1_low=blocks["vd1_low"],
                       vd2_high=blocks["vd2_high"], vd2_low=blocks["vd2_low"],
-                      td0=td0, tau=tau, t_retime=retime, noise_rms=noise["noise_rms"], chop_div=chop_div)
+                      td0=td0, tau=tau, t_retime=retime, noise_rms=noise["noise_rms"])
 
 
 def render(template, folder, header, netlist):
@@ -328,8 +327,7 @@ def bench(folder, header, netlist):
     quiet = tone_sndr(parameters, folder / "tone_noiseless", noise=False)
 
     notes = [f"the model's noise is an estimate from .noise: the first integrator's {1e6 * parameters.noise_rms:.1f} uV "
-             "rms in the band, input-referred, as a seeded white sequence; transient devices are silent",
-             "the first OTA is not chopped" if parameters.chop_div == 0 else f"the first OTA is chopped at fs/{parameters.chop_div}"]
+             "rms in the band, input-referred, as a seeded white sequence; transient devices are silent"]
     figures = {
         "sndr_db": f"{tone:.2f}",
         "sndr_noiseless_db": f"{quiet:.2f}",

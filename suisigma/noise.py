@@ -1,15 +1,7 @@
-import math
-
 import numpy as np
 
-from .bitstream import FS
-
 BAND = (20.0, 22e3)
-CHOP = FS / 2
 MIN_POINTS = 8
-
-# largest share of a white density that the harmonics beyond the sweep may carry
-TAIL = 0.005
 
 
 class NoiseError(ValueError):
@@ -66,41 +58,3 @@ def band_power(frequency, psd, band=BAND):
     frequency, psd = spectrum(frequency, psd)
     grid = band_grid(frequency, *band)
     return integrate(grid, loglog(frequency, psd, grid))
-
-
-def harmonics(top, chop=CHOP, high=BAND[1]):
-    # odd multiples of the chopping frequency whose upper image of the band still lies within the sweep
-    last = math.floor((top - high) / chop)
-    orders = np.arange(1, last + 1, 2)
-    if tail(orders) > TAIL:
-        raise NoiseError(f"a sweep to {top:.6g} Hz reaches only the harmonics up to {orders[-1] if orders.size else 0} of {chop:.6g} Hz, "
-                         f"which leaves {100 * tail(orders):.2g} % of a white density out, more than {100 * TAIL:g} %")
-    return orders
-
-
-def weights(orders):
-    return 8 / (math.pi**2 * np.asarray(orders, float) ** 2)
-
-
-def tail(orders):
-    # the weights of all odd harmonics add up to one
-    return 1.0 - float(np.sum(weights(orders)))
-
-
-def chopped(frequency, psd, at, chop=CHOP):
-    frequency, psd = spectrum(frequency, psd)
-    at = np.atleast_1d(np.asarray(at, float))
-    orders = harmonics(frequency[-1], chop, at.max())
-    shift = orders[:, None] * chop
-    images = loglog(frequency, psd, np.abs(at - shift)) + loglog(frequency, psd, at + shift)
-    return np.sum(weights(orders)[:, None] / 2 * images, axis=0)
-
-
-def folded_band_power(frequency, psd, gain_squared=None, chop=CHOP, band=BAND):
-    frequency, psd = spectrum(frequency, psd)
-    grid = band_grid(frequency, *band)
-    values = chopped(frequency, psd, grid, chop)
-    if gain_squared is not None:
-        frequency, gain_squared = spectrum(frequency, gain_squared)
-        values = values * loglog(frequency, gain_squared, grid)
-    return integrate(grid, values)

@@ -10,7 +10,7 @@ import numpy as np
 
 from .bitstream import FS, levels, mean, write_bitstream
 from .measure import worst_deviation
-from .noise import CHOP, band_power, folded_band_power, loglog
+from .noise import band_power
 from .spectrum import TONE, sndr
 
 CLOCK_PERIOD = 1.0 / FS
@@ -306,11 +306,7 @@ def int1_noise(folder):
     if missing:
         raise PostError(f"{path}: no noise term for {', '.join(missing)}; the noise run must list each device's share")
 
-    current_path = folder / "current.txt"
-    current = read_wrdata(current_path, ("onoise_spectrum", "inoise_spectrum"), scale="frequency")
     frequency = columns["frequency"]
-    if current["frequency"].shape != frequency.shape or not np.allclose(current["frequency"], frequency, rtol=1e-9, atol=0):
-        raise PostError(f"{current_path}: its sweep differs from that of {path}")
 
     def power(devices):
         return sum(columns[name] ** 2 for device in devices for name in terms[device])
@@ -321,37 +317,20 @@ def int1_noise(folder):
     if not abs(share[worst] - 1) < 0.01:
         raise PostError(f"{path}: the device terms add up to {100 * share[worst]:.4g} % of onoise_spectrum at {frequency[worst]:.6g} Hz")
 
-    # transfers to v(outp,outn) from the input and from a current into the OTA's own output
+    # every share is referred to the input by the signal gain
     with np.errstate(divide="ignore", invalid="ignore"):
         gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
-        impedance = current["onoise_spectrum"] / current["inoise_spectrum"]
-    for name, values, source in (("gain", gain, path), ("transimpedance", impedance, current_path)):
-        if not (np.isfinite(values).all() and np.all(values > 0)):
-            raise PostError(f"{source}: onoise_spectrum over inoise_spectrum gives no usable {name}")
+    if not (np.isfinite(gain).all() and np.all(gain > 0)):
+        raise PostError(f"{path}: onoise_spectrum over inoise_spectrum gives no usable gain")
 
-    # The OTA's noise is taken as a current at its output, where an output chopper would modulate it,
-    # and referred to the input by the in-band ratio of the two transfers. A gate-referred voltage
-    # would instead carry the zero that C1 puts at gm/(2 pi C1), close to the chopping frequency.
-    ota = power(ota_devices) / impedance**2
-    to_input = (impedance / gain) ** 2
-    folded = folded_band_power(frequency, ota, to_input)
-    inputs = band_power(frequency, power(input_resistors) / gain**2)
-    dacs = band_power(frequency, power(dac_resistors) / gain**2)
+    def in_band(devices):
+        return band_power(frequency, power(devices) / gain**2) if devices else 0.0
+
     others = [device for device in terms if device not in ota_devices + input_resistors + dac_resistors]
-    rest = band_power(frequency, power(others) / gain**2) if others else 0.0
-
-    # in-band noise gain 1 + R1/Rd1, from the ratio of the two resistors' thermal noise at the input
-    noise_gain = 1 + dacs / inputs
-    gm = noise_gain / math.sqrt(float(loglog(frequency, to_input, [frequency[0]])[0]))
-    density = math.sqrt(float(loglog(frequency, ota, [CHOP])[0])) / gm
-
     return {
-        "noise_chopped_uv": f"{1e6 * math.sqrt(folded + inputs + dacs + rest):.3f}",
-        "noise_ota_folded_uv": f"{1e6 * math.sqrt(folded):.3f}",
-        "noise_resistors_uv": f"{1e6 * math.sqrt(inputs + dacs):.3f}",
-        "noise_other_uv": f"{1e6 * math.sqrt(rest):.4f}",
-        "ota_density_nv": f"{1e9 * density:.2f}",
-        "ota_gm_us": f"{1e6 * gm:.2f}",
+        "noise_ota_uv": f"{1e6 * math.sqrt(in_band(ota_devices)):.3f}",
+        "noise_resistors_uv": f"{1e6 * math.sqrt(in_band(input_resistors + dac_resistors)):.3f}",
+        "noise_other_uv": f"{1e6 * math.sqrt(in_band(others)):.4f}",
     }, []
 
 

@@ -4,76 +4,23 @@ import sys
 
 import numpy as np
 import pytest
-from scipy.special import zeta
 
-from suisigma.noise import CHOP, NoiseError, band_power, chopped, folded_band_power, harmonics
+from suisigma.noise import NoiseError, band_power
 from suisigma.post import PostError, int1_devices, int1_noise
 
-# dec 20 from 20 Hz towards 1 GHz, as ngspice steps it: the last point is 893 MHz
-SWEEP = 20 * 10 ** (np.arange(154) / 20)
+# dec 20 from 20 Hz towards 25 kHz, as ngspice steps it: the last point is 22.4 kHz
+SWEEP = 20 * 10 ** (np.arange(62) / 20)
 BAND_WIDTH = 22e3 - 20
-IN_BAND = np.array([20.0, 1e3, 22e3])
-
-# the sweep holds the upper images of the band up to the 157th harmonic
-LAST = 157
-KEPT = sum(8 / (math.pi**2 * order**2) for order in range(1, LAST + 1, 2))
 
 
-# folding
-
-def test_harmonics_of_the_sweep():
-    np.testing.assert_array_equal(harmonics(SWEEP[-1]), np.arange(1, LAST + 1, 2))
-
-
-def test_white_folds_to_itself():
-    level = 3e-16
-    folded = chopped(SWEEP, np.full_like(SWEEP, level), IN_BAND)
-
-    # every kept harmonic counts: dropping the 157th alone moves the result by 3e-5
-    np.testing.assert_allclose(folded, level * KEPT, rtol=1e-12)
-
-    # the harmonics beyond the sweep carry 0.26 % of a white density
-    assert 1 - KEPT == pytest.approx(0.00257, abs=1e-5)
-    np.testing.assert_allclose(folded, level, rtol=0.003)
-
-
-def test_flicker_folds_to_zeta():
-    coefficient = 2e-12
-    folded = chopped(SWEEP, coefficient / SWEEP, IN_BAND)
-
-    # sum over odd k of 8 A / (pi^2 k^3 f_chop), within (22 kHz / f_chop)^2
-    expected = 7 * zeta(3) * coefficient / (math.pi**2 * CHOP)
-    np.testing.assert_allclose(folded, expected, rtol=1e-4)
-    assert abs(folded[0] / expected - 1) < 0.01 * 8 / (27 * 7 * zeta(3))
-
-
-@pytest.mark.parametrize("order", [1, 3, 5, 11, 157])
-def test_weight_of_each_odd_harmonic(order):
-    # a density only within 0.6 % of one multiple of the chopping frequency, on a finer grid there
-    level = 1e-15
-    offsets = np.linspace(-0.008, 0.008, 33)
-    frequency = np.union1d(SWEEP, order * CHOP * (1 + offsets))
-    near = np.abs(frequency / (order * CHOP) - 1) < 0.006 + 1e-9
-    folded = chopped(frequency, np.where(near, level, 0.0), IN_BAND)
-    np.testing.assert_allclose(folded, level * 8 / (math.pi**2 * order**2), rtol=1e-9)
-
-
-@pytest.mark.parametrize("order", [2, 4, 10])
-def test_even_harmonics_fold_nothing(order):
-    near = np.abs(np.log(SWEEP / (order * CHOP))) < 0.05
-    folded = chopped(SWEEP, np.where(near, 1e-15, 0.0), IN_BAND)
-    assert np.all(folded < 1e-30)
+def test_sweep_covers_the_band():
+    assert SWEEP[-1] == pytest.approx(22.44e3, rel=1e-3)
 
 
 def test_band_power():
     assert band_power(SWEEP, np.full_like(SWEEP, 2e-16)) == pytest.approx(2e-16 * BAND_WIDTH, rel=1e-12)
     assert band_power(SWEEP, 1e-12 / SWEEP) == pytest.approx(1e-12 * math.log(22e3 / 20), rel=1e-9)
     assert band_power(SWEEP, 1e-8 / SWEEP**2) == pytest.approx(1e-8 * (1 / 20 - 1 / 22e3), rel=1e-9)
-
-
-def test_folded_band_power_with_gain():
-    folded = folded_band_power(SWEEP, np.full_like(SWEEP, 1e-16), np.full_like(SWEEP, 4.0))
-    assert folded == pytest.approx(4e-16 * KEPT * BAND_WIDTH, rel=1e-12)
 
 
 def bad(values, place, value):
@@ -92,25 +39,22 @@ WHITE = np.full_like(SWEEP, 1e-16)
     (SWEEP[:5], WHITE[:5], "too short"),
     (SWEEP[::-1], WHITE, "rise"),
     (bad(SWEEP, 0, -20.0), WHITE, "positive"),
-    (SWEEP[SWEEP < 2e8], WHITE[SWEEP < 2e8], "harmonics up to 31"),
 ])
 def test_refused_spectra(frequency, psd, message):
     with pytest.raises(NoiseError, match=message):
-        folded_band_power(frequency, psd)
+        band_power(frequency, psd)
 
 
-def test_band_must_be_covered():
+@pytest.mark.parametrize("kept", [SWEEP > 100, SWEEP < 20e3])
+def test_band_must_be_covered(kept):
     with pytest.raises(NoiseError, match="is read from 20"):
-        band_power(SWEEP[SWEEP > 100], WHITE[SWEEP > 100])
-    with pytest.raises(NoiseError, match="is read from 20"):
-        folded_band_power(SWEEP[SWEEP > 100], WHITE[SWEEP > 100], WHITE[SWEEP > 100])
+        band_power(SWEEP[kept], WHITE[kept])
 
 
 # int1_noise bench
 
 BOLTZMANN = 4 * 1.380649e-23 * 300
-TRANSCONDUCTANCE = 2e-4
-CURRENT_PSD = 4e-24
+OTA_FLICKER = 1e-12
 INPUT_PSD = BOLTZMANN * 400e3
 OTHER_PSD = 1e-20
 GENERATORS = (".1overf", ".id", ".rg")
@@ -152,23 +96,22 @@ def write_columns(path, names, columns):
         np.savetxt(stream, np.column_stack(columns), fmt="% .10e")
 
 
-def noise_run(folder, frequency=SWEEP, drop=(), scale=1.0, current_frequency=None, names=None):
+def noise_run(folder, frequency=SWEEP, drop=(), scale=1.0, names=None):
     voltage = gain(frequency)
     int1_netlist(folder / "cells.spice", names)
     names = names or {}
 
-    # output-node current of PSD CURRENT_PSD, referred to the input by 2/gm in band
-    impedance = 2 / TRANSCONDUCTANCE * voltage
+    # input-referred flicker of OTA_FLICKER / f over the OTA's twelve transistors
     terms = {}
     for device in OTA_DEVICES:
         model = "nfet_01v8_lvt" if device.endswith("n") else "pfet_01v8_lvt"
-        terms[f"onoise.m.xdut.{names.get(device, device)}.msky130_fd_pr__{model}"] = np.sqrt(CURRENT_PSD / len(OTA_DEVICES)) * impedance
+        terms[f"onoise.m.xdut.{names.get(device, device)}.msky130_fd_pr__{model}"] = np.sqrt(OTA_FLICKER / len(OTA_DEVICES) / frequency) * voltage
     for device in INPUT_RESISTORS + DAC_RESISTORS:
         # an extracted resistor is the kit's fixed-width cell, which holds the plain one as x0
         inner = f"{names[device]}.x0" if device in names else device
         for part in ("rbody", "rhead"):
             terms[f"onoise_r.xdut.{inner}.{part}"] = np.sqrt(INPUT_PSD / 16) * voltage
-    terms["onoise.m.xdut.xmcho1n.msky130_fd_pr__nfet_01v8"] = np.sqrt(OTHER_PSD) * voltage
+    terms["onoise.m.xdut.xmspare.msky130_fd_pr__nfet_01v8"] = np.sqrt(OTHER_PSD) * voltage
     output = np.sqrt(sum(values**2 for values in terms.values()))
 
     # each generator's share is listed too, and must not be counted again
@@ -179,24 +122,18 @@ def noise_run(folder, frequency=SWEEP, drop=(), scale=1.0, current_frequency=Non
 
     names = ["frequency", "frequency", "inoise_spectrum", *terms, "onoise_spectrum"]
     write_columns(folder / "noise.txt", names, [frequency, frequency, output / voltage, *terms.values(), scale * output])
-    injected = frequency if current_frequency is None else current_frequency
-    write_columns(folder / "current.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"],
-                  [injected, 1e-9 * 2 / TRANSCONDUCTANCE * gain(injected), np.full_like(injected, 1e-9)])
 
 
 def test_noise_known_answer(tmp_path):
     noise_run(tmp_path)
     figures, notes = int1_noise(tmp_path)
 
-    folded = CURRENT_PSD * KEPT * BAND_WIDTH * (2 / TRANSCONDUCTANCE) ** 2
+    ota = OTA_FLICKER * math.log(22e3 / 20)
     resistors = 2 * INPUT_PSD * BAND_WIDTH
     other = OTHER_PSD * BAND_WIDTH
-    assert float(figures["noise_ota_folded_uv"]) == pytest.approx(1e6 * math.sqrt(folded), abs=1e-3)
+    assert float(figures["noise_ota_uv"]) == pytest.approx(1e6 * math.sqrt(ota), abs=1e-3)
     assert float(figures["noise_resistors_uv"]) == pytest.approx(1e6 * math.sqrt(resistors), abs=1e-3)
     assert float(figures["noise_other_uv"]) == pytest.approx(1e6 * math.sqrt(other), abs=1e-4)
-    assert float(figures["noise_chopped_uv"]) == pytest.approx(1e6 * math.sqrt(folded + resistors + other), abs=1e-3)
-    assert float(figures["ota_density_nv"]) == pytest.approx(1e9 * math.sqrt(CURRENT_PSD) / TRANSCONDUCTANCE, abs=0.01)
-    assert float(figures["ota_gm_us"]) == pytest.approx(1e6 * TRANSCONDUCTANCE, abs=0.01)
     assert notes == []
 
 
@@ -215,8 +152,7 @@ def test_noise_command_line(tmp_path, root):
     done = subprocess.run([sys.executable, "-m", "suisigma.post", "int1_noise"], cwd=root, capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr
-    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == [
-        "noise_chopped_uv", "noise_ota_folded_uv", "noise_resistors_uv", "noise_other_uv", "ota_density_nv", "ota_gm_us"]
+    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == ["noise_ota_uv", "noise_resistors_uv", "noise_other_uv"]
 
 
 def test_devices_by_connection(tmp_path):
@@ -262,14 +198,8 @@ def test_noise_terms_must_add_up(tmp_path):
 
 
 def test_noise_short_sweep(tmp_path):
-    noise_run(tmp_path, frequency=SWEEP[SWEEP < 1e8])
-    with pytest.raises(NoiseError, match="harmonics up to"):
-        int1_noise(tmp_path)
-
-
-def test_noise_sweeps_must_agree(tmp_path):
-    noise_run(tmp_path, current_frequency=SWEEP * 1.01)
-    with pytest.raises(PostError, match="sweep differs"):
+    noise_run(tmp_path, frequency=SWEEP[SWEEP < 20e3])
+    with pytest.raises(NoiseError, match="is read from"):
         int1_noise(tmp_path)
 
 
@@ -288,7 +218,7 @@ def test_noise_garbled_file(tmp_path, change, message):
         int1_noise(tmp_path)
 
 
-@pytest.mark.parametrize("missing", ["noise.txt", "current.txt", "cells.spice"])
+@pytest.mark.parametrize("missing", ["noise.txt", "cells.spice"])
 def test_noise_missing_file(tmp_path, missing):
     noise_run(tmp_path)
     (tmp_path / missing).unlink()
