@@ -27,7 +27,8 @@ Gain at ff_hot
    channels on every device add gate capacitance on the output and pull the
    int1 loop below 34 MHz.
 
-   The sizing now gives INV1/2 and INV3..6 their own lengths and ratios. The
+   The sizing then gave INV1/2 and INV3..6 their own lengths and ratios,
+   which the second OTA keeps at half the first one's INV1/2 width. The
    nmos devices are 1 um long, because a short narrow nmos moves the trip
    point least between ss_cold and ff_hot, and that leaves room for a
    common-mode gain of 0.26 (LOAD = 3.8). The pmos devices are 2.5 um (INV1/2)
@@ -96,8 +97,72 @@ Gate area against the common mode
    spread again, from 158 mV to 87 to 123 mV between ss_cold and ff_hot in
    the ``int1_offset`` operating point, but every such sizing sat 30 to
    100 mV low, and raising the pmos width to centre it widened the spread
-   back to about 140 mV. That search was not finished, so the first OTA
-   keeps its landed sizes, and its offset and noise rows stay open.
+   back to about 140 mV. That search was not finished at the time, and it
+   was taken up again with nfet_01v8 nmos (next note).
+
+First OTA on nfet_01v8 nmos
+   With lvt nmos no sizing held the gain, the common mode and the noise
+   together (see "Lvt nmos in the first OTA"). The trip point of a
+   self-biased inverter of nfet_01v8 with pfet_01v8_lvt moves by +-42 to
+   48 mV between ss_cold and ff_hot at nmos lengths of 3 to 8 um and pmos
+   lengths of 1 to 3 um, against +-62 to 68 mV with lvt nmos at the same
+   lengths (doc/trip_drift.csv, ``make drift``). The first OTA now has nfet_01v8 nmos 6 um long and lvt pmos
+   4 um long in all six inverters, at a common-mode gain r of 0.30. The
+   second OTA keeps its lvt devices.
+
+   The output common mode was read at ss_cold and ff_hot from the unloaded
+   copies of the OTA in ``ota_gain`` (schematic), which track the first
+   OTA's common mode in the ``modulator`` bench within 1 mV. The
+   trials, all with r near 0.3:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - nmos L (um)
+        - pmos L (um)
+        - ss_cold (mV)
+        - ff_hot (mV)
+        - outcome
+      * - 5
+        - 3
+        - -74.5
+        - +67.4
+        - first cut, 1 mV inside the 75 mV aim at ss_cold
+      * - 6
+        - 3
+        - -59.4
+        - +100
+        - ratio 1.83, spread 160 mV (``modulator``: -59.35 and +100.7)
+      * - 6
+        - 4
+        - -86.4
+        - +41.7
+        - ratio 1.83, spread 128 mV
+      * - 6
+        - 4
+        - -72.5
+        - +70.3
+        - ratios 2.2 (INV1/2) and 2.12 (loads): kept
+
+   Spreads between ss_cold and ff_hot from other trials of that search,
+   which were dropped:
+
+   - load pmos 2 um long: 186 mV.
+   - pmos 3.5 um long, in another model bin: 148 to 151 mV.
+   - nmos 5.5 um long: 132 mV, but 41.5 uVrms of noise at tt.
+   - INV1/2 pmos 6 to 8 um long: 147 mV.
+
+   The longer pmos narrowed the spread, but the 4 um pmos left the output 22 mV low on
+   average until both P/N ratios were raised. A wider INV1/2 pmos lowers the
+   input-referred noise, since it adds gm without nmos flicker, but it widens
+   the spread, so the INV1/2 ratio was held at 2.2. About 77 % of the
+   OTA's flicker noise comes from the load nmos, and the resistors add 24
+   to 28 uVrms, so the noise row (40 uVrms) was met with 36.3 uVrms at tt
+   and 39.3 at ss_hot only after the load nmos reached 6 um. The boost was
+   set to 0.7 %, which keeps the stability margin between 0.085 % (ss_cold)
+   and 0.413 % (ff_hot) on the schematic, and positive in all 30 samples of
+   ``int1_offset`` at tt (0.051 to 0.19 %). Start-up over the 30 samples at
+   ss_cold took 27 to 28 clocks.
 
 Larger C1 with the landed OTA
    C1 = 4.4 pF (w1 T = 0.05, Rd2 = 3.2 Mohm for the same c / w1 T) with
@@ -206,20 +271,23 @@ Narrow nmos fingers
    Two 1.3 um fingers carried 5.0 % less current than one 2.6 um nmos at
    tt (Vgs and Vds 0.9 V, 1 um long), 2.7 % less at ss and 2.2 % more at
    ff. Splitting the 4.99 um load nmos in two moved its current by 6.2 %
-   and would have put it in another model bin. The INV1/2 nmos are two
-   fingers of 1.36 um, which gives the single finger's current at tt. The
-   load nmos stay single fingers, placed mirror-symmetric about the cell's
-   axis. Their two-finger pmos are interleaved.
+   and would have put it in another model bin. The INV1/2 nmos were drawn
+   as two fingers of 1.36 um, which gave the single finger's current at tt,
+   and the load nmos as single fingers. The resized first OTA has no finger
+   under 12 um, so every device keeps its widest model bin whatever its
+   finger count, and each of its nmos is two fingers.
 
 Widths rounded by the extraction
    Magic's netlist gives widths to 0.01 um, so the 22.963 um pmos fingers
    came back as 22.96 um and the 4.992 um nmos as 4.99 um, and the boost
    of INV3 over INV4 was no longer the one simulated on the schematic. The
-   drawn sizes now sit on a 0.01 um grid. On that grid the nmos boost is
-   2.04 % or 2.25 % against the intended 2.12 %, and the larger one is
-   kept for the ff_hot gain. OTA1's stability margin at ss_cold then reads
-   0.097 % on the extracted netlist, against 0.129 % on the fingered
-   schematic before the rounding (``ota_gain``, stab1_pct).
+   drawn sizes now sit on a 0.01 um grid. On that grid the nmos boost of
+   the lvt OTA was 2.04 % or 2.25 % against the intended 2.12 %, and the
+   larger one was kept for the ff_hot gain. OTA1's stability margin at
+   ss_cold then read 0.097 % on the extracted netlist, against 0.129 % on
+   the fingered schematic before the rounding (``ota_gain``, stab1_pct).
+   The resized OTA's boost is 0.7 % on the same grid (20.12 against
+   19.98 um).
 
 Well taps out of reach
    The first DRC run found 28 points of pmos diffusion more than 15 um from

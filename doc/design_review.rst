@@ -301,3 +301,113 @@ int1 simulates its extracted netlist.
        second INV1 pmos finger to sumn.
      - ``lvs``, fault tests/faults/int1_gate_sumn.patch in
        signoff/int1.toml
+
+Third round
+-----------
+
+The third revision of the plan dropped the chopper and sized the first OTA
+from the trip-point drift of its inverters. Cases 29 to 32 were measured on
+the project with the lvt first OTA (operating points of self-biased
+inverters, the model with only its noise level changed, and the kit's
+mismatch parameters), cases 33 to 37 come from a reader who had no part in
+the plan and simulated nothing, and cases 38 and 39 were measured on trial
+netlists of int1 to settle case 33.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 29
+     - With the first OTA chopped at fs/2, each edge swaps the OTA's own
+       output nodes, a conductance of 2 Co fs. With Co near 1.5 pF and
+       gm1 near 0.5 mS the gain with the chopper running is at most about
+       15, and 18 to 20 dB was measured, with the tone at 70.2 dB.
+     - high
+     - The chopper is out. A single-stage OTA has no low-swing node at
+       which to chop. Its estimate in ``int1_noise``, the folding code
+       and the model's chop parameter are gone.
+     - design notes, "Chopped first integrator"
+   * - 30
+     - The trip point of a self-biased lvt inverter moves by +-56 to
+       59 mV between ss_cold and ff_hot at the lengths of the lvt OTA,
+       +-53 to 55 mV with 0.5 um pmos and +-60 to 66 mV with longer pmos.
+       nfet_01v8 nmos with pfet_01v8_lvt pmos move 31 to 45 mV.
+     - high
+     - The lengths and r of the first OTA are chosen from the drift
+       table.
+     - ``make drift`` (doc/trip_drift.csv)
+   * - 31
+     - The model with only the noise level changed gives 72.9 dB at
+       70 uVrms (tt) and 72.3 dB (ff_hot), and the noise is 1.35 times
+       higher at ff_hot than at tt.
+     - high
+     - The in-band noise is held under the own row's 40 uVrms at every
+       corner.
+     - ``int1_noise`` and ``model`` at all five corners
+   * - 32
+     - The kit's vth0 mismatch slopes are 5.46 mV um (nfet_01v8_lvt),
+       3.36 (nfet_01v8), 13.9 (pfet_01v8_lvt) and 5.86 (pfet_01v8), so the
+       pmos term sets much of the offset and of the spread of the
+       stability margin.
+     - medium
+     - nfet_01v8 nmos and pmos 4 um long in every inverter of the first
+       OTA.
+     - ``int1_offset``, 30 samples at tt
+   * - 33
+     - The gain is about r / m, with m the stability margin, and the
+       common-mode row bounds r from above. With lvt nmos and 0.5 um pmos
+       both bounds meet at r = 0.20, and longer pmos need r below 0.18.
+     - high
+     - r = 0.30 with nfet_01v8 nmos, the window worked on the schematic
+       from both rows before the layout was drawn.
+     - ``ota_gain`` and ``modulator`` at all five corners
+   * - 34
+     - The noise score is optimistic by about 1.3 times, and the
+       resistors' 25 uVrms does not scale with the OTA.
+     - high
+     - The noise was read from ``int1_noise`` on the schematic at the
+       five corners before drawing.
+     - ``int1_noise`` at all five corners
+   * - 35
+     - Short load pmos would raise the offset and widen the spread of the
+       stability margin that the start-up run on 30 samples at ss_cold
+       sees.
+     - medium
+     - Load pmos 4 um long. Start-up, overload recovery and the offset
+       were run on the resized schematic before drawing.
+     - ``startup`` and ``overload`` on 30 samples at ss_cold,
+       ``int1_offset``
+   * - 36
+     - More gate area at a lower gm1 moves the int1 loop's crossing from
+       39 MHz to near 20 MHz, below the plan's 2 fs line.
+     - low
+     - The line is replaced by what it protects: the phase margin, the
+       tone run and the noiseless model.
+     - ``int1_loop``, ``modulator_tone``, ``model``
+   * - 37
+     - The plan gave CI both 90 and near 120 minutes on 2 cores.
+     - low
+     - One measured figure on 2 cores, in the README.
+     - ``.ci/run`` under ``taskset -c 0,1``
+   * - 38
+     - lvt nmos with 0.5 um pmos, Ln = 6 um, r = 0.2 and a 2 % boost give
+       a stability margin of 1.86 % at ss_cold to 3.39 % at ff_hot, so 15
+       to 20 dB of gain at every corner.
+     - high
+     - The first OTA takes nfet_01v8 nmos, and the datasheet says so.
+     - design notes, "Lvt nmos in the first OTA"
+   * - 39
+     - The first cut on nfet_01v8 nmos (r = 0.3, nmos 5 um and pmos 3 um
+       long) met every row on the schematic, but its common mode sat at
+       74.8 mV at ss_cold, the model's agreement on its limit, and the
+       OTA's gate area was three times the lvt OTA's.
+     - medium
+     - Lengths of 6 um (nmos) and 4 um (pmos) and both P/N ratios
+       raised, which centred the common mode at @@CM@@. The cell was
+       drawn again in 78.8 x 121.4 um.
+     - every row at all five corners with int1 extracted
