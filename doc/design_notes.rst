@@ -126,6 +126,227 @@ Offset from the load inverters
    in the load devices, which would take the int1 loop far below 34 MHz or
    break the CM rows. The row stays open.
 
+Lvt nmos in the first OTA
+   The specification names lvt devices, but OTA1 pairs nfet_01v8 nmos with
+   pfet_01v8_lvt pmos, because no sizing tried with lvt nmos met the gain,
+   stability and common-mode rows together. The OTA's output common mode
+   follows Vcm - VDD/2 = dL + r (d1 + VDD/2 - 0.9 V), where dL and d1 are
+   the trip points of the load and input inverters measured from VDD/2, and
+   r = gm1/(gm3 + gm4) is the common-mode gain (``common_mode_gain`` in
+   cells/int1.py). The ``int1_ota_cm`` row therefore bounds r from above.
+   The gain row bounds it from below. The boost must stay under the value
+   that latches the OTA at ss_cold, and the gain left at ff_hot with that
+   boost is roughly proportional to r.
+
+   The sizings below have nfet_01v8_lvt and pfet_01v8_lvt in all six
+   inverters, 6 um nmos and the P/N ratio marked ss_cold+ff_hot in
+   doc/trip_drift.csv for their lengths. The widths were scaled to keep
+   the OTA near 540 uA at tt (``int1_offset`` supply_ua, schematic, against
+   the 550 uA row). INV3/6 are INV4/5 made wider by BOOST. In sizing A the
+   input pmos is a single 3.00 um device, below the 7 um finger width used
+   elsewhere, because the current leaves the input nmos only 10.58 um and
+   the ratio is 0.284.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sizing
+        - Pmos length
+        - P/N ratio
+        - INV1/2 nmos, pmos
+        - INV4/5 nmos, pmos
+        - r
+        - BOOST tried
+        - Supply at tt
+      * - A
+        - 0.5 um
+        - 0.284
+        - 10.58, 3.00 um
+        - 2 x 13.09, 7.44 um
+        - 0.200
+        - 0.02, 0.05, 0.06
+        - 539.9 to 548.9 uA
+      * - B1
+        - 2 um
+        - 1.64
+        - 8.76, 14.37 um
+        - 2 x 13.55, 2 x 22.22 um
+        - 0.160
+        - 0.01, 0.012, 0.02
+        - 539.0 to 541.3 uA
+      * - B2
+        - 2 um
+        - 1.64
+        - 7.06, 11.58 um
+        - 2 x 14.04, 2 x 23.02 um
+        - 0.125
+        - 0.012, 0.013, 0.014
+        - 541.6 to 542.2 uA
+
+   The first OTA's gain and stability margin (``ota_gain``, gain1_db and
+   stab1_pct, schematic) are given below, with the landed sizing for
+   comparison. A negative margin means that the cross-coupled pair latches,
+   and the gain printed at that corner is then not meaningful.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sizing, BOOST
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - A, 0.02
+        - 18.5 dB, 2.199 %
+        - 20.2 dB, 1.855 %
+        - 18.5 dB, 2.203 %
+        - 18.0 dB, 2.381 %
+        - 15.1 dB, 3.480 %
+      * - A, 0.05
+        - 27.2 dB, 0.780 %
+        - 32.9 dB, 0.421 %
+        - 27.0 dB, 0.776 %
+        - 25.7 dB, 0.972 %
+        - 19.9 dB, 2.079 %
+      * - A, 0.06
+        - 34.5 dB, 0.318 %
+        - 51.9 dB, -0.044 %
+        - 34.2 dB, 0.312 %
+        - 31.2 dB, 0.512 %
+        - 22.3 dB, 1.622 %
+      * - B1, 0.01
+        - 35.4 dB, 0.247 %
+        - 38.3 dB, 0.167 %
+        - 34.4 dB, 0.272 %
+        - 34.7 dB, 0.279 %
+        - 28.8 dB, 0.642 %
+      * - B1, 0.012
+        - 39.0 dB, 0.154 %
+        - 43.9 dB, 0.073 %
+        - 37.6 dB, 0.178 %
+        - 38.0 dB, 0.187 %
+        - 30.4 dB, 0.549 %
+      * - B1, 0.02
+        - 37.2 dB, -0.243 %
+        - 34.5 dB, -0.326 %
+        - 38.5 dB, -0.220 %
+        - 38.2 dB, -0.209 %
+        - 45.1 dB, 0.154 %
+      * - B2, 0.012
+        - 37.0 dB, 0.152 %
+        - 41.8 dB, 0.073 %
+        - 35.6 dB, 0.176 %
+        - 36.0 dB, 0.182 %
+        - 28.4 dB, 0.514 %
+      * - B2, 0.013
+        - 41.1 dB, 0.085 %
+        - 51.4 dB, 0.006 %
+        - 39.0 dB, 0.109 %
+        - 39.6 dB, 0.115 %
+        - 29.7 dB, 0.447 %
+      * - B2, 0.014
+        - 45.0 dB, 0.046 %
+        - 66.0 dB, -0.033 %
+        - 41.8 dB, 0.069 %
+        - 42.7 dB, 0.076 %
+        - 30.6 dB, 0.408 %
+      * - Landed, 0.007
+        - 45.1 dB, 0.144 %
+        - 48.7 dB, 0.092 %
+        - 44.3 dB, 0.155 %
+        - 44.3 dB, 0.171 %
+        - 38.3 dB, 0.419 %
+
+   The common mode (``modulator``, cm1_dev_mv, the ``int1_ota_cm`` row)
+   and the in-band noise (``int1_noise``, noise_uv) were run on the
+   schematic at the largest boost of each sizing that kept a positive
+   margin, and for sizing A at 0.02 as well.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sizing, BOOST
+        - CM at tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+        - Noise at tt
+        - ff_hot
+      * - A, 0.02
+        - 15.1 mV
+        - 77.7 mV
+        - 16.1 mV
+        - 4.4 mV
+        - 69.3 mV
+        - 96.8 uV
+        - 103.1 uV
+      * - A, 0.05
+        - 15.0 mV
+        - 77.4 mV
+        - 15.9 mV
+        - 4.3 mV
+        - 69.1 mV
+        - 97.8 uV
+        - 103.8 uV
+      * - B1, 0.012
+        - 13.0 mV
+        - 79.6 mV
+        - 6.4 mV
+        - 4.4 mV
+        - 85.8 mV
+        - 63.2 uV
+        - 78.0 uV
+      * - B2, 0.013
+        - 12.7 mV
+        - 75.9 mV
+        - 4.9 mV
+        - 2.8 mV
+        - 81.5 mV
+        - 76.9 uV
+        - 95.3 uV
+      * - Landed, 0.007
+        - 14.4 mV
+        - 72.6 mV
+        - 17.4 mV
+        - 7.8 mV
+        - 70.8 mV
+        - 36.3 uV
+        - 37.7 uV
+
+   Sizing A never held 30 dB at ff_hot. Its 0.5 um pmos set the output
+   conductance, and the boost that latched ss_cold (0.06) still left
+   22.3 dB at ff_hot. At BOOST 0.02 the low gain also left the
+   ``modulator`` bench's mean 0.035 FS off at ff_hot, against 0.02 FS. The
+   10 dB missing at ff_hot with BOOST 0.05 would need a much larger r, while
+   r = 0.2 already puts the common mode 77.7 mV from VDD/2 at ss_cold.
+
+   The 2 um pmos of sizing B lower the output conductance enough for the
+   gain. B1 held 30.4 dB at ff_hot with a margin of 0.073 % at ss_cold, but
+   its common mode sat 79.6 mV below VDD/2 at ss_cold and 85.8 mV above it
+   at ff_hot. The two ends are 165 mV apart, wider than the 160 mV window,
+   and a change of ratio moves both together, so no ratio brings them
+   inside. In B2 the ends were 157 mV apart and ff_hot still read 81.5 mV,
+   and no boost held both gain and margin: 0.013 left 0.006 % at ss_cold
+   and 29.7 dB at ff_hot, and 0.014 reached 30.6 dB but latched at ss_cold.
+   On INV3's 14 um fingers these two boosts are adjacent steps of the
+   0.01 um grid.
+
+   Every lvt sizing also missed the 40 uV noise row. At the same current
+   the lvt nmos need about 60 % of the gate width of nfet_01v8 (127 against
+   208 um in the OTA), and the OTA's share of the noise at tt rose from
+   26.6 uV in the landed sizing to 58.1 uV in B1 and 94.6 uV in A.
+
+   OTA1 therefore keeps nfet_01v8 nmos, whose trip point drifts less over
+   the corners. At Ln = 6 um and the ratio that centres ss_cold against
+   ff_hot, doc/trip_drift.csv gives a half spread of 36.0 mV for nfet_01v8
+   against 55.2 mV for nfet_01v8_lvt with 0.5 um pmos, 47.4 against
+   67.1 mV with 2 um pmos, and 46.5 against 66.3 mV with 3 um pmos, the
+   longest in the table. The landed sizing (4 um pmos, r = 0.30) met the
+   gain, margin, common-mode and noise rows in the same benches on the
+   schematic.
+
 Third harmonic at w1 T = 0.2
    The first tone run at tt gave 49.9 dB SNDR. The first integrator's output
    swung 0.6 V differential, and its summing node moved by up to 70 mV,
