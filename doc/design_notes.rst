@@ -105,10 +105,10 @@ First OTA on nfet_01v8 nmos
    together (see "Lvt nmos in the first OTA"). The trip point of a
    self-biased inverter of nfet_01v8 with pfet_01v8_lvt moves by +-42 to
    48 mV between ss_cold and ff_hot at nmos lengths of 3 to 8 um and pmos
-   lengths of 1 to 3 um, against +-62 to 68 mV with lvt nmos at the same
-   lengths (doc/trip_drift.csv, ``make drift``). The first OTA now has nfet_01v8 nmos 6 um long and lvt pmos
-   4 um long in all six inverters, at a common-mode gain r of 0.30. The
-   second OTA keeps its lvt devices.
+   lengths of 1 to 3 um, against +-62 to 67 mV with lvt nmos at the same
+   lengths (doc/trip_drift.csv, ``make drift``). The first OTA now has
+   nfet_01v8 nmos 6 um long and lvt pmos 4 um long in all six inverters,
+   at a common-mode gain r of 0.30. The second OTA keeps its lvt devices.
 
    The output common mode was read at ss_cold and ff_hot from the unloaded
    copies of the OTA in ``ota_gain`` (schematic), which track the first
@@ -152,8 +152,8 @@ First OTA on nfet_01v8 nmos
    - nmos 5.5 um long: 132 mV, but 41.5 uVrms of noise at tt.
    - INV1/2 pmos 6 to 8 um long: 147 mV.
 
-   The longer pmos narrowed the spread, but the 4 um pmos left the output 22 mV low on
-   average until both P/N ratios were raised. A wider INV1/2 pmos lowers the
+   The longer pmos narrowed the spread, but the 4 um pmos left the output
+   22 mV low on average until both P/N ratios were raised. A wider INV1/2 pmos lowers the
    input-referred noise, since it adds gm without nmos flicker, but it widens
    the spread, so the INV1/2 ratio was held at 2.2. About 77 % of the
    OTA's flicker noise comes from the load nmos, and the resistors add 24
@@ -189,7 +189,9 @@ Offset from the load inverters
    45.5 mV, against 9 mV. The 1 um load nmos (4.9 um2) carries about two
    thirds of the variance. Reaching 9 mV needs about 25 times the gate area
    in the load devices, which would take the int1 loop far below 34 MHz or
-   break the CM rows. The row stays open.
+   break the CM rows with lvt nmos. The resized first OTA, with 4 um pmos
+   and 6 um nmos of nfet_01v8 (about 240 um2 in each load nmos), gave
+   6.50 mV with int1 extracted (``int1_offset``, 30 samples at tt).
 
 Lvt nmos in the first OTA
    The specification names lvt devices, but OTA1 pairs nfet_01v8 nmos with

@@ -142,9 +142,10 @@ was tried and dropped.
        output.
      - high
      - Chopping at fs/2 took it to 0.36 mV, but the chopped integrator did
-       not hold the tone's SNDR (case 17) and was dropped. Five times the
-       nmos area gave 16.9 mV and missed the common-mode row. The row
-       stays open at 45.5 mV (design notes).
+       not hold the tone's SNDR (cases 17 and 29) and was dropped. Five
+       times the nmos area gave 16.9 mV and missed the common-mode row.
+       The first OTA on nfet_01v8 nmos 6 um long with 4 um pmos (cases 32
+       and 39) gives 6.50 mV with int1 extracted, and the row is met.
      - ``int1_offset``, 30 samples at tt
    * - 13
      - In-band noise of the first integrator 171 uVrms at tt, 99 % nmos
@@ -152,9 +153,9 @@ was tried and dropped.
        SNDR to 65.4 dB.
      - high
      - Chopping (dropped, case 17). Five times the nmos area gave 52 uVrms
-       but missed the common-mode row. Open, with its own row. The model
-       carries the noise into the SNDR row, which it holds at 62.5 to
-       67.8 dB.
+       but missed the common-mode row. The resized first OTA gives
+       36.3 uVrms at tt and 39.4 at ss_hot with int1 extracted, under its
+       own row's 40 uVrms, and the model's SNDR reads 77.5 to 78.7 dB.
      - ``int1_noise`` at all five corners, row int1_noise_in_band;
        ``model`` at all five corners, row sndr
    * - 14
@@ -168,8 +169,8 @@ was tried and dropped.
      - Thin margins: int1_ota_cm 78.5 mV at ss_cold, int1_ota_gain 31.0 dB
        at ff_hot. Extraction and switches in the OTA path can take them.
      - medium
-     - No fix found. Every sizing tried that lowers the noise widens the
-       common-mode spread (design notes).
+     - The resized first OTA reads 72.57 mV at ss_cold and 70.85 mV at
+       ff_hot, and 38.32 dB at ff_hot, with int1 extracted.
      - ``modulator`` and ``ota_gain`` at all five corners
    * - 16
      - The loop benches broke the loop in separate views of the
@@ -205,10 +206,11 @@ was tried and dropped.
        harmonics overstates each term by 1 + 3.8 k^2, because the noise
        gain there is not 2.
      - medium
-     - The OTA's own noise is taken as a current at its output and folded
-       there (design notes). The estimate is printed beside the unchopped
-       figure, and the folding has unit tests with known answers.
-     - ``int1_noise``, tests/test_noise.py
+     - The OTA's own noise was taken as a current at its output and folded
+       there. With the chopper dropped (case 29), the estimate, its folding
+       code and their tests are retired, and ``int1_noise`` reads the band
+       only.
+     - ``int1_noise``
    * - 20
      - The README said that a half-clock delay sets c = 2.5 w1 T, but that
        is the full-clock value, so the loop does not realise
@@ -249,18 +251,19 @@ int1 simulates its extracted netlist.
      - A gradient across INV1/2 gives an offset, and their nmos fingers
        are narrow enough that splitting them changes their current.
      - high
-     - INV1/2 are common-centroid ABBA rows in both the nmos and the pmos
-       row, with dummies at the row ends. The nmos fingers are 1.36 um,
-       which holds the single 2.6 um finger's current at tt.
+     - INV1/2 are common-centroid, ABBA in the nmos row and ABBAABBA in
+       the pmos row, with dummies at the row ends. Every finger of the
+       resized OTA is at least 12 um wide, in its widest model bin.
      - ``lvs``, ``int1_offset`` on 30 samples at tt
    * - 23
      - The load pairs INV3/6 and INV4/5 must match for the stability
        inequality, whose margin is 0.1 % at ss_cold.
      - high
-     - The load pmos are two fingers each, every pair interleaved about
-       the axis. The load nmos stay single fingers, placed mirror-symmetric,
-       because a split would move them to another model bin. A gradient
-       along the row is therefore not cancelled in the load nmos.
+     - Every load device is two fingers, and every pair is interleaved
+       about the axis in both the pmos and the nmos rows, so a gradient
+       along a row moves both halves alike. The stability margin reads
+       0.092 % at ss_cold extracted, and 0.083 to 0.197 % over the 30
+       samples at tt.
      - ``ota_gain`` at all five corners, ``int1_offset`` (stab_pct per
        sample)
    * - 24
@@ -268,7 +271,7 @@ int1 simulates its extracted netlist.
        INV4 simulated on the schematic was not the one drawn.
      - high
      - The drawn sizes are on a 0.01 um grid, in the schematic too, with
-       the nmos boost at 2.25 %.
+       the nmos boost at 0.7 % (20.12 against 19.98 um).
      - ``lvs`` (sizes within 1 %), ``ota_gain`` extracted
    * - 25
      - The schematic's estimated wire loads in int1 would be counted twice
@@ -288,9 +291,11 @@ int1 simulates its extracted netlist.
      - The thin margins of case 15 could go with the extraction's
        capacitance on the OTA outputs and the summing nodes.
      - medium
-     - Read on the extracted netlist at all five corners: int1_ota_cm
-       78.4 mV at ss_cold, int1_ota_gain 31.1 dB at ff_hot, int1 phase
-       margin 88.6 deg at tt, all met.
+     - Read on the extracted netlist of the resized OTA at all five
+       corners: int1_ota_cm 72.57 mV at ss_cold, int1_ota_gain 38.32 dB at
+       ff_hot, int1 phase margin 90.56 deg at ss_cold, all met. The
+       extraction holds 1004.8 fF of wiring, about 118 fF of it from each
+       summing node to its output (5.3 % of C1).
      - ``modulator``, ``ota_gain``, ``int1_loop``
    * - 28
      - A gate finger on the wrong summing node leaves a working but
@@ -347,7 +352,8 @@ netlists of int1 to settle case 33.
        higher at ff_hot than at tt.
      - high
      - The in-band noise is held under the own row's 40 uVrms at every
-       corner.
+       corner: 34.45 to 39.37 uVrms with int1 extracted, and the model's
+       SNDR reads 77.52 to 78.74 dB.
      - ``int1_noise`` and ``model`` at all five corners
    * - 32
      - The kit's vth0 mismatch slopes are 5.46 mV um (nfet_01v8_lvt),
@@ -355,8 +361,8 @@ netlists of int1 to settle case 33.
        pmos term sets much of the offset and of the spread of the
        stability margin.
      - medium
-     - nfet_01v8 nmos and pmos 4 um long in every inverter of the first
-       OTA.
+     - nfet_01v8 nmos 6 um long and pmos 4 um long in every inverter of
+       the first OTA: 6.50 mV (3 sigma) with int1 extracted.
      - ``int1_offset``, 30 samples at tt
    * - 33
      - The gain is about r / m, with m the stability margin, and the
@@ -364,14 +370,17 @@ netlists of int1 to settle case 33.
        both bounds meet at r = 0.20, and longer pmos need r below 0.18.
      - high
      - r = 0.30 with nfet_01v8 nmos, the window worked on the schematic
-       from both rows before the layout was drawn.
+       from both rows before the layout was drawn. Extracted: 38.32 dB at
+       ff_hot, a margin of 0.092 % at ss_cold and a common mode of
+       72.57 mV.
      - ``ota_gain`` and ``modulator`` at all five corners
    * - 34
      - The noise score is optimistic by about 1.3 times, and the
        resistors' 25 uVrms does not scale with the OTA.
      - high
-     - The noise was read from ``int1_noise`` on the schematic at the
-       five corners before drawing.
+     - The noise was read from ``int1_noise`` on the schematic before
+       drawing (36.30 uVrms at tt, 39.33 at ss_hot), and again at the five
+       corners with int1 extracted.
      - ``int1_noise`` at all five corners
    * - 35
      - Short load pmos would raise the offset and widen the spread of the
@@ -379,15 +388,18 @@ netlists of int1 to settle case 33.
        sees.
      - medium
      - Load pmos 4 um long. Start-up, overload recovery and the offset
-       were run on the resized schematic before drawing.
+       were run on the resized schematic before drawing, and again with
+       int1 extracted: start-up 27 to 28 clocks and overload recovery 0
+       to 6 clocks over the 30 samples at ss_cold.
      - ``startup`` and ``overload`` on 30 samples at ss_cold,
        ``int1_offset``
    * - 36
      - More gate area at a lower gm1 moves the int1 loop's crossing from
        39 MHz to near 20 MHz, below the plan's 2 fs line.
      - low
-     - The line is replaced by what it protects: the phase margin, the
-       tone run and the noiseless model.
+     - The line is replaced by what it protects. With int1 extracted the
+       loop crosses at 5.3 to 7.9 MHz with 90.6 to 92.0 deg, the tone run
+       reads 83.46 dB and the noiseless model 85.73 to 92.58 dB.
      - ``int1_loop``, ``modulator_tone``, ``model``
    * - 37
      - The plan gave CI both 90 and near 120 minutes on 2 cores.
@@ -408,6 +420,7 @@ netlists of int1 to settle case 33.
        OTA's gate area was three times the lvt OTA's.
      - medium
      - Lengths of 6 um (nmos) and 4 um (pmos) and both P/N ratios
-       raised, which centred the common mode at @@CM@@. The cell was
-       drawn again in 78.8 x 121.4 um.
+       raised, which put the common mode at 72.57 mV (ss_cold) and
+       70.85 mV (ff_hot) with int1 extracted. The agreement reads 0.01 FS
+       and the cell was drawn again in 78.8 x 121.4 um.
      - every row at all five corners with int1 extracted

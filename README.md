@@ -67,6 +67,25 @@ band: 53.4 dB SNDR in a 4096-clock run of the ``modulator_tone`` bench at tt
 | full scale | 0.9 V peak differential | DAC legs at 0.45 V and 1.35 V, Rd1 = R1 |
 | input common mode | 0.9 V (vcmi) | the bench |
 
+## Integrators
+
+Both OTAs are Nauta's six inverters. The second OTA has lvt devices (nmos
+1 um, pmos 2.25 and 2.5 um long). The first OTA's nmos are nfet_01v8,
+6 um long, with pfet_01v8_lvt pmos 4 um long, although the specification
+names lvt devices. Its output common mode moves with the inverters' trip
+points, and a self-biased inverter's trip point moves by +-62 to 67 mV
+between ss_cold and ff_hot with lvt nmos 3 to 8 um long, against +-42 to
+48 mV with nfet_01v8 (doc/trip_drift.csv, written by `make drift` from
+operating points at the five corners). Two lvt sizings with 6 um nmos
+were run on the schematic at the five corners: with 0.5 um pmos the gain
+at ff_hot stayed below 20 dB at every boost that did not latch the OTA
+at ss_cold, and with 2 um pmos the common mode read 81.5 to 85.8 mV at
+ff_hot. Both gave 63 to 103 uV of in-band noise against 40 uV
+(doc/design_notes.rst, "Lvt nmos in the first OTA"). The kit's vth0
+mismatch slopes (5.46 mV um for nfet_01v8_lvt, 3.36 for nfet_01v8 and
+13.9 for pfet_01v8_lvt, from its mismatch parameter files) set the pmos
+length for the offset. The datasheet gives every device's size.
+
 ## Ports
 
 | port | direction | description |
@@ -91,23 +110,23 @@ limit there.
 
 | row | limit | worst | margin | at | view | bench |
 |---|---|---|---|---|---|---|
-| dc_mean_pos | <= 0.02 FS | 0.01 FS | 0.01 FS | ff_hot | int1 extracted | modulator |
-| dc_mean_neg | <= 0.02 FS | 0.01 FS | 0.01 FS | ss_hot | int1 extracted | modulator |
-| int1_ota_cm | <= 80 mV | 78.35 mV | 1.65 mV | ss_cold | int1 extracted | modulator |
-| int2_ota_cm | <= 80 mV | 58.04 mV | 21.96 mV | ff_hot | int1 extracted | modulator |
-| idd | <= 1.4 mA | 0.796 mA | 0.604 mA | tt only | int1 extracted | modulator |
-| tone_sndr | >= 72 dB | 74.21 dB | 2.21 dB | tt only | int1 extracted | modulator_tone |
-| startup | <= 50 clocks | 35 clocks | 15 clocks | ss_cold | int1 extracted | startup |
-| int1_ota_gain | >= 30 dB | 31.13 dB | 1.13 dB | ff_hot | int1 extracted, loaded by the int2 schematic | ota_gain |
+| dc_mean_pos | <= 0.02 FS | 0.005 FS | 0.015 FS | tt | int1 extracted | modulator |
+| dc_mean_neg | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_hot | int1 extracted | modulator |
+| int1_ota_cm | <= 80 mV | 72.57 mV (70.85 mV at ff_hot) | 7.43 mV | ss_cold | int1 extracted | modulator |
+| int2_ota_cm | <= 80 mV | 58.44 mV | 21.56 mV | ff_hot | int1 extracted | modulator |
+| idd | <= 1.4 mA | 0.809 mA | 0.591 mA | tt only | int1 extracted | modulator |
+| tone_sndr | >= 72 dB | 83.46 dB | 11.46 dB | tt only | int1 extracted | modulator_tone |
+| startup | <= 50 clocks | 28 clocks | 22 clocks | ss_cold | int1 extracted | startup |
+| int1_ota_gain | >= 30 dB | 38.32 dB | 8.32 dB | ff_hot | int1 extracted, loaded by the int2 schematic | ota_gain |
 | int2_ota_gain | >= 30 dB | 32.45 dB | 2.45 dB | ff_hot | schematic | ota_gain |
-| ota_stability | >= 0 % | 0.097 % | 0.097 % | ss_cold (OTA1) | int1 extracted | ota_gain |
-| int1_phase_margin | >= 60 deg | 88.6 deg | 28.6 deg | tt | int1 extracted, loop broken at the drawn cell's otap/otan | int1_loop |
-| int2_phase_margin | >= 60 deg | 89.5 deg | 29.5 deg | tt | schematic, loop broken at otap/otan | int2_loop |
-| int1_offset | <= 9 mV (3 sigma) | 31.4 mV, **not met** | -22.4 mV | tt, 30 samples | extracted | int1_offset |
-| int1_offset_stretch | <= 5 mV (3 sigma) | 31.4 mV, not met | -26.4 mV | tt, 30 samples | extracted | int1_offset |
-| sndr | >= 72 dB | 62.52 dB, **not met** (65.10 dB at tt) | -9.48 dB | ff_hot | model, int1 extracted | model |
-| sndr_stretch | >= 80 dB | 62.52 dB, not met | -17.48 dB | ff_hot | model, int1 extracted | model |
-| model_mean_agreement | <= 0.015 FS | 0.01 FS | 0.005 FS | tt, ss_hot, ff_hot | model and int1 extracted | model |
+| ota_stability | >= 0 % | 0.092 % | 0.092 % | ss_cold (OTA1) | int1 extracted | ota_gain |
+| int1_phase_margin | >= 60 deg | 90.56 deg | 30.56 deg | ss_cold | int1 extracted, loop broken at the drawn cell's otap/otan | int1_loop |
+| int2_phase_margin | >= 60 deg | 89.54 deg | 29.54 deg | tt | schematic, loop broken at otap/otan | int2_loop |
+| int1_offset | <= 9 mV (3 sigma) | 6.50 mV | 2.50 mV | tt, 30 samples | extracted | int1_offset |
+| int1_offset_stretch | <= 5 mV (3 sigma) | 6.50 mV, missed (stretch) | -1.50 mV | tt, 30 samples | extracted | int1_offset |
+| sndr | >= 72 dB | 77.52 dB (78.12 dB at tt) | 5.52 dB | ss_hot | model, int1 extracted | model |
+| sndr_stretch | >= 80 dB | 77.52 dB, missed (stretch) | -2.48 dB | ss_hot | model, int1 extracted | model |
+| model_mean_agreement | <= 0.015 FS | 0.01 FS | 0.005 FS | tt | model and int1 extracted | model |
 | decim_failures | 0 | 0 | | once | RTL, Icarus | decim_sim |
 | decim_checked | >= 1000 | 1093 words | 93 | once | RTL, Icarus | decim_sim |
 | decim_setup_slack | >= 0 ns | 24.595 ns | 24.595 ns | ss_100C_1v60 | routed, sky130hd | decim_flow |
@@ -118,16 +137,17 @@ The project's own rows:
 
 | row | limit | worst | at | view | bench |
 |---|---|---|---|---|---|
-| int1_noise_in_band | <= 40 uV | 229.3 uV, **not met** (170.6 uV at tt) | ff_hot | extracted, .noise | int1_noise |
-| overload_recovery | <= 100 clocks | 1 clock (0 at the other corners) | ss_hot | int1 extracted | overload |
-| overload_recovery_mismatch | <= 100 clocks, every sample | 19 clocks (0 to 19) | ss_cold, 30 samples | int1 extracted | overload |
-| startup_mismatch | <= 50 clocks, every sample | 42 clocks (28 to 42) | ss_cold, 30 samples | int1 extracted | startup |
-| int1_supply (signoff/int1.toml) | <= 550 uA | 529.4 uA | tt only | extracted | int1_offset |
-| int1_area (signoff/int1.toml) | <= 11000 um2 | 10615 um2 | | layout | |
+| int1_noise_in_band | <= 40 uV | 39.37 uV, 0.63 uV margin (36.31 uV at tt) | ss_hot | extracted, .noise | int1_noise |
+| overload_recovery | <= 100 clocks | 2 clocks (0 to 2) | tt, ss_hot | int1 extracted | overload |
+| overload_recovery_mismatch | <= 100 clocks, every sample | 6 clocks (0 to 6) | ss_cold, 30 samples | int1 extracted | overload |
+| startup_mismatch | <= 50 clocks, every sample | 28 clocks (27 to 28) | ss_cold, 30 samples | int1 extracted | startup |
+| int1_supply (signoff/int1.toml) | <= 550 uA | 540.5 uA, 9.5 uA margin | tt only | extracted | int1_offset |
+| int1_area (signoff/int1.toml) | <= 11000 um2 | 9569 um2, 1431 um2 margin | | layout | |
 
-``int1_noise`` also prints what a chopper at fs/2 would leave of that noise:
-25.1 uV at tt and 29.4 uV at worst (ss_hot), nearly all of it the input and
-DAC resistors' own. ``overload`` reads 0 or 1 clock because the first
+``int1_noise`` also prints each part's share, which add in power: at tt
+26.6 uV from the OTA and 24.1 uV from the input and DAC resistors, of
+36.3 uV in all.
+``overload`` reads 0 or 1 clock because the first
 400-clock window after the step already holds its mean within 0.02 FS, or
 nearly so (see doc/design_notes.rst).
 
@@ -165,31 +185,35 @@ reset at +0.3 and -0.3 FS, and runs the model for a 1031 Hz tone at
 -6 dBFS over 2^16 clocks after 4096. It prints sndr_db, mean_agree and the
 parameters. The noise is an estimate from .noise, added at the input as a
 line at every multiple of fs/2^16 up to 22 kHz with seeded random phases,
-and the bench says so in a note. The first OTA is not chopped.
+and the bench says so in a note.
 
 Model figures at each corner, from `signoff sim` of the model bench at the five corners (int1 extracted):
 
 | corner | OTA1 gain | OTA2 gain | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 36.28 dB | 40.38 dB | 0.0957 | 0.368 | 0.252 | 0.41, 0.69 | 170.6 uV | 0.63, 0.047 ns | 0.55 ns | 65.10 dB | 88.85 dB | 0.010 FS |
-| ss_cold | 40.77 dB | 48.70 dB | 0.0783 | 0.300 | 0.252 | 0.36, 0.64 | 124.9 uV | 0.79, 0.084 ns | 0.71 ns | 67.78 dB | 91.84 dB | 0.000 FS |
-| ss_hot | 36.00 dB | 40.38 dB | 0.0749 | 0.287 | 0.252 | 0.36, 0.65 | 166.8 uV | 0.86, 0.066 ns | 0.68 ns | 65.23 dB | 89.84 dB | 0.010 FS |
-| ff_cold | 35.19 dB | 38.55 dB | 0.1241 | 0.480 | 0.252 | 0.46, 0.72 | 187.1 uV | 0.48, 0.033 ns | 0.46 ns | 64.26 dB | 86.11 dB | 0.005 FS |
-| ff_hot | 30.05 dB | 32.45 dB | 0.1189 | 0.460 | 0.252 | 0.44, 0.70 | 229.3 uV | 0.50, 0.036 ns | 0.45 ns | 62.52 dB | 82.94 dB | 0.010 FS |
+| tt | 41.32 dB | 40.38 dB | 0.0949 | 0.368 | 0.252 | 1.02, 0.69 | 36.31 uV | 0.63, 0.047 ns | 0.55 ns | 78.12 dB | 90.10 dB | 0.010 FS |
+| ss_cold | 42.72 dB | 48.70 dB | 0.0779 | 0.300 | 0.252 | 0.87, 0.64 | 34.97 uV | 0.79, 0.084 ns | 0.71 ns | 78.74 dB | 91.44 dB | 0.000 FS |
+| ss_hot | 40.39 dB | 40.38 dB | 0.0744 | 0.287 | 0.252 | 0.89, 0.65 | 39.37 uV | 0.86, 0.066 ns | 0.68 ns | 77.52 dB | 92.58 dB | 0.005 FS |
+| ff_cold | 41.14 dB | 38.55 dB | 0.1230 | 0.480 | 0.252 | 1.15, 0.72 | 34.45 uV | 0.48, 0.033 ns | 0.46 ns | 78.54 dB | 87.22 dB | 0.000 FS |
+| ff_hot | 36.44 dB | 32.45 dB | 0.1175 | 0.460 | 0.252 | 1.14, 0.70 | 37.68 uV | 0.50, 0.036 ns | 0.45 ns | 77.69 dB | 85.73 dB | 0.005 FS |
 
-sndr is held by the first integrator's noise: 170.6 uV in band at tt
-against a 318 mV rms signal sets 65.4 dB alone, and the noiseless model
-gives 82.9 to 91.8 dB. The integrator runs hold int2's summing node at a
-virtual ground with 400 kohm from each of its outputs, as the running loop
-does in the band, so OTA1's gain there is 36.3 dB at tt and 30.05 dB at
-ff_hot. The `ota_gain` bench closes int2 at DC with an inductor, which
-bootstraps R2, and reads 38.8 dB and 31.13 dB for the same OTA.
+The first integrator's noise sets most of the SNDR: 39.37 uV in band at
+ss_hot against a 318 mV rms signal would alone set 78.1 dB, and the
+noiseless model gives 85.7 to 92.6 dB. cp1 is larger than with the lvt
+OTA (0.41 at tt), because INV1/2 now have about five times its gate area
+on the summing nodes.
+The integrator runs hold int2's summing node at a virtual ground with
+400 kohm from each of its outputs, as the running loop does in the band,
+so OTA1's gain there is 41.3 dB at tt and 36.4 dB at ff_hot. The
+`ota_gain` bench closes int2 at DC with an inductor, which bootstraps R2,
+and reads 45.1 dB and 38.3 dB for the same OTA.
 
 `make sweep` runs the model with the tt parameters that `make model`
 leaves at 13 input levels, with and without the noise, and writes
 doc/sndr_vs_level.csv and doc/sndr_vs_level.png (suisigma/sweep.py).
-With the tt parameters and the noise, the SNDR crosses 0 dB near -70 dBFS
-and peaks at 69.6 dB at -1 dBFS. Noiseless, it peaks at 91.2 dB at -3 dBFS.
+With the tt parameters of the extracted int1 and the noise, the SNDR
+crosses 0 dB near -84 dBFS and peaks at 81.2 dB at -3 dBFS. Noiseless, it
+peaks at 90.5 dB at -3 dBFS.
 
 ## Decimator
 
@@ -241,17 +265,17 @@ The first integrator is drawn by one Magic Tcl script, layout/int1.tcl,
 which places the kit's transistors, poly resistors and MIM capacitors and
 draws its own wires. `make gds` runs it and writes build/layout/int1.gds,
 and `make layout` then extracts it (capacitance only) with
-`signoff extract`. The cell is 90.3 x 117.4 um (10615 um2).
+`signoff extract`. The cell is 78.8 x 121.4 um (9569 um2).
 
 | part | how it is drawn |
 |---|---|
-| OTA | one nmos row over the vss rail and one pmos row under the vdd rail, with the gate tracks of sump, sumn, otap and otan between them |
-| INV1/2 | two fingers each in an ABBA row, nmos and pmos, on the cell's axis |
-| INV3/6, INV4/5 | pmos in two fingers each, every pair interleaved with its centroid on the axis; nmos single fingers placed mirror-symmetric, because a split would change the model bin |
-| dummies | one at each end of both rows, tied to its rail |
+| OTA | five rows right of the resistor bank: INV1/2 nmos over the bottom vss rail, INV1/2 pmos under the vdd rail, the load pmos above it, and INV3/6 and INV4/5 nmos on either side of a second vss rail; sump and sumn run on tracks between the INV1/2 rows, otap and otan on metal 3 straps beside C1 |
+| INV1/2 | common-centroid: nmos two fingers each as ABBA, pmos four fingers each as ABBAABBA |
+| INV3/6, INV4/5 | two fingers each in both rows, every pair interleaved with its centroid on the axis |
+| dummies | one at each end of every row, tied to its rail |
 | R1, Rd1 | 16 segments of 99.54 um, interdigitated so that all four chains have their centroid on one slot, between two dummies tied to vss |
-| C1 | two columns of four 16.5 um units side by side above the OTA, the n column mirrored; the bottom plates (outp, outn) on metal 3 |
-| taps | p-taps under the vss rail and beside the resistor bank, n-taps under the vdd rail and down the pmos row |
+| C1 | two columns of four 16.5 um units side by side over the load rows, the n column mirrored, with only local interconnect and metal 1 and 2 under them; the bottom plates (outp, outn) on metal 3 |
+| taps | p-taps under both vss rails and beside the resistor bank, n-taps under the vdd rail and in strips through the load pmos row |
 | ports | labelled on metal in the schematic's order: inp, inn, dacp, dacn and otap, otan on metal 3, outp, outn on the capacitors' bottom plates, vdd and vss on metal 1 |
 
 doc/int1_layout.png is the drawn cell, made by `make plots` with
@@ -261,12 +285,14 @@ The schematic carries the same fingers and capacitor units, with widths on
 the 0.01 um grid to which the extraction rounds them, so LVS matches device
 for device. `signoff run signoff/int1.toml` (kind analog) judges the layout
 alone: DRC with KLayout and with Magic's full rules, LVS, extraction, the
-cell's area and its supply current at rest (529.4 uA at tt, extracted,
-against the first OTA's 550 uA budget). The extraction holds 600.3 fF of
-wiring (signoff's int1.wiring_fF). Of that, 108 fF joins each summing node
-to its output, in parallel with C1, which it enlarges by 4.9 %. A trial
-outside CI with the metal 4 that joins the top plates narrowed to 2 um took
-only 4 fF of it away, so most of it is counted over the MIM units
+cell's area and its supply current at rest (540.5 uA at tt, extracted,
+against the first OTA's 550 uA budget). The extraction holds 1004.8 fF of
+wiring (signoff's int1.wiring_fF), of which 334 fF lies between vdd and
+vss. About 118 fF joins each summing node to its output (108 fF of it
+between sump and outp on the MIM units, the rest to otap), in parallel
+with C1, which it enlarges by 5.3 %. An earlier trial outside CI with the
+metal 4 that joins the top plates narrowed to 2 um took only 4 fF of it
+away, so most of it is counted over the MIM units
 themselves. The planted fault of signoff/int1.toml,
 tests/faults/int1_gate_sumn.patch, ties one INV1 pmos finger to the wrong
 summing node, and LVS must find it.
@@ -305,6 +331,7 @@ ones, runs the pytest cases, draws and extracts the first integrator
 | `make sweep` | SNDR against input level from the model with build/model_tt.json, into doc/sndr_vs_level.csv and .png (about 15 minutes on 4 cores) |
 | `make decim` | the decim_sim bench (Icarus) and the decim_flow bench (OpenROAD, sky130hd) |
 | `make plots` | doc/spectrum_tt.png from build/bitstream_tt.txt, doc/model_spectrum_tt.png from build/model_tt.txt, doc/int1_layout.png from build/layout/int1.gds, and doc/int1_loop_gain.png and doc/int1_offset_histogram.png from the int1_loop and int1_offset benches, which it runs at tt |
+| `make drift` | operating points of self-biased inverters at the five corners over device flavour, lengths and P/N ratio, into doc/trip_drift.csv (outside CI, about 7 minutes on 2 cores) |
 | `make test` | the pytest cases of the measurement code, the model's parameter extraction, the decimator's report parsers and the plot scripts |
 
 One bench at one corner runs with
@@ -323,7 +350,7 @@ One bench at one corner runs with
 | rtl/, tb/ | the decimator sinc3_decim.sv and its self-checking testbench |
 | flow/ | the decimator's OpenROAD configuration, SDC and timing scripts |
 | layout/ | the first integrator's Magic Tcl script and the layout plot script |
-| suisigma/ | measurement code: bitstream files, mean, SNDR, noise folding, bench post-processing, the ideal loop equations (suisigma/loop.py), the model bench (model.py) and its sweep (sweep.py), the decimator's benches (decim_sim.py, decim_flow.py) and the plot scripts |
+| suisigma/ | measurement code: bitstream files, mean, SNDR, in-band noise, bench post-processing, the trip-point drift table (drift.py), the ideal loop equations (suisigma/loop.py), the model bench (model.py) and its sweep (sweep.py), the decimator's benches (decim_sim.py, decim_flow.py) and the plot scripts |
 | tests/ | pytest cases; tests/cases holds the inputs written for them, tests/faults the planted faults |
 | signoff/ | sign-off configurations (suisigma.toml for the specification, int1.toml for the drawn cell), the copy of the locked limits, open items |
 | doc/ | datasheet, design review and design notes |
@@ -334,12 +361,8 @@ any other character, is refused.
 
 ## Open items
 
-Every row not yet met is listed with its reason in `signoff/pending`,
-which CI prints. The first integrator's offset is 31.4 mV (3 sigma,
-extracted) against 9 mV and its in-band noise 170.6 uV at tt against the
-40 uV budget, because the load inverters' flicker and mismatch dominate.
-That noise holds the model's SNDR at 62.5 to 67.8 dB against 72 dB. A
-chopped first OTA and an OTA with five times the nmos gate area were tried
-and dropped: the chopped integrator did not hold the tone's SNDR on
-transistors, and the larger nmos moved the first OTA's common mode past
-80 mV (doc/design_notes.rst).
+`signoff/pending`, which CI prints, lists every row not yet met with its
+reason, and it is empty: every row of the specification is met. Two
+stretch rows are missed and are not sign-off bars: the model's SNDR reads
+77.52 dB at ss_hot against 80 dB, and the first integrator's offset
+6.50 mV against 5 mV.
