@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .runs import NGSPICE_ERROR
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "suisigma.limits.toml"
 TABLE = ROOT / "doc" / "trip_drift.csv"
@@ -32,7 +34,6 @@ WIDEST = 100.0
 DIFFUSION = 0.29
 
 TRIP = re.compile(r"v\(t(\d+)\) = (\S+)")
-NGSPICE_ERROR = re.compile(r"^\s*error\b.*$", re.I | re.M)
 CENTRED_ENDS = ("ss_cold", "ff_hot")
 
 
