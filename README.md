@@ -74,12 +74,13 @@ Both OTAs are Nauta's six inverters. The second OTA has lvt devices (nmos
 6 um long, with pfet_01v8_lvt pmos 4 um long, although the specification
 names lvt devices. Its output common mode moves with the inverters' trip
 points, and a self-biased inverter's trip point moves by +-62 to 67 mV
-between ss_cold and ff_hot with lvt nmos 3 to 8 um long, against +-42 to
-48 mV with nfet_01v8 (doc/trip_drift.csv, written by `make drift` from
-operating points at the five corners). Two lvt sizings with 6 um nmos
-were run on the schematic at the five corners: with 0.5 um pmos the gain
-at ff_hot stayed below 20 dB at every boost that did not latch the OTA
-at ss_cold, and with 2 um pmos the common mode read 81.5 to 85.8 mV at
+between ss_cold and ff_hot with lvt nmos 3 to 8 um long and pmos 1 to
+3 um long, against +-42 to 48 mV with nfet_01v8 (doc/trip_drift.csv,
+written by `make drift` from operating points at the five corners). Two
+lvt sizings with 6 um nmos were run on the schematic at the five
+corners: with 0.5 um pmos the gain
+at ff_hot stayed below 20 dB at every boost tried that did not latch the
+OTA at ss_cold, and with 2 um pmos the common mode read 81.5 to 85.8 mV at
 ff_hot. Both gave 63 to 103 uV of in-band noise against 40 uV
 (doc/design_notes.rst, "Lvt nmos in the first OTA"). The kit's vth0
 mismatch slopes (5.46 mV um for nfet_01v8_lvt, 3.36 for nfet_01v8 and
