@@ -10,7 +10,7 @@ INPUT_NMOS = 24.0  # W/L 4: sets gm1 and with it the int1 loop
 LOAD_NMOS = 39.96  # INV4/5: common-mode gain INV1/(INV3 + INV4) near 0.3
 INPUT_RATIO = 2.2  # pmos/nmos width: the pmos adds gm, and centres the output common mode
 LOAD_RATIO = 2.12  # with INPUT_RATIO, the common mode about VDD/2 between ss_cold and ff_hot
-BOOST = 0.007  # INV3/6 wider than INV4/5: stability margin positive from ss_cold to ff_hot
+BOOST = 0.005  # INV3/6 wider than INV4/5: stability margin positive from ss_cold to ff_hot
 FINGERS = {"input": (2, 4), "load": (2, 2)}  # nmos, pmos; the eight load pmos make one drawn row
 
 

@@ -198,49 +198,49 @@ C {lab_pin.sym} 2580 1000 0 0 {name=l110 lab=sumn}
 C {lab_pin.sym} 2620 970 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 2620 1000 0 0 {name=l112 lab=vdd}
 T {2.2 x nmos; finger 4 of 4} 2660 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MINV3NA L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MINV3NA L=6 W=20.08 nf=1 mult=1 ad=5.8232 as=5.8232 pd=40.74 ps=40.74 nrd=0.0144422 nrs=0.0144422 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l113 lab=otan}
 C {lab_pin.sym} -20 1200 0 0 {name=l114 lab=otap}
 C {lab_pin.sym} 20 1230 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l116 lab=vss}
-T {cross-coupled: 0.7 % wider than INV4, gain boost; finger 1 of 2} 60 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=MINV3NB L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cross-coupled: 0.5 % wider than INV4, gain boost; finger 1 of 2} 60 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=MINV3NB L=6 W=20.08 nf=1 mult=1 ad=5.8232 as=5.8232 pd=40.74 ps=40.74 nrd=0.0144422 nrs=0.0144422 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1170 0 0 {name=l117 lab=otan}
 C {lab_pin.sym} 500 1200 0 0 {name=l118 lab=otap}
 C {lab_pin.sym} 540 1230 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 540 1200 0 0 {name=l120 lab=vss}
-T {cross-coupled: 0.7 % wider than INV4, gain boost; finger 2 of 2} 580 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1200 0 0 {name=MINV3PA L=4 W=42.65 nf=1 mult=1 ad=12.3685 as=12.3685 pd=85.88 ps=85.88 nrd=0.00679953 nrs=0.00679953 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cross-coupled: 0.5 % wider than INV4, gain boost; finger 2 of 2} 580 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1200 0 0 {name=MINV3PA L=4 W=42.57 nf=1 mult=1 ad=12.3453 as=12.3453 pd=85.72 ps=85.72 nrd=0.00681231 nrs=0.00681231 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1230 0 0 {name=l121 lab=otan}
 C {lab_pin.sym} 1020 1200 0 0 {name=l122 lab=otap}
 C {lab_pin.sym} 1060 1170 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 1060 1200 0 0 {name=l124 lab=vdd}
 T {2.12 x nmos; finger 1 of 2} 1100 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1200 0 0 {name=MINV3PB L=4 W=42.65 nf=1 mult=1 ad=12.3685 as=12.3685 pd=85.88 ps=85.88 nrd=0.00679953 nrs=0.00679953 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1200 0 0 {name=MINV3PB L=4 W=42.57 nf=1 mult=1 ad=12.3453 as=12.3453 pd=85.72 ps=85.72 nrd=0.00681231 nrs=0.00681231 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1230 0 0 {name=l125 lab=otan}
 C {lab_pin.sym} 1540 1200 0 0 {name=l126 lab=otap}
 C {lab_pin.sym} 1580 1170 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 1580 1200 0 0 {name=l128 lab=vdd}
 T {2.12 x nmos; finger 2 of 2} 1620 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 1200 0 0 {name=MINV6NA L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1200 0 0 {name=MINV6NA L=6 W=20.08 nf=1 mult=1 ad=5.8232 as=5.8232 pd=40.74 ps=40.74 nrd=0.0144422 nrs=0.0144422 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 1170 0 0 {name=l129 lab=otap}
 C {lab_pin.sym} 2060 1200 0 0 {name=l130 lab=otan}
 C {lab_pin.sym} 2100 1230 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 2100 1200 0 0 {name=l132 lab=vss}
 T {matched to INV3; finger 1 of 2} 2140 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1200 0 0 {name=MINV6NB L=6 W=20.12 nf=1 mult=1 ad=5.8348 as=5.8348 pd=40.82 ps=40.82 nrd=0.0144135 nrs=0.0144135 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1200 0 0 {name=MINV6NB L=6 W=20.08 nf=1 mult=1 ad=5.8232 as=5.8232 pd=40.74 ps=40.74 nrd=0.0144422 nrs=0.0144422 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 1170 0 0 {name=l133 lab=otap}
 C {lab_pin.sym} 2580 1200 0 0 {name=l134 lab=otan}
 C {lab_pin.sym} 2620 1230 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 2620 1200 0 0 {name=l136 lab=vss}
 T {matched to INV3; finger 2 of 2} 2660 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MINV6PA L=4 W=42.65 nf=1 mult=1 ad=12.3685 as=12.3685 pd=85.88 ps=85.88 nrd=0.00679953 nrs=0.00679953 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MINV6PA L=4 W=42.57 nf=1 mult=1 ad=12.3453 as=12.3453 pd=85.72 ps=85.72 nrd=0.00681231 nrs=0.00681231 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 0 {name=l137 lab=otap}
 C {lab_pin.sym} -20 1400 0 0 {name=l138 lab=otan}
 C {lab_pin.sym} 20 1370 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 20 1400 0 0 {name=l140 lab=vdd}
 T {2.12 x nmos; finger 1 of 2} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1400 0 0 {name=MINV6PB L=4 W=42.65 nf=1 mult=1 ad=12.3685 as=12.3685 pd=85.88 ps=85.88 nrd=0.00679953 nrs=0.00679953 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1400 0 0 {name=MINV6PB L=4 W=42.57 nf=1 mult=1 ad=12.3453 as=12.3453 pd=85.72 ps=85.72 nrd=0.00681231 nrs=0.00681231 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1430 0 0 {name=l141 lab=otap}
 C {lab_pin.sym} 500 1400 0 0 {name=l142 lab=otan}
 C {lab_pin.sym} 540 1370 0 0 {name=l143 lab=vdd}

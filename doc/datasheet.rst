@@ -82,16 +82,16 @@ the first OTA is split into fingers of equal width, as drawn.
      - pfet_01v8_lvt, 2 x 42.36/4
      - pfet_01v8_lvt, 22.485/2.25
    * - INV3/6 nmos
-     - nfet_01v8, 2 x 20.12/6
+     - nfet_01v8, 2 x 20.08/6
      - nfet_01v8_lvt, 2.496/1
    * - INV3/6 pmos
-     - pfet_01v8_lvt, 2 x 42.65/4
+     - pfet_01v8_lvt, 2 x 42.57/4
      - pfet_01v8_lvt, 22.963/2.25
    * - Common-mode gain r = gm1 / (gm3 + gm4)
      - 0.30
      - 0.26
    * - Boost of INV3/6 over INV4/5
-     - 0.7 %
+     - 0.5 %
      - 2.1 %
    * - R, C
      - 400 kohm (R1, Rd1), 2.2 pF
@@ -235,43 +235,43 @@ the other blocks are schematics.
      - Bench
    * - sndr (-6 dBFS, 22 kHz)
      - at least 72 dB
-     - 77.52 dB, 5.52 dB margin; 78.12 dB at tt
-     - ss_hot
+     - 77.08 dB, 5.08 dB margin; 78.11 dB at tt
+     - ff_hot
      - model, int1 extracted
      - model
    * - sndr_stretch
      - at least 80 dB
-     - 77.52 dB, missed by 2.48 dB (stretch)
-     - ss_hot
+     - 77.08 dB, missed by 2.92 dB (stretch)
+     - ff_hot
      - model, int1 extracted
      - model
    * - model_mean_agreement
      - at most 0.015 FS
-     - 0.01 FS, 0.005 FS margin
-     - tt
+     - 0.015 FS, on the limit
+     - ff_cold
      - model and int1 extracted
      - model
    * - tone_sndr (-6 dBFS near 4 kHz)
      - at least 72 dB
-     - 83.46 dB, 11.46 dB margin
+     - 82.26 dB, 10.26 dB margin
      - tt only
      - int1 extracted
      - modulator_tone
    * - dc_mean_pos, dc_mean_neg
      - at most 0.02 FS
-     - 0.005 FS, 0.015 FS margin
-     - tt, ss_hot
+     - 0.01 FS (dc_mean_pos), 0.01 FS margin
+     - ff_cold
      - int1 extracted
      - modulator
    * - int1_ota_cm
      - at most 80 mV from VDD/2
-     - 72.57 mV, 7.43 mV margin
+     - 72.59 mV, 7.41 mV margin
      - ss_cold
      - int1 extracted
      - modulator
    * - int2_ota_cm
      - at most 80 mV from VDD/2
-     - 58.44 mV, 21.56 mV margin
+     - 58.42 mV, 21.58 mV margin
      - ff_hot
      - int1 extracted
      - modulator
@@ -289,7 +289,7 @@ the other blocks are schematics.
      - startup
    * - int1_ota_gain
      - at least 30 dB
-     - 38.32 dB, 8.32 dB margin
+     - 36.31 dB, 6.31 dB margin
      - ff_hot
      - int1 extracted, loaded by the int2 schematic
      - ota_gain
@@ -301,7 +301,7 @@ the other blocks are schematics.
      - ota_gain
    * - int1_phase_margin
      - at least 60 deg
-     - 90.56 deg, 30.56 deg margin
+     - 90.87 deg, 30.87 deg margin
      - ss_cold
      - int1 extracted
      - int1_loop
@@ -313,19 +313,19 @@ the other blocks are schematics.
      - int2_loop
    * - ota_stability
      - above 0 %
-     - 0.092 % (OTA1)
+     - 0.108 % (OTA2); OTA1 0.188 %
      - ss_cold
      - int1 extracted
      - ota_gain
    * - int1_offset (3 sigma, 30 samples)
      - at most 9 mV
-     - 6.50 mV, 2.50 mV margin
+     - 6.23 mV, 2.77 mV margin (bounds -6.23 and +5.71 mV)
      - tt
      - extracted
      - int1_offset
    * - int1_offset_stretch
      - at most 5 mV
-     - 6.50 mV, missed by 1.50 mV (stretch)
+     - 6.23 mV, missed by 1.23 mV (stretch)
      - tt
      - extracted
      - int1_offset
@@ -373,19 +373,19 @@ The project's own rows:
      - Bench
    * - int1_noise_in_band (.noise, 20 Hz to 22 kHz)
      - at most 40 uV
-     - 39.37 uV, 0.63 uV margin; 36.31 uV at tt
+     - 39.22 uV, 0.78 uV margin; 36.14 uV at tt
      - ss_hot
      - extracted
      - int1_noise
    * - overload_recovery
      - at most 100 clocks
-     - 2 clocks
-     - tt, ss_hot
+     - 4 clocks (0 to 4)
+     - ss_cold
      - int1 extracted
      - overload
    * - overload_recovery_mismatch
      - at most 100 clocks, every sample
-     - 6 clocks (0 to 6)
+     - 7 clocks (0 to 7)
      - ss_cold, 30 samples
      - int1 extracted
      - overload
@@ -403,7 +403,7 @@ The project's own rows:
      - comparator, dac
    * - int1_supply (signoff/int1.toml)
      - at most 550 uA
-     - 540.5 uA, 9.5 uA margin
+     - 540.1 uA, 9.9 uA margin
      - tt only
      - extracted
      - int1_offset
@@ -415,9 +415,9 @@ The project's own rows:
      -
 
 The SNDR is set mostly by the first integrator's input-referred noise. At
--6 dBFS the signal is 318 mV rms, so 39.37 uV of in-band noise (ss_hot)
-alone would set 78.1 dB. The model without its noise gives 85.7 to
-92.6 dB over the corners, which is the loop's own quantisation noise with
+-6 dBFS the signal is 318 mV rms, so 39.22 uV of in-band noise (ss_hot)
+alone would set 78.2 dB. The model without its noise gives 84.6 to
+91.3 dB over the corners, which is the loop's own quantisation noise with
 each corner's gains, poles and coefficients.
 
 Model
@@ -495,60 +495,60 @@ model``, int1 extracted):
      - sndr
      - noiseless
    * - tt
-     - 41.32 dB
+     - 38.58 dB
      - 40.38 dB
-     - 0.0949
+     - 0.0950
      - 0.368
      - 0.252
-     - 36.31 uV
+     - 36.14 uV
      - 0.63, 0.047 ns
      - 0.55 ns
-     - 78.12 dB
-     - 90.10 dB
+     - 78.11 dB
+     - 90.82 dB
    * - ss_cold
-     - 42.72 dB
+     - 39.56 dB
      - 48.70 dB
      - 0.0779
      - 0.300
      - 0.252
-     - 34.97 uV
+     - 34.79 uV
      - 0.79, 0.084 ns
      - 0.71 ns
-     - 78.74 dB
-     - 91.44 dB
+     - 78.67 dB
+     - 91.12 dB
    * - ss_hot
-     - 40.39 dB
+     - 37.88 dB
      - 40.38 dB
      - 0.0744
      - 0.287
      - 0.252
-     - 39.37 uV
+     - 39.22 uV
      - 0.86, 0.066 ns
      - 0.68 ns
-     - 77.52 dB
-     - 92.58 dB
+     - 77.93 dB
+     - 91.31 dB
    * - ff_cold
-     - 41.14 dB
+     - 38.46 dB
      - 38.55 dB
      - 0.1230
      - 0.480
      - 0.252
-     - 34.45 uV
+     - 34.28 uV
      - 0.48, 0.033 ns
      - 0.46 ns
-     - 78.54 dB
-     - 87.22 dB
+     - 78.51 dB
+     - 87.53 dB
    * - ff_hot
-     - 36.44 dB
+     - 34.79 dB
      - 32.45 dB
-     - 0.1175
+     - 0.1176
      - 0.460
      - 0.252
-     - 37.68 uV
+     - 37.56 uV
      - 0.50, 0.036 ns
      - 0.45 ns
-     - 77.69 dB
-     - 85.73 dB
+     - 77.08 dB
+     - 84.64 dB
 
 The plots below come from the model at tt. The spectrum is the tone run
 of ``make model`` (doc/model_spectrum_tt.png, made by ``make plots`` with
@@ -560,8 +560,8 @@ that ``make model`` leaves).
 
 With the noise estimate, the SNDR crosses 0 dB near -84 dBFS, so the
 dynamic range at tt is about 84 dB, and it peaks at 81.2 dB at -3 dBFS.
-Noiseless, it peaks at 90.5 dB at -3 dBFS and falls to 79.4 dB at -1 dBFS,
-where the loop begins to overload. The points are in doc/sndr_vs_level.csv.
+Noiseless, it reads 90.8 dB at -6 dBFS and 90.7 dB at -3 dBFS, and falls to
+78.0 dB at -1 dBFS, where the loop begins to overload. The points are in doc/sndr_vs_level.csv.
 
 .. image:: sndr_vs_level.png
 
@@ -647,15 +647,16 @@ build/layout/int1.gds.
 
 The loop gain and phase of the first integrator at tt, extracted, broken
 at otap/otan (``int1_loop`` bench, plotted by ``make plots`` with
-suisigma/loop_gain.py), cross unity at 6.48 MHz with 90.65 degrees of
+suisigma/loop_gain.py), cross unity at 6.48 MHz with 91.00 degrees of
 margin. The common-mode loop peaks at -16.1 dB and has no crossing.
 
 .. image:: int1_loop_gain.png
 
 The offsets of the 30 mismatch samples at tt (``int1_offset`` bench,
 extracted, plotted by suisigma/offset_histogram.py) have a mean of
-0.08 mV and a sigma of 2.14 mV, so 3 sigma about the mean reaches
-6.50 mV.
+-0.26 mV and a sigma of 1.99 mV, so 3 sigma about the mean reaches
+-6.23 and +5.71 mV. signoff judges the row on the upper bound, 5.71 mV;
+the lower one is the larger in size.
 
 .. image:: int1_offset_histogram.png
 
@@ -714,7 +715,7 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - unchanged
    * - SNR
      - 69 dB ideal, 60.5 dB measured
-     - 83.5 dB SNDR on transistors at tt (noiseless), 78.1 dB from the
+     - 82.3 dB SNDR on transistors at tt (noiseless), 78.1 dB from the
        model with the .noise estimate at tt
      - the first OTA's flicker noise sets most of the model's figure
    * - Quantiser
@@ -736,5 +737,5 @@ Open items
 ----------
 
 Every row of the specification is met. The two stretch rows are missed:
-the model's SNDR is 77.52 dB at ss_hot against 80 dB, and the offset is
-6.50 mV against 5 mV.
+the model's SNDR is 77.08 dB at ff_hot against 80 dB, and the offset is
+6.23 mV (its lower 3 sigma bound) against 5 mV.

@@ -159,10 +159,28 @@ First OTA on nfet_01v8 nmos
    OTA's flicker noise comes from the load nmos, and the resistors add 24
    to 28 uVrms, so the noise row (40 uVrms) was met with 36.3 uVrms at tt
    and 39.3 at ss_hot only after the load nmos reached 6 um. The boost was
-   set to 0.7 %, which keeps the stability margin between 0.085 % (ss_cold)
+   first set to 0.7 %, which keeps the stability margin between 0.085 % (ss_cold)
    and 0.413 % (ff_hot) on the schematic, and positive in all 30 samples of
    ``int1_offset`` at tt (0.051 to 0.19 %). Start-up over the 30 samples at
-   ss_cold took 27 to 28 clocks.
+   ss_cold took 27 to 28 clocks. The next note says why it is now 0.5 %.
+
+Stability margin of the first OTA under mismatch at ss_cold
+   With the boost at 0.7 %, ``int1_offset`` run on 30 samples at ss_cold
+   with int1 extracted (``signoff sim signoff/suisigma.toml int1_offset
+   --corner ss_cold``) gave stab_pct from -0.0071 % to +0.167 % (sigma
+   0.043 %): sample 27 was negative, so its cross-coupled pair latches
+   open-loop, and sample 26 read 0.0005 %. Start-up and overload recovery
+   still passed on every sample, but the margin's spread under mismatch
+   was about half its nominal value (0.092 %). The fix: a boost of 0.5 %
+   (INV3/6 nmos 20.08 against 19.98 um, pmos 42.57 against 42.36 um). On
+   the schematic 0.6 % gave 0.074 to 0.233 % over the same samples and
+   0.5 % gave 0.123 to 0.282 %; with int1 drawn again at 0.5 % and
+   extracted the samples read 0.117 to 0.263 %, and the nominal margin
+   0.188 % at ss_cold. It costs 2.0 dB of gain at ff_hot (36.31 dB in
+   ``ota_gain``, against 38.32), 0.44 dB of the model's worst SNDR
+   (77.08 dB at ff_hot, against 77.52 dB at ss_hot) and 1.2 dB of the
+   transistor tone run (82.26 dB at tt), and the model agreement reads
+   0.015 FS at ff_cold, on its limit, where it read 0.01 FS.
 
 Larger C1 with the landed OTA
    C1 = 4.4 pF (w1 T = 0.05, Rd2 = 3.2 Mohm for the same c / w1 T) with
@@ -191,7 +209,9 @@ Offset from the load inverters
    in the load devices, which would take the int1 loop far below 34 MHz or
    break the CM rows with lvt nmos. The resized first OTA, with 4 um pmos
    and 6 um nmos of nfet_01v8 (about 240 um2 in each load nmos), gave
-   6.50 mV with int1 extracted (``int1_offset``, 30 samples at tt).
+   6.50 mV with int1 extracted (``int1_offset``, 30 samples at tt) at a
+   boost of 0.7 %, and 6.23 mV at the landed 0.5 % (bounds -6.23 and
+   +5.71 mV).
 
 Lvt nmos in the first OTA
    The specification names lvt devices, but OTA1 pairs nfet_01v8 nmos with
@@ -252,7 +272,7 @@ Lvt nmos in the first OTA
 
    The first OTA's gain and stability margin (``ota_gain``, gain1_db and
    stab1_pct, schematic) are given below, with the landed sizing for
-   comparison. A negative margin means that the cross-coupled pair latches,
+   comparison (the last two rows with int1 extracted). A negative margin means that the cross-coupled pair latches,
    and the gain printed at that corner is then not meaningful.
 
    .. list-table::
@@ -318,12 +338,18 @@ Lvt nmos in the first OTA
         - 41.8 dB, 0.069 %
         - 42.7 dB, 0.076 %
         - 30.6 dB, 0.408 %
-      * - Landed, 0.007
+      * - Drawn first, 0.007 (extracted)
         - 45.1 dB, 0.144 %
         - 48.7 dB, 0.092 %
         - 44.3 dB, 0.155 %
         - 44.3 dB, 0.171 %
         - 38.3 dB, 0.419 %
+      * - Landed, 0.005 (extracted)
+        - 41.2 dB, 0.240 %
+        - 43.2 dB, 0.188 %
+        - 40.7 dB, 0.251 %
+        - 40.7 dB, 0.267 %
+        - 36.3 dB, 0.514 %
 
    The common mode (``modulator``, cm1_dev_mv, the ``int1_ota_cm`` row)
    and the in-band noise (``int1_noise``, noise_uv) were run on the
@@ -373,7 +399,7 @@ Lvt nmos in the first OTA
         - 81.5 mV
         - 76.9 uV
         - 95.3 uV
-      * - Landed, 0.007
+      * - Drawn first, 0.007 (extracted)
         - 14.4 mV
         - 72.6 mV
         - 17.4 mV
@@ -381,6 +407,14 @@ Lvt nmos in the first OTA
         - 70.8 mV
         - 36.3 uV
         - 37.7 uV
+      * - Landed, 0.005 (extracted)
+        - 14.3 mV
+        - 72.6 mV
+        - 17.4 mV
+        - 7.7 mV
+        - 70.9 mV
+        - 36.1 uV
+        - 37.6 uV
 
    Sizing A never held 30 dB at ff_hot. Its 0.5 um pmos set the output
    conductance, and the boost that latched ss_cold (0.06) still left
@@ -509,7 +543,7 @@ Widths rounded by the extraction
    larger one was kept for the ff_hot gain. OTA1's stability margin at
    ss_cold then read 0.097 % on the extracted netlist, against 0.129 % on
    the fingered schematic before the rounding (``ota_gain``, stab1_pct).
-   The resized OTA's boost is 0.7 % on the same grid (20.12 against
+   The resized OTA's boost is 0.5 % on the same grid (20.08 against
    19.98 um).
 
 Well taps out of reach

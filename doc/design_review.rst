@@ -145,7 +145,8 @@ was tried and dropped.
        not hold the tone's SNDR (cases 17 and 29) and was dropped. Five
        times the nmos area gave 16.9 mV and missed the common-mode row.
        The first OTA on nfet_01v8 nmos 6 um long with 4 um pmos (cases 32
-       and 39) gives 6.50 mV with int1 extracted, and the row is met.
+       and 39) gives 6.23 mV (3 sigma bounds -6.23 and +5.71 mV) with
+       int1 extracted, and the row is met.
      - ``int1_offset``, 30 samples at tt
    * - 13
      - In-band noise of the first integrator 171 uVrms at tt, 99 % nmos
@@ -154,8 +155,8 @@ was tried and dropped.
      - high
      - Chopping (dropped, case 17). Five times the nmos area gave 52 uVrms
        but missed the common-mode row. The resized first OTA gives
-       36.3 uVrms at tt and 39.4 at ss_hot with int1 extracted, under its
-       own row's 40 uVrms, and the model's SNDR reads 77.5 to 78.7 dB.
+       36.1 uVrms at tt and 39.2 at ss_hot with int1 extracted, under its
+       own row's 40 uVrms, and the model's SNDR reads 77.1 to 78.7 dB.
      - ``int1_noise`` at all five corners, row int1_noise_in_band;
        ``model`` at all five corners, row sndr
    * - 14
@@ -163,14 +164,18 @@ was tried and dropped.
        at ss_cold (-0.32 % to +0.51 %, nominal 0.108 %).
      - high
      - A 3 sigma margin would cost the 30 dB gain rows, so start-up and
-       overload recovery are run on every mismatch sample at ss_cold.
-     - ``startup`` and ``overload``, 30 samples at ss_cold
+       overload recovery are run on every mismatch sample at ss_cold. The
+       resized first OTA, at a boost of 0.5 %, is positive in all 30
+       samples at ss_cold with int1 extracted (0.117 to 0.263 %); at
+       0.7 % one sample read -0.007 %.
+     - ``startup`` and ``overload``, 30 samples at ss_cold; ``int1_offset``
+       at ss_cold (stab_pct per sample), run outside CI
    * - 15
      - Thin margins: int1_ota_cm 78.5 mV at ss_cold, int1_ota_gain 31.0 dB
        at ff_hot. Extraction and switches in the OTA path can take them.
      - medium
-     - The resized first OTA reads 72.57 mV at ss_cold and 70.85 mV at
-       ff_hot, and 38.32 dB at ff_hot, with int1 extracted.
+     - The resized first OTA reads 72.59 mV at ss_cold and 70.86 mV at
+       ff_hot, and 36.31 dB at ff_hot, with int1 extracted.
      - ``modulator`` and ``ota_gain`` at all five corners
    * - 16
      - The loop benches broke the loop in separate views of the
@@ -261,9 +266,10 @@ int1 simulates its extracted netlist.
      - high
      - Every load device is two fingers, and every pair is interleaved
        about the axis in both the pmos and the nmos rows, so a gradient
-       along a row moves both halves alike. The stability margin reads
-       0.092 % at ss_cold extracted, and 0.083 to 0.197 % over the 30
-       samples at tt.
+       along a row moves both halves alike. At the landed boost of 0.5 %
+       OTA1's stability margin reads 0.188 % at ss_cold extracted, 0.197 to
+       0.293 % over the 30 samples at tt and 0.117 to 0.263 % over 30
+       samples at ss_cold.
      - ``ota_gain`` at all five corners, ``int1_offset`` (stab_pct per
        sample)
    * - 24
@@ -271,7 +277,7 @@ int1 simulates its extracted netlist.
        INV4 simulated on the schematic was not the one drawn.
      - high
      - The drawn sizes are on a 0.01 um grid, in the schematic too, with
-       the nmos boost at 0.7 % (20.12 against 19.98 um).
+       the nmos boost at 0.5 % (20.08 against 19.98 um).
      - ``lvs`` (sizes within 1 %), ``ota_gain`` extracted
    * - 25
      - The schematic's estimated wire loads in int1 would be counted twice
@@ -292,9 +298,9 @@ int1 simulates its extracted netlist.
        capacitance on the OTA outputs and the summing nodes.
      - medium
      - Read on the extracted netlist of the resized OTA at all five
-       corners: int1_ota_cm 72.57 mV at ss_cold, int1_ota_gain 38.32 dB at
-       ff_hot, int1 phase margin 90.56 deg at ss_cold, all met. The
-       extraction holds 1004.8 fF of wiring, about 118 fF of it from each
+       corners: int1_ota_cm 72.59 mV at ss_cold, int1_ota_gain 36.31 dB at
+       ff_hot, int1 phase margin 90.87 deg at ss_cold, all met. The
+       extraction holds 1004.6 fF of wiring, about 118 fF of it from each
        summing node to its output (5.3 % of C1).
      - ``modulator``, ``ota_gain``, ``int1_loop``
    * - 28
@@ -352,8 +358,8 @@ netlists of int1 to settle case 33.
        higher at ff_hot than at tt.
      - high
      - The in-band noise is held under the own row's 40 uVrms at every
-       corner: 34.45 to 39.37 uVrms with int1 extracted, and the model's
-       SNDR reads 77.52 to 78.74 dB.
+       corner: 34.28 to 39.22 uVrms with int1 extracted, and the model's
+       SNDR reads 77.08 to 78.67 dB.
      - ``int1_noise`` and ``model`` at all five corners
    * - 32
      - The kit's vth0 mismatch slopes are 5.46 mV um (nfet_01v8_lvt),
@@ -362,7 +368,8 @@ netlists of int1 to settle case 33.
        stability margin.
      - medium
      - nfet_01v8 nmos 6 um long and pmos 4 um long in every inverter of
-       the first OTA: 6.50 mV (3 sigma) with int1 extracted.
+       the first OTA: 6.23 mV (the larger 3 sigma bound) with int1
+       extracted.
      - ``int1_offset``, 30 samples at tt
    * - 33
      - The gain is about r / m, with m the stability margin, and the
@@ -370,9 +377,9 @@ netlists of int1 to settle case 33.
        both bounds meet at r = 0.20, and longer pmos need r below 0.18.
      - high
      - r = 0.30 with nfet_01v8 nmos, the window worked on the schematic
-       from both rows before the layout was drawn. Extracted: 38.32 dB at
-       ff_hot, a margin of 0.092 % at ss_cold and a common mode of
-       72.57 mV.
+       from both rows before the layout was drawn. Extracted, at the
+       landed boost of 0.5 %: 36.31 dB at ff_hot, OTA1's margin 0.188 % at
+       ss_cold and a common mode of 72.59 mV.
      - ``ota_gain`` and ``modulator`` at all five corners
    * - 34
      - The noise score is optimistic by about 1.3 times, and the
@@ -390,7 +397,7 @@ netlists of int1 to settle case 33.
      - Load pmos 4 um long. Start-up, overload recovery and the offset
        were run on the resized schematic before drawing, and again with
        int1 extracted: start-up 27 to 28 clocks and overload recovery 0
-       to 6 clocks over the 30 samples at ss_cold.
+       to 7 clocks over the 30 samples at ss_cold.
      - ``startup`` and ``overload`` on 30 samples at ss_cold,
        ``int1_offset``
    * - 36
@@ -398,13 +405,14 @@ netlists of int1 to settle case 33.
        39 MHz to near 20 MHz, below the plan's 2 fs line.
      - low
      - The line is replaced by what it protects. With int1 extracted the
-       loop crosses at 5.3 to 7.9 MHz with 90.6 to 92.0 deg, the tone run
-       reads 83.46 dB and the noiseless model 85.73 to 92.58 dB.
+       loop crosses at 5.3 to 7.9 MHz with 90.9 to 92.3 deg, the tone run
+       reads 82.26 dB and the noiseless model 84.64 to 91.31 dB.
      - ``int1_loop``, ``modulator_tone``, ``model``
    * - 37
      - The plan gave CI both 90 and near 120 minutes on 2 cores.
      - low
-     - One measured figure on 2 cores, in the README.
+     - One measured figure on 2 cores, in the README: 3545 s (59 minutes)
+       for a clean-clone run of commit 4cf3eb9, within the 120-minute limit.
      - ``.ci/run`` under ``taskset -c 0,1``
    * - 38
      - lvt nmos with 0.5 um pmos, Ln = 6 um, r = 0.2 and a 2 % boost give
@@ -420,7 +428,9 @@ netlists of int1 to settle case 33.
        OTA's gate area was three times the lvt OTA's.
      - medium
      - Lengths of 6 um (nmos) and 4 um (pmos) and both P/N ratios
-       raised, which put the common mode at 72.57 mV (ss_cold) and
-       70.85 mV (ff_hot) with int1 extracted. The agreement reads 0.01 FS
-       and the cell was drawn again in 78.8 x 121.4 um.
+       raised, which put the common mode at 72.59 mV (ss_cold) and
+       70.86 mV (ff_hot) with int1 extracted, and the cell was drawn again
+       in 78.8 x 121.4 um. The agreement read 0.01 FS at a boost of 0.7 %;
+       at the landed 0.5 % it reads 0.015 FS at ff_cold, on its limit
+       again (400-clock means step by 0.005 FS).
      - every row at all five corners with int1 extracted

@@ -95,12 +95,12 @@ set p1_row {
     {INV1PC 13.2 otap sump} {INV2PC 13.2 otan sumn} {INV2PD 13.2 otan sumn} {INV1PD 13.2 otap sump} {dummy 13.2}
 }
 set p2_row {
-    {dummy 42.36} {INV4PA 42.36 otan otan} {INV3PA 42.65 otan otap} {INV6PA 42.65 otap otan} {INV5PA 42.36 otap otap}
-    {INV5PB 42.36 otap otap} {INV6PB 42.65 otap otan} {INV3PB 42.65 otan otap} {INV4PB 42.36 otan otan} {dummy 42.36}
+    {dummy 42.36} {INV4PA 42.36 otan otan} {INV3PA 42.57 otan otap} {INV6PA 42.57 otap otan} {INV5PA 42.36 otap otap}
+    {INV5PB 42.36 otap otap} {INV6PB 42.57 otap otan} {INV3PB 42.57 otan otap} {INV4PB 42.36 otan otan} {dummy 42.36}
 }
 set n2_row {
-    {dummy 20.12} {INV3NA 20.12 otan otap} {INV6NA 20.12 otap otan}
-    {INV6NB 20.12 otap otan} {INV3NB 20.12 otan otap} {dummy 20.12}
+    {dummy 20.08} {INV3NA 20.08 otan otap} {INV6NA 20.08 otap otan}
+    {INV6NB 20.08 otap otan} {INV3NB 20.08 otan otap} {dummy 20.08}
 }
 set n3_row {
     {dummy 19.98} {INV4NA 19.98 otan otan} {INV5NA 19.98 otap otap}

@@ -111,23 +111,23 @@ limit there.
 
 | row | limit | worst | margin | at | view | bench |
 |---|---|---|---|---|---|---|
-| dc_mean_pos | <= 0.02 FS | 0.005 FS | 0.015 FS | tt | int1 extracted | modulator |
+| dc_mean_pos | <= 0.02 FS | 0.01 FS | 0.01 FS | ff_cold | int1 extracted | modulator |
 | dc_mean_neg | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_hot | int1 extracted | modulator |
-| int1_ota_cm | <= 80 mV | 72.57 mV (70.85 mV at ff_hot) | 7.43 mV | ss_cold | int1 extracted | modulator |
-| int2_ota_cm | <= 80 mV | 58.44 mV | 21.56 mV | ff_hot | int1 extracted | modulator |
+| int1_ota_cm | <= 80 mV | 72.59 mV (70.86 mV at ff_hot) | 7.41 mV | ss_cold | int1 extracted | modulator |
+| int2_ota_cm | <= 80 mV | 58.42 mV | 21.58 mV | ff_hot | int1 extracted | modulator |
 | idd | <= 1.4 mA | 0.809 mA | 0.591 mA | tt only | int1 extracted | modulator |
-| tone_sndr | >= 72 dB | 83.46 dB | 11.46 dB | tt only | int1 extracted | modulator_tone |
+| tone_sndr | >= 72 dB | 82.26 dB | 10.26 dB | tt only | int1 extracted | modulator_tone |
 | startup | <= 50 clocks | 28 clocks | 22 clocks | ss_cold | int1 extracted | startup |
-| int1_ota_gain | >= 30 dB | 38.32 dB | 8.32 dB | ff_hot | int1 extracted, loaded by the int2 schematic | ota_gain |
+| int1_ota_gain | >= 30 dB | 36.31 dB | 6.31 dB | ff_hot | int1 extracted, loaded by the int2 schematic | ota_gain |
 | int2_ota_gain | >= 30 dB | 32.45 dB | 2.45 dB | ff_hot | schematic | ota_gain |
-| ota_stability | >= 0 % | 0.092 % | 0.092 % | ss_cold (OTA1) | int1 extracted | ota_gain |
-| int1_phase_margin | >= 60 deg | 90.56 deg | 30.56 deg | ss_cold | int1 extracted, loop broken at the drawn cell's otap/otan | int1_loop |
+| ota_stability | >= 0 % | 0.108 % (OTA1: 0.188 %) | 0.108 % | ss_cold (OTA2) | int1 extracted | ota_gain |
+| int1_phase_margin | >= 60 deg | 90.87 deg | 30.87 deg | ss_cold | int1 extracted, loop broken at the drawn cell's otap/otan | int1_loop |
 | int2_phase_margin | >= 60 deg | 89.54 deg | 29.54 deg | tt | schematic, loop broken at otap/otan | int2_loop |
-| int1_offset | <= 9 mV (3 sigma) | 6.50 mV | 2.50 mV | tt, 30 samples | extracted | int1_offset |
-| int1_offset_stretch | <= 5 mV (3 sigma) | 6.50 mV, missed (stretch) | -1.50 mV | tt, 30 samples | extracted | int1_offset |
-| sndr | >= 72 dB | 77.52 dB (78.12 dB at tt) | 5.52 dB | ss_hot | model, int1 extracted | model |
-| sndr_stretch | >= 80 dB | 77.52 dB, missed (stretch) | -2.48 dB | ss_hot | model, int1 extracted | model |
-| model_mean_agreement | <= 0.015 FS | 0.01 FS | 0.005 FS | tt | model and int1 extracted | model |
+| int1_offset | <= 9 mV (3 sigma) | 6.23 mV (3 sigma bounds -6.23 and +5.71 mV; signoff's figure is the upper one) | 2.77 mV | tt, 30 samples | extracted | int1_offset |
+| int1_offset_stretch | <= 5 mV (3 sigma) | 6.23 mV, missed (stretch) | -1.23 mV | tt, 30 samples | extracted | int1_offset |
+| sndr | >= 72 dB | 77.08 dB (78.11 dB at tt) | 5.08 dB | ff_hot | model, int1 extracted | model |
+| sndr_stretch | >= 80 dB | 77.08 dB, missed (stretch) | -2.92 dB | ff_hot | model, int1 extracted | model |
+| model_mean_agreement | <= 0.015 FS | 0.015 FS, on the limit | 0 FS | ff_cold | model and int1 extracted | model |
 | decim_failures | 0 | 0 | | once | RTL, Icarus | decim_sim |
 | decim_checked | >= 1000 | 1093 words | 93 | once | RTL, Icarus | decim_sim |
 | decim_setup_slack | >= 0 ns | 24.595 ns | 24.595 ns | ss_100C_1v60 | routed, sky130hd | decim_flow |
@@ -138,11 +138,11 @@ The project's own rows:
 
 | row | limit | worst | at | view | bench |
 |---|---|---|---|---|---|
-| int1_noise_in_band | <= 40 uV | 39.37 uV, 0.63 uV margin (36.31 uV at tt) | ss_hot | extracted, .noise | int1_noise |
-| overload_recovery | <= 100 clocks | 2 clocks (0 to 2) | tt, ss_hot | int1 extracted | overload |
-| overload_recovery_mismatch | <= 100 clocks, every sample | 6 clocks (0 to 6) | ss_cold, 30 samples | int1 extracted | overload |
+| int1_noise_in_band | <= 40 uV | 39.22 uV, 0.78 uV margin (36.14 uV at tt) | ss_hot | extracted, .noise | int1_noise |
+| overload_recovery | <= 100 clocks | 4 clocks (0 to 4) | ss_cold | int1 extracted | overload |
+| overload_recovery_mismatch | <= 100 clocks, every sample | 7 clocks (0 to 7) | ss_cold, 30 samples | int1 extracted | overload |
 | startup_mismatch | <= 50 clocks, every sample | 28 clocks (27 to 28) | ss_cold, 30 samples | int1 extracted | startup |
-| int1_supply (signoff/int1.toml) | <= 550 uA | 540.5 uA, 9.5 uA margin | tt only | extracted | int1_offset |
+| int1_supply (signoff/int1.toml) | <= 550 uA | 540.1 uA, 9.9 uA margin | tt only | extracted | int1_offset |
 | int1_area (signoff/int1.toml) | <= 11000 um2 | 9569 um2, 1431 um2 margin | | layout | |
 
 ``int1_noise`` also prints each part's share, which add in power: at tt
@@ -192,29 +192,33 @@ Model figures at each corner, from `signoff sim` of the model bench at the five 
 
 | corner | OTA1 gain | OTA2 gain | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 41.32 dB | 40.38 dB | 0.0949 | 0.368 | 0.252 | 1.02, 0.69 | 36.31 uV | 0.63, 0.047 ns | 0.55 ns | 78.12 dB | 90.10 dB | 0.010 FS |
-| ss_cold | 42.72 dB | 48.70 dB | 0.0779 | 0.300 | 0.252 | 0.87, 0.64 | 34.97 uV | 0.79, 0.084 ns | 0.71 ns | 78.74 dB | 91.44 dB | 0.000 FS |
-| ss_hot | 40.39 dB | 40.38 dB | 0.0744 | 0.287 | 0.252 | 0.89, 0.65 | 39.37 uV | 0.86, 0.066 ns | 0.68 ns | 77.52 dB | 92.58 dB | 0.005 FS |
-| ff_cold | 41.14 dB | 38.55 dB | 0.1230 | 0.480 | 0.252 | 1.15, 0.72 | 34.45 uV | 0.48, 0.033 ns | 0.46 ns | 78.54 dB | 87.22 dB | 0.000 FS |
-| ff_hot | 36.44 dB | 32.45 dB | 0.1175 | 0.460 | 0.252 | 1.14, 0.70 | 37.68 uV | 0.50, 0.036 ns | 0.45 ns | 77.69 dB | 85.73 dB | 0.005 FS |
+| tt | 38.58 dB | 40.38 dB | 0.0950 | 0.368 | 0.252 | 1.02, 0.69 | 36.14 uV | 0.63, 0.047 ns | 0.55 ns | 78.11 dB | 90.82 dB | 0.005 FS |
+| ss_cold | 39.56 dB | 48.70 dB | 0.0779 | 0.300 | 0.252 | 0.87, 0.64 | 34.79 uV | 0.79, 0.084 ns | 0.71 ns | 78.67 dB | 91.12 dB | 0.005 FS |
+| ss_hot | 37.88 dB | 40.38 dB | 0.0744 | 0.287 | 0.252 | 0.89, 0.65 | 39.22 uV | 0.86, 0.066 ns | 0.68 ns | 77.93 dB | 91.31 dB | 0.005 FS |
+| ff_cold | 38.46 dB | 38.55 dB | 0.1230 | 0.480 | 0.252 | 1.16, 0.72 | 34.28 uV | 0.48, 0.033 ns | 0.46 ns | 78.51 dB | 87.53 dB | 0.015 FS |
+| ff_hot | 34.79 dB | 32.45 dB | 0.1176 | 0.460 | 0.252 | 1.14, 0.70 | 37.56 uV | 0.50, 0.036 ns | 0.45 ns | 77.08 dB | 84.64 dB | 0.005 FS |
 
-The first integrator's noise sets most of the SNDR: 39.37 uV in band at
-ss_hot against a 318 mV rms signal would alone set 78.1 dB, and the
-noiseless model gives 85.7 to 92.6 dB. cp1 is larger than with the lvt
+The means are of 400 clocks, so they step by 0.005 FS. At ff_cold the
+transistors read 0.290 FS at +0.3 FS and the model 0.305 FS, which puts
+mean_agree on its limit of 0.015 FS there.
+
+The first integrator's noise sets most of the SNDR: 39.22 uV in band at
+ss_hot against a 318 mV rms signal would alone set 78.2 dB, and the
+noiseless model gives 84.6 to 91.3 dB. cp1 is larger than with the lvt
 OTA (0.41 at tt), because INV1/2 now have about five times its gate area
 on the summing nodes.
 The integrator runs hold int2's summing node at a virtual ground with
 400 kohm from each of its outputs, as the running loop does in the band,
-so OTA1's gain there is 41.3 dB at tt and 36.4 dB at ff_hot. The
+so OTA1's gain there is 38.6 dB at tt and 34.8 dB at ff_hot. The
 `ota_gain` bench closes int2 at DC with an inductor, which bootstraps R2,
-and reads 45.1 dB and 38.3 dB for the same OTA.
+and reads 41.2 dB and 36.3 dB for the same OTA.
 
 `make sweep` runs the model with the tt parameters that `make model`
 leaves at 13 input levels, with and without the noise, and writes
 doc/sndr_vs_level.csv and doc/sndr_vs_level.png (suisigma/sweep.py).
 With the tt parameters of the extracted int1 and the noise, the SNDR
 crosses 0 dB near -84 dBFS and peaks at 81.2 dB at -3 dBFS. Noiseless, it
-peaks at 90.5 dB at -3 dBFS.
+reads 90.8 dB at -6 dBFS and 90.7 dB at -3 dBFS.
 
 ## Decimator
 
@@ -248,6 +252,9 @@ commit 95c7812 on 8
 cores took 40 minutes: 1111 s in the spec check, still led by
 modulator_tone, and 1213 s in the three planted faults, of which the
 model's reruns the model bench at every corner (about 6 minutes each).
+A clean-clone run of .ci/run of commit 4cf3eb9, with the first OTA on
+nfet_01v8 nmos and int1 drawn again, under `taskset -c 0,1` (2 cores) and
+an empty HOME took 3545 s (59 minutes) and ended in SIGNOFF PASS.
 
 The new benches took, in single `signoff sim` runs on the design machine:
 model about 5 minutes for one corner on its own (the transistor means about
@@ -286,8 +293,8 @@ The schematic carries the same fingers and capacitor units, with widths on
 the 0.01 um grid to which the extraction rounds them, so LVS matches device
 for device. `signoff run signoff/int1.toml` (kind analog) judges the layout
 alone: DRC with KLayout and with Magic's full rules, LVS, extraction, the
-cell's area and its supply current at rest (540.5 uA at tt, extracted,
-against the first OTA's 550 uA budget). The extraction holds 1004.8 fF of
+cell's area and its supply current at rest (540.1 uA at tt, extracted,
+against the first OTA's 550 uA budget). The extraction holds 1004.6 fF of
 wiring (signoff's int1.wiring_fF), of which 334 fF lies between vdd and
 vss. About 118 fF joins each summing node to its output (108 fF of it
 between sump and outp on the MIM units, the rest to otap), in parallel
@@ -365,5 +372,5 @@ any other character, is refused.
 `signoff/pending`, which CI prints, lists every row not yet met with its
 reason, and it is empty: every row of the specification is met. Two
 stretch rows are missed and are not sign-off bars: the model's SNDR reads
-77.52 dB at ss_hot against 80 dB, and the first integrator's offset
-6.50 mV against 5 mV.
+77.08 dB at ff_hot against 80 dB, and the first integrator's offset
+6.23 mV (its lower 3 sigma bound; the upper is 5.71 mV) against 5 mV.
