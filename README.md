@@ -254,7 +254,9 @@ modulator_tone, and 1213 s in the three planted faults, of which the
 model's reruns the model bench at every corner (about 6 minutes each).
 A clean-clone run of .ci/run of commit 4cf3eb9, with the first OTA on
 nfet_01v8 nmos and int1 drawn again, under `taskset -c 0,1` (2 cores) and
-an empty HOME took 3545 s (59 minutes) and ended in SIGNOFF PASS.
+an empty HOME took 3545 s (59 minutes) and ended in SIGNOFF PASS; the same
+run of commit e565726 (boost 0.5 %) took 3650 s (61 minutes), 2489 s of
+it in the spec check and 1134 s in the three planted faults.
 
 The new benches took, in single `signoff sim` runs on the design machine:
 model about 5 minutes for one corner on its own (the transistor means about
