@@ -474,11 +474,12 @@ In the integrator runs, 400 kohm from each int2 output back to its summing
 node holds that node at a virtual ground, as the running loop does in the
 band. R2 then loads OTA1 as in the modulator, and OTA1's gain is flat to
 past the band. The ``ota_gain`` bench closes int2 at DC with an inductor
-instead, so R2 is partly bootstrapped there and OTA1 reads 2 to 6 dB
-higher (45.1 dB against 41.3 dB at tt, 38.3 dB against 36.4 dB at ff_hot).
+instead, so R2 is partly bootstrapped there and OTA1 reads 1.5 to 3.7 dB
+higher (41.2 dB against 38.6 dB at tt, 36.3 dB against 34.8 dB at ff_hot).
 
-Block parameters from the model bench (``signoff sim signoff/suisigma.toml
-model``, int1 extracted):
+Block parameters from the model bench, in the spec check of ``signoff run
+signoff/suisigma.toml`` at commit e565726 (int1 extracted; CI's run gave
+the same):
 
 .. list-table::
    :header-rows: 1

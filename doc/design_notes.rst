@@ -272,7 +272,8 @@ Lvt nmos in the first OTA
 
    The first OTA's gain and stability margin (``ota_gain``, gain1_db and
    stab1_pct, schematic) are given below, with the landed sizing for
-   comparison (the last two rows with int1 extracted). A negative margin means that the cross-coupled pair latches,
+   comparison (the last two rows with int1 extracted). A negative margin
+   means that the cross-coupled pair latches,
    and the gain printed at that corner is then not meaningful.
 
    .. list-table::
@@ -354,7 +355,8 @@ Lvt nmos in the first OTA
    The common mode (``modulator``, cm1_dev_mv, the ``int1_ota_cm`` row)
    and the in-band noise (``int1_noise``, noise_uv) were run on the
    schematic at the largest boost of each sizing that kept a positive
-   margin, and for sizing A at 0.02 as well.
+   margin, and for sizing A at 0.02 as well; the last two rows are
+   the drawn cuts with int1 extracted.
 
    .. list-table::
       :header-rows: 1

@@ -99,12 +99,13 @@ length for the offset. The datasheet gives every device's size.
 
 ## Results
 
-Figures from `signoff sim` runs of each bench at the five corners tt
+Figures from the spec check of `signoff run signoff/suisigma.toml --only spec`
+at commit e565726, which runs each bench at the five corners tt
 (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 85 C), ff_cold
-(1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names fewer, and again
-in the whole `signoff run` of CI. Every bench that includes the first
-integrator simulates its extracted layout (capacitance only); the second
-integrator, the comparator and the DAC are schematics with junction areas
+(1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names fewer; the
+whole `signoff run` of CI on a clean clone gave the same figures. Every
+bench that includes the first integrator simulates its extracted layout
+(capacitance only); the second integrator, the comparator and the DAC are schematics with junction areas
 and estimated wire loads. In the view column, "int1 extracted" means that
 mix. Worst means the worst corner, and the margin is the distance from the
 limit there.
@@ -188,7 +189,7 @@ parameters. The noise is an estimate from .noise, added at the input as a
 line at every multiple of fs/2^16 up to 22 kHz with seeded random phases,
 and the bench says so in a note.
 
-Model figures at each corner, from `signoff sim` of the model bench at the five corners (int1 extracted):
+Model figures at each corner, from the model bench in that spec check (int1 extracted):
 
 | corner | OTA1 gain | OTA2 gain | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
