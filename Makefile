@@ -8,11 +8,13 @@ all: netlist
 
 netlist: $(CELLS:%=cells/%.spice)
 
-cells/%.spice: cells/%.py cells/schematic.py cells/netlist.sh
+cells/%.spice: cells/%.sch cells/netlist.sh
 	cells/netlist.sh $*
 
-# both integrators are built by cells/nauta.py
-cells/int1.spice cells/int2.spice: cells/nauta.py
+# the integrators' schematics are typed out by their scripts, both through cells/nauta.py
+cells/int1.spice: cells/int1.py
+cells/int2.spice: cells/int2.py
+cells/int1.spice cells/int2.spice: cells/nauta.py cells/schematic.py
 
 # whole modulator at typical, then the bitstream is measured
 sim: netlist
@@ -39,20 +41,24 @@ plots: build/bitstream_tt.txt build/model_tt.txt layout
 	signoff sim $(CONFIG) int1_offset --corner tt || test $$? -eq 1
 	$(PYTHON) -m suisigma.offset_histogram $(OFFSET_RUN) doc/int1_offset_histogram.png
 
-# the first integrator drawn by Magic, then extracted
+# the drawn blocks, each by its Magic script, then extracted
+DRAWN := int1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 gds:
 	mkdir -p build/layout
-	rm -f build/layout/int1.gds
-	$(MAGIC) layout/int1.tcl < /dev/null > build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
-	@test -s build/layout/int1.gds || { grep -i -m5 error build/magic.log; echo "magic wrote no build/layout/int1.gds"; exit 1; }
+	@for cell in $(DRAWN); do \
+	    rm -f build/layout/$$cell.gds; \
+	    echo "magic layout/$$cell.tcl"; \
+	    $(MAGIC) layout/$$cell.tcl < /dev/null > build/magic_$$cell.log 2>&1 || { tail -20 build/magic_$$cell.log; exit 1; }; \
+	    test -s build/layout/$$cell.gds || { grep -i -m5 error build/magic_$$cell.log; echo "magic wrote no build/layout/$$cell.gds"; exit 1; }; \
+	done
 
 layout: gds
-	signoff extract signoff/int1.toml int1
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 corners: netlist layout
-	signoff run signoff/int1.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
@@ -78,7 +84,7 @@ netlist-check:
 	git diff --exit-code -- cells
 
 check: netlist-check test layout
-	signoff run signoff/int1.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
