@@ -4,141 +4,152 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=q}
-C {iopin.sym} -400 20 0 0 {name=p2 lab=qb}
-C {iopin.sym} -400 40 0 0 {name=p3 lab=vrefp}
-C {iopin.sym} -400 60 0 0 {name=p4 lab=vrefn}
-C {iopin.sym} -400 80 0 0 {name=p5 lab=d1p}
-C {iopin.sym} -400 100 0 0 {name=p6 lab=d1n}
-C {iopin.sym} -400 120 0 0 {name=p7 lab=d2p}
-C {iopin.sym} -400 140 0 0 {name=p8 lab=d2n}
-C {iopin.sym} -400 160 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 180 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MBQ1N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=qi}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=q}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {about 3 fF on q} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MBQ1P L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.241667 nrs=0.241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 30 0 0 {name=l5 lab=qi}
-C {lab_pin.sym} 500 0 0 0 {name=l6 lab=q}
-C {lab_pin.sym} 540 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vdd}
-T {about 3 fF on q} 580 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MBQ2N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=gp}
-C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=qi}
-C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
-T {drives two leg gates, about 50 fF} 1100 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MBQ2P L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 30 0 0 {name=l13 lab=gp}
-C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=qi}
-C {lab_pin.sym} 1580 -30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vdd}
-T {rise matched to the nmos fall} 1620 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MBQB1N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l17 lab=qbi}
-C {lab_pin.sym} 2060 0 0 0 {name=l18 lab=qb}
-C {lab_pin.sym} 2100 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 2100 0 0 0 {name=l20 lab=vss}
-T {mirror of MBQ1N} 2140 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MBQB1P L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.241667 nrs=0.241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 30 0 0 {name=l21 lab=qbi}
-C {lab_pin.sym} 2580 0 0 0 {name=l22 lab=qb}
-C {lab_pin.sym} 2620 -30 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 2620 0 0 0 {name=l24 lab=vdd}
-T {mirror of MBQ1P} 2660 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MBQB2N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l25 lab=gn}
-C {lab_pin.sym} -20 200 0 0 {name=l26 lab=qbi}
-C {lab_pin.sym} 20 230 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vss}
-T {mirror of MBQ2N} 60 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=MBQB2P L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 230 0 0 {name=l29 lab=gn}
-C {lab_pin.sym} 500 200 0 0 {name=l30 lab=qbi}
-C {lab_pin.sym} 540 170 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 540 200 0 0 {name=l32 lab=vdd}
-T {mirror of MBQ2P} 580 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MD1PP L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 0 {name=l33 lab=d1p}
-C {lab_pin.sym} 1020 200 0 0 {name=l34 lab=gp}
-C {lab_pin.sym} 1060 170 0 0 {name=l35 lab=vrefp}
-C {lab_pin.sym} 1060 200 0 0 {name=l36 lab=vrefp}
-T {under 550 ohm at ss_cold, 0.14 % of Rd1} 1100 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=MD1PN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 170 0 0 {name=l37 lab=d1p}
-C {lab_pin.sym} 1540 200 0 0 {name=l38 lab=gp}
-C {lab_pin.sym} 1580 230 0 0 {name=l39 lab=vrefn}
-C {lab_pin.sym} 1580 200 0 0 {name=l40 lab=vss}
-T {under 550 ohm at ss_hot with 0.45 V body bias} 1620 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 200 0 0 {name=MD1NP L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 230 0 0 {name=l41 lab=d1n}
-C {lab_pin.sym} 2060 200 0 0 {name=l42 lab=gn}
-C {lab_pin.sym} 2100 170 0 0 {name=l43 lab=vrefp}
-C {lab_pin.sym} 2100 200 0 0 {name=l44 lab=vrefp}
-T {matched to MD1PP} 2140 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=MD1NN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 170 0 0 {name=l45 lab=d1n}
-C {lab_pin.sym} 2580 200 0 0 {name=l46 lab=gn}
-C {lab_pin.sym} 2620 230 0 0 {name=l47 lab=vrefn}
-C {lab_pin.sym} 2620 200 0 0 {name=l48 lab=vss}
-T {matched to MD1PN} 2660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MD2PP L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 430 0 0 {name=l49 lab=d2p}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=gn}
-C {lab_pin.sym} 20 370 0 0 {name=l51 lab=vrefp}
-C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vrefp}
-T {as d1, against the poly capacitance of Rd2} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MD2PN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 370 0 0 {name=l53 lab=d2p}
-C {lab_pin.sym} 500 400 0 0 {name=l54 lab=gn}
-C {lab_pin.sym} 540 430 0 0 {name=l55 lab=vrefn}
-C {lab_pin.sym} 540 400 0 0 {name=l56 lab=vss}
-T {as d1, against the poly capacitance of Rd2} 580 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=MD2NP L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 430 0 0 {name=l57 lab=d2n}
-C {lab_pin.sym} 1020 400 0 0 {name=l58 lab=gp}
-C {lab_pin.sym} 1060 370 0 0 {name=l59 lab=vrefp}
-C {lab_pin.sym} 1060 400 0 0 {name=l60 lab=vrefp}
-T {matched to MD2PP} 1100 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=MD2NN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 370 0 0 {name=l61 lab=d2n}
-C {lab_pin.sym} 1540 400 0 0 {name=l62 lab=gp}
-C {lab_pin.sym} 1580 430 0 0 {name=l63 lab=vrefn}
-C {lab_pin.sym} 1580 400 0 0 {name=l64 lab=vss}
-T {matched to MD2PN} 1620 340 0 0 0.2 0.2 {}
-C {capa.sym} 2080 400 0 0 {name=CW_qi value=1f m=1}
-C {lab_pin.sym} 2080 370 0 0 {name=l65 lab=qi}
-C {lab_pin.sym} 2080 430 0 0 {name=l66 lab=vss}
-T {estimated wire} 2140 340 0 0 0.2 0.2 {}
-C {capa.sym} 2600 400 0 0 {name=CW_qbi value=1f m=1}
-C {lab_pin.sym} 2600 370 0 0 {name=l67 lab=qbi}
-C {lab_pin.sym} 2600 430 0 0 {name=l68 lab=vss}
-T {estimated wire} 2660 340 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=CW_gp value=3f m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l69 lab=gp}
-C {lab_pin.sym} 0 630 0 0 {name=l70 lab=vss}
-T {estimated wire} 60 540 0 0 0.2 0.2 {}
-C {capa.sym} 520 600 0 0 {name=CW_gn value=3f m=1}
-C {lab_pin.sym} 520 570 0 0 {name=l71 lab=gn}
-C {lab_pin.sym} 520 630 0 0 {name=l72 lab=vss}
-T {estimated wire} 580 540 0 0 0.2 0.2 {}
-C {capa.sym} 1040 600 0 0 {name=CW_d1p value=3f m=1}
-C {lab_pin.sym} 1040 570 0 0 {name=l73 lab=d1p}
-C {lab_pin.sym} 1040 630 0 0 {name=l74 lab=vss}
-T {estimated wire} 1100 540 0 0 0.2 0.2 {}
-C {capa.sym} 1560 600 0 0 {name=CW_d1n value=3f m=1}
-C {lab_pin.sym} 1560 570 0 0 {name=l75 lab=d1n}
-C {lab_pin.sym} 1560 630 0 0 {name=l76 lab=vss}
-T {estimated wire} 1620 540 0 0 0.2 0.2 {}
-C {capa.sym} 2080 600 0 0 {name=CW_d2p value=3f m=1}
-C {lab_pin.sym} 2080 570 0 0 {name=l77 lab=d2p}
-C {lab_pin.sym} 2080 630 0 0 {name=l78 lab=vss}
-T {estimated wire} 2140 540 0 0 0.2 0.2 {}
-C {capa.sym} 2600 600 0 0 {name=CW_d2n value=3f m=1}
-C {lab_pin.sym} 2600 570 0 0 {name=l79 lab=d2n}
-C {lab_pin.sym} 2600 630 0 0 {name=l80 lab=vss}
-T {estimated wire} 2660 540 0 0 0.2 0.2 {}
+T {first stage small, about 3 fF on q} -60 -540 0 0 0.2 0.2 {}
+T {second stage drives two leg gates,
+about 50 fF, pmos rise matched to
+the nmos fall} 180 -560 0 0 0.2 0.2 {}
+T {mirror of the q chain} -60 130 0 0 0.2 0.2 {}
+T {pmos 12 um, under 550 ohm at ss_cold,
+0.14 % of rd1, d1n matched to d1p} 500 -400 0 0 0.2 0.2 {}
+T {equal to d1, so rise and fall stay alike into
+the larger poly capacitance of rd2, d2n matched to d2p} 1100 -400 0 0 0.2 0.2 {}
+T {pmos wells on vrefp, so ron has no body effect and does not follow vdd} 500 -440 0 0 0.2 0.2 {}
+T {nmos 4 um, under 550 ohm at ss_hot
+with 0.45 v body bias} 500 -30 0 0 0.2 0.2 {}
+T {as d1} 1100 -30 0 0 0.2 0.2 {}
+N -120 -340 -40 -340 {lab=q}
+N -20 -400 -40 -400 {lab=q}
+N -40 -400 -40 -280 {lab=q}
+N -40 -280 -20 -280 {lab=q}
+N 20 -370 20 -310 {lab=qi}
+N 20 -340 200 -340 {lab=qi}
+N 220 -400 200 -400 {lab=qi}
+N 200 -400 200 -280 {lab=qi}
+N 200 -280 220 -280 {lab=qi}
+N 260 -370 260 -310 {lab=gp}
+N 260 -340 360 -340 {lab=gp}
+N -80 -460 290 -460 {lab=vdd}
+N 20 -430 20 -460 {lab=vdd}
+N 20 -400 50 -400 {lab=vdd}
+N 50 -400 50 -460 {lab=vdd}
+N 260 -430 260 -460 {lab=vdd}
+N 260 -400 290 -400 {lab=vdd}
+N 290 -400 290 -460 {lab=vdd}
+N -80 -220 290 -220 {lab=vss}
+N 20 -250 20 -220 {lab=vss}
+N 20 -280 50 -280 {lab=vss}
+N 50 -280 50 -220 {lab=vss}
+N 260 -250 260 -220 {lab=vss}
+N 260 -280 290 -280 {lab=vss}
+N 290 -280 290 -220 {lab=vss}
+N -120 -20 -40 -20 {lab=qb}
+N -20 -80 -40 -80 {lab=qb}
+N -40 -80 -40 40 {lab=qb}
+N -40 40 -20 40 {lab=qb}
+N 20 -50 20 10 {lab=qbi}
+N 20 -20 200 -20 {lab=qbi}
+N 220 -80 200 -80 {lab=qbi}
+N 200 -80 200 40 {lab=qbi}
+N 200 40 220 40 {lab=qbi}
+N 260 -50 260 10 {lab=gn}
+N 260 -20 360 -20 {lab=gn}
+N -80 -140 290 -140 {lab=vdd}
+N 20 -110 20 -140 {lab=vdd}
+N 20 -80 50 -80 {lab=vdd}
+N 50 -80 50 -140 {lab=vdd}
+N 260 -110 260 -140 {lab=vdd}
+N 260 -80 290 -80 {lab=vdd}
+N 290 -80 290 -140 {lab=vdd}
+N -80 100 290 100 {lab=vss}
+N 20 70 20 100 {lab=vss}
+N 20 40 50 40 {lab=vss}
+N 50 40 50 100 {lab=vss}
+N 260 70 260 100 {lab=vss}
+N 260 40 290 40 {lab=vss}
+N 290 40 290 100 {lab=vss}
+N 480 -300 1510 -300 {lab=vrefp}
+N 480 -60 1480 -60 {lab=vrefn}
+N 580 -270 580 -300 {lab=vrefp}
+N 580 -240 610 -240 {lab=vrefp}
+N 610 -240 610 -300 {lab=vrefp}
+N 580 -210 580 -150 {lab=d1p}
+N 580 -180 660 -180 {lab=d1p}
+N 540 -240 520 -240 {lab=gp}
+N 520 -240 520 -120 {lab=gp}
+N 520 -120 540 -120 {lab=gp}
+N 480 -180 520 -180 {lab=gp}
+N 580 -90 580 -60 {lab=vrefn}
+N 580 -120 610 -120 {lab=vss}
+N 880 -270 880 -300 {lab=vrefp}
+N 880 -240 910 -240 {lab=vrefp}
+N 910 -240 910 -300 {lab=vrefp}
+N 880 -210 880 -150 {lab=d1n}
+N 880 -180 960 -180 {lab=d1n}
+N 840 -240 820 -240 {lab=gn}
+N 820 -240 820 -120 {lab=gn}
+N 820 -120 840 -120 {lab=gn}
+N 780 -180 820 -180 {lab=gn}
+N 880 -90 880 -60 {lab=vrefn}
+N 880 -120 910 -120 {lab=vss}
+N 1180 -270 1180 -300 {lab=vrefp}
+N 1180 -240 1210 -240 {lab=vrefp}
+N 1210 -240 1210 -300 {lab=vrefp}
+N 1180 -210 1180 -150 {lab=d2p}
+N 1180 -180 1260 -180 {lab=d2p}
+N 1140 -240 1120 -240 {lab=gn}
+N 1120 -240 1120 -120 {lab=gn}
+N 1120 -120 1140 -120 {lab=gn}
+N 1080 -180 1120 -180 {lab=gn}
+N 1180 -90 1180 -60 {lab=vrefn}
+N 1180 -120 1210 -120 {lab=vss}
+N 1480 -270 1480 -300 {lab=vrefp}
+N 1480 -240 1510 -240 {lab=vrefp}
+N 1510 -240 1510 -300 {lab=vrefp}
+N 1480 -210 1480 -150 {lab=d2n}
+N 1480 -180 1560 -180 {lab=d2n}
+N 1440 -240 1420 -240 {lab=gp}
+N 1420 -240 1420 -120 {lab=gp}
+N 1420 -120 1440 -120 {lab=gp}
+N 1380 -180 1420 -180 {lab=gp}
+N 1480 -90 1480 -60 {lab=vrefn}
+N 1480 -120 1510 -120 {lab=vss}
+C {ipin.sym} -120 -340 0 0 {name=p1 lab=q}
+C {ipin.sym} -120 -20 0 0 {name=p2 lab=qb}
+C {iopin.sym} 480 -300 2 0 {name=p3 lab=vrefp}
+C {iopin.sym} 480 -60 2 0 {name=p4 lab=vrefn}
+C {opin.sym} 660 -180 0 0 {name=p5 lab=d1p}
+C {opin.sym} 960 -180 0 0 {name=p6 lab=d1n}
+C {opin.sym} 1260 -180 0 0 {name=p7 lab=d2p}
+C {opin.sym} 1560 -180 0 0 {name=p8 lab=d2n}
+C {iopin.sym} -80 -460 2 0 {name=p9 lab=vdd}
+C {iopin.sym} -80 100 2 0 {name=p10 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -280 0 0 {name=MBQ1N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MBQ1P L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.241667 nrs=0.241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -280 0 0 {name=MBQ2N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -400 0 0 {name=MBQ2P L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MBQB1N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MBQB1P L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.241667 nrs=0.241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 40 0 0 {name=MBQB2N L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -80 0 0 {name=MBQB2P L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -240 0 0 {name=MD1PP L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -120 0 0 {name=MD1PN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -240 0 0 {name=MD1NP L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 -120 0 0 {name=MD1NN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -240 0 0 {name=MD2PP L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -120 0 0 {name=MD2PN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -240 0 0 {name=MD2NP L=0.15 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -120 0 0 {name=MD2NN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 110 -340 0 0 {name=l1 lab=qi}
+C {lab_pin.sym} 360 -340 2 0 {name=l2 lab=gp}
+C {lab_pin.sym} -80 -220 0 0 {name=l3 lab=vss}
+C {lab_wire.sym} 110 -20 0 0 {name=l4 lab=qbi}
+C {lab_pin.sym} 360 -20 2 0 {name=l5 lab=gn}
+C {lab_pin.sym} -80 -140 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 480 -180 0 0 {name=l7 lab=gp}
+C {lab_pin.sym} 610 -120 2 0 {name=l8 lab=vss}
+C {lab_pin.sym} 780 -180 0 0 {name=l9 lab=gn}
+C {lab_pin.sym} 910 -120 2 0 {name=l10 lab=vss}
+C {lab_pin.sym} 1080 -180 0 0 {name=l11 lab=gn}
+C {lab_pin.sym} 1210 -120 2 0 {name=l12 lab=vss}
+C {lab_pin.sym} 1380 -180 0 0 {name=l13 lab=gp}
+C {lab_pin.sym} 1510 -120 2 0 {name=l14 lab=vss}
