@@ -42,7 +42,7 @@ plots: build/bitstream_tt.txt build/model_tt.txt layout
 	$(PYTHON) -m suisigma.offset_histogram $(OFFSET_RUN) doc/int1_offset_histogram.png
 
 # the drawn blocks, each by its Magic script, then extracted
-DRAWN := int1
+DRAWN := int1 comparator
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 gds:
