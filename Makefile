@@ -24,7 +24,7 @@ sim: netlist
 	$(PYTHON) -m suisigma.measure build/bitstream_tt.txt
 
 # the datasheet's plots are generated, each by the script on its line: the spectra
-# from what make sim and make model leave, the layout from make gds, and the first
+# from what make sim and make model leave, the layouts from make gds, and the first
 # integrator's loop gain and offset from their benches at tt, which run here in seconds.
 # signoff sim exits 1 for a missed row as well as for a failed run, and the offset
 # row is open, so only exit 2 (no run at all) stops here. The plot scripts refuse
@@ -33,9 +33,9 @@ LOOP_RUN := build/signoff/suisigma.sim.int1_loop/spec/int1_loop/tt
 OFFSET_RUN := build/signoff/suisigma.sim.int1_offset/spec
 
 plots: build/bitstream_tt.txt build/model_tt.txt layout
-	$(PYTHON) -m suisigma.plot build/bitstream_tt.txt doc/spectrum_tt.png "modulator_tone, tt, int1 extracted"
+	$(PYTHON) -m suisigma.plot build/bitstream_tt.txt doc/spectrum_tt.png "modulator_tone, tt, int1, comparator and dac extracted"
 	$(PYTHON) -m suisigma.plot build/model_tt.txt doc/model_spectrum_tt.png "model, tt parameters (make model)"
-	$(PYTHON_EXE) layout/plot.py build/layout/int1.gds doc/int1_layout.png int1
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png $$cell || exit 1; done
 	signoff sim $(CONFIG) int1_loop --corner tt || test $$? -eq 1
 	$(PYTHON) -m suisigma.loop_gain $(LOOP_RUN) doc/int1_loop_gain.png
 	signoff sim $(CONFIG) int1_offset --corner tt || test $$? -eq 1

@@ -12,10 +12,11 @@ filter (``sinc3_decim``) turns the bitstream into 20-bit words at 176 kHz,
 and a real-number SystemVerilog model (``suisigma_model``) carries each
 corner's block parameters into long runs.
 
-The first integrator is drawn (layout/int1.tcl), and every bench that holds
-it simulates its extracted netlist (capacitance only). The second
-integrator, the comparator and the DAC are schematics with junction areas
-and estimated wire loads. Each figure below names its bench and view. The
+The first integrator, the comparator and the DAC are drawn
+(layout/int1.tcl, layout/comparator.tcl, layout/dac.tcl), and every bench
+that holds one of them simulates its extracted netlist (capacitance only).
+The second integrator is a schematic with junction areas and estimated
+wire loads. Each figure below names its bench and view. The
 figures come from ``signoff sim`` runs of each bench at each corner, which
 ``signoff run signoff/suisigma.toml`` repeats in CI. Where a corner is not
 named, the figure is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
@@ -457,7 +458,7 @@ run folder:
      - g, gd and cp by least squares on the capacitor current; a0 from the
        OTA's gain -x/vsum at 1 Hz; wp and wq from its gain at 50 kHz and fs;
        the offsets from the summing nodes; the DAC levels with the bit forced
-   * - comparator.sp (8 decisions, 100 mV to 0.1 mV)
+   * - comparator.sp (8 decisions, 100 mV to 1 mV)
      - TD0 and TAU by least squares; T_RETIME, the DAC edge after the
        falling clock
    * - noise.sp (.noise of int1, 20 Hz to 22 kHz)

@@ -571,6 +571,55 @@ Device names in the extraction
    takes every transistor of int1 as the OTA's and tells the input chain
    from the DAC chain by the nets that join them.
 
+Comparator offset from the clock's wiring
+   The first comparator layout had an offset of -28.5 mV, and the
+   ``comparator`` bench took wrong decisions from 10 mV down. clki ran
+   beside outp for about 15 um, both output buffers sat on one side and
+   the clock came in from one side, so the extraction put 1.31 fF from
+   clki on outp against 0.52 fF on outn. The StrongARM and its first two
+   buffers are now one island that is a mirror image about its axis,
+   outn's buffers on the left and outp's on the right, the clock enters
+   it only through symmetric risers, and the latches' clock tracks stay
+   more than 8 um (Magic's coupling halo) from outp's buffers.
+
+Comparator offset from the input pair's neighbours
+   With the input pair in ABBA order, the nets in the middle of the row
+   (the tail and its clock) coupled mostly to the inner B fingers, so fp
+   held 158 aF more tail and 62 aF less clock than fn. On the schematic
+   30 aF more on fn gives 1.8 mV of offset. The tail is now two parallel
+   halves either side of the axis, the B drains face the A drains, fn and
+   fp swap tracks at the axis with equal lengths, and a vss shield runs
+   between the tail's clock and the input tracks. fn and fp now differ by
+   12.8 aF in the extraction and outn and outp by 1.6 aF. A ramp outside
+   CI found an offset of -0.1 to +0.3 mV over the five corners at 0.8,
+   0.9 and 1.0 V common mode.
+
+Comparator DRC
+   The first DRC runs of the comparator found vias at the edge of the
+   0.5 um diffusions, a dummy's via stack too close to its tie, metal 1
+   notches between gate stubs and their via pads, and a metal 3 spacing
+   error where clk came down. The stubs are now as wide as the pad or the
+   via, whichever is wider, and clk has its pin on metal 2 at the cell's
+   right edge.
+
+Model's comparator run below the drawn offset
+   With the comparator extracted, the model bench's comparator run gave no
+   figures at ss_cold and ss_hot. Its last decision, 0.1 mV negative, came
+   out positive, because the drawn comparator's wiring leaves it an offset
+   of a few tenths of a millivolt, and the model's extraction voids a run
+   with a wrong decision. The run now decides at 100, 10, 3 and 1 mV, the
+   smallest input of the comparator bench, and TD0 and TAU are fitted over
+   that range.
+
+DAC layout
+   The first DRC run of the drawn DAC found a metal 1 spacing of 0.135 um
+   between the link from qi (and qbi) to the second stage and the gate
+   wire beside it, because the link was drawn as a wire whose ends run
+   half its width past its end points. The link is now a rectangle that
+   starts at the drain wire's edge. The legs are single fingers, since the
+   kit's two-finger pmos at L = 0.15 um puts its gate contacts on
+   alternate sides and would not let every leg be wired alike.
+
 Comparator and DAC
 ------------------
 

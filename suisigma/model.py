@@ -27,8 +27,8 @@ GAIN_TOLERANCE = 0.10
 # outputs and summing nodes of the integrator runs
 RESPONSES = ("x1u", "s1u", "x1a", "s1a", "x2b", "s2b", "x2c", "s2c")
 
-# comparator runs: 100 mV down to 0.1 mV, each of either sign
-AMPLITUDES = (0.1, 0.01, 1e-3, 1e-4)
+# comparator runs: 100 mV down to 1 mV, each of either sign
+AMPLITUDES = (0.1, 0.01, 3e-3, 1e-3)
 
 # coherent tone nearest 1 kHz over the 2^16-clock record
 TONE_BIN = 6

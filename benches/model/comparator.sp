@@ -1,8 +1,9 @@
 suisigma model blocks: comparator decision time against its input, and the dac edge after the falling clock
 
-* Decisions of alternating sign at 100, 10, 1 and 0.1 mV around vdd/2, from
+* Decisions of alternating sign at 100, 10, 3 and 1 mV around vdd/2, from
 * a 1 kohm source; the retimed bit drives the dac into the integrators' dac
-* ports, as in the modulator.
+* ports, as in the modulator. The drawn comparator's wiring gives it an
+* offset of a few tenths of a millivolt, so no decision is asked below 1 mV.
 
 .param tper = {1/11.264e6}
 
@@ -17,20 +18,20 @@ vinp inp_src 0 pwl(
 + {1*tper+11n} {vdd/2-0.05}  {2*tper+10n} {vdd/2-0.05}
 + {2*tper+11n} {vdd/2+0.005}  {3*tper+10n} {vdd/2+0.005}
 + {3*tper+11n} {vdd/2-0.005}  {4*tper+10n} {vdd/2-0.005}
-+ {4*tper+11n} {vdd/2+0.0005}  {5*tper+10n} {vdd/2+0.0005}
-+ {5*tper+11n} {vdd/2-0.0005}  {6*tper+10n} {vdd/2-0.0005}
-+ {6*tper+11n} {vdd/2+0.00005}  {7*tper+10n} {vdd/2+0.00005}
-+ {7*tper+11n} {vdd/2-0.00005}
++ {4*tper+11n} {vdd/2+0.0015}  {5*tper+10n} {vdd/2+0.0015}
++ {5*tper+11n} {vdd/2-0.0015}  {6*tper+10n} {vdd/2-0.0015}
++ {6*tper+11n} {vdd/2+0.0005}  {7*tper+10n} {vdd/2+0.0005}
++ {7*tper+11n} {vdd/2-0.0005}
 + )
 vinn inn_src 0 pwl(
 + 0 {vdd/2-0.05}  {1*tper+10n} {vdd/2-0.05}
 + {1*tper+11n} {vdd/2+0.05}  {2*tper+10n} {vdd/2+0.05}
 + {2*tper+11n} {vdd/2-0.005}  {3*tper+10n} {vdd/2-0.005}
 + {3*tper+11n} {vdd/2+0.005}  {4*tper+10n} {vdd/2+0.005}
-+ {4*tper+11n} {vdd/2-0.0005}  {5*tper+10n} {vdd/2-0.0005}
-+ {5*tper+11n} {vdd/2+0.0005}  {6*tper+10n} {vdd/2+0.0005}
-+ {6*tper+11n} {vdd/2-0.00005}  {7*tper+10n} {vdd/2-0.00005}
-+ {7*tper+11n} {vdd/2+0.00005}
++ {4*tper+11n} {vdd/2-0.0015}  {5*tper+10n} {vdd/2-0.0015}
++ {5*tper+11n} {vdd/2+0.0015}  {6*tper+10n} {vdd/2+0.0015}
++ {6*tper+11n} {vdd/2-0.0005}  {7*tper+10n} {vdd/2-0.0005}
++ {7*tper+11n} {vdd/2+0.0005}
 + )
 rinp inp_src inp 1k
 rinn inn_src inn 1k

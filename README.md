@@ -272,11 +272,29 @@ comparator and the DAC as simulated from their SPICE netlists.
 
 ## Layout
 
-The first integrator is drawn by one Magic Tcl script, layout/int1.tcl,
-which places the kit's transistors, poly resistors and MIM capacitors and
-draws its own wires. `make gds` runs it and writes build/layout/int1.gds,
-and `make layout` then extracts it (capacitance only) with
-`signoff extract`. The cell is 78.8 x 121.4 um (9569 um2).
+Three blocks are drawn, each by one Magic Tcl script that places the kit's
+devices and draws its own wires: the first integrator (layout/int1.tcl),
+the comparator (layout/comparator.tcl) and the DAC (layout/dac.tcl). The
+second integrator is a schematic. `make gds` runs the three scripts and
+writes build/layout/CELL.gds, and `make layout` then extracts each
+(capacitance only) with `signoff extract`. Each drawn block has its own
+configuration of kind analog (signoff/int1.toml, signoff/comparator.toml,
+signoff/dac.toml), which judges it alone: DRC with KLayout and with
+Magic's full rules, LVS, the extraction, its rows and one planted LVS
+fault. doc/int1_layout.png, doc/comparator_layout.png and
+doc/dac_layout.png are the drawn cells, made by `make plots` with
+layout/plot.py from the GDS files.
+
+| block | size | area | wiring (signoff's CELL.wiring_fF) |
+|---|---|---|---|
+| int1 | 78.8 x 121.4 um | 9569 um2 | 1004.6 fF |
+| comparator | 42.4 x 15.0 um | 637 um2 | 122.5 fF |
+| dac | 22.0 x 27.0 um | 594 um2 | 69.0 fF |
+
+### First integrator
+
+The first integrator holds the kit's transistors, poly resistors and MIM
+capacitors.
 
 | part | how it is drawn |
 |---|---|
@@ -288,9 +306,6 @@ and `make layout` then extracts it (capacitance only) with
 | C1 | two columns of four 16.5 um units side by side over the load rows, the n column mirrored, with only local interconnect and metal 1 and 2 under them; the bottom plates (outp, outn) on metal 3 |
 | taps | p-taps under both vss rails and beside the resistor bank, n-taps under the vdd rail and in strips through the load pmos row |
 | ports | labelled on metal in the schematic's order: inp, inn, dacp, dacn and otap, otan on metal 3, outp, outn on the capacitors' bottom plates, vdd and vss on metal 1 |
-
-doc/int1_layout.png is the drawn cell, made by `make plots` with
-layout/plot.py from build/layout/int1.gds.
 
 The schematic carries the same fingers and capacitor units, with widths on
 the 0.01 um grid to which the extraction rounds them, so LVS matches device
@@ -308,14 +323,55 @@ themselves. The planted fault of signoff/int1.toml,
 tests/faults/int1_gate_sumn.patch, ties one INV1 pmos finger to the wrong
 summing node, and LVS must find it.
 
+### Comparator
+
+| part | how it is drawn |
+|---|---|
+| StrongARM | one island on the left, a mirror image about its own axis with the first two output buffers: the input pair in ABBA order between lvt dummies, the tail as two parallel halves either side of the axis, the latch nmos above them and the reset and latch pmos under the vdd rail |
+| fn, fp | each on the low track of its own half and the high track of the other, swapping at the axis, so both are equally long |
+| outn, outp | outn's buffers on the left of the island and outp's on the right; each output crosses to the other side's latch gates on metal 3 |
+| clock | clki reaches the island only through symmetric risers, on two tracks either side of the cross-coupled pair, and a vss shield runs between the tail's clock and the input tracks |
+| logic | the SR latch, both retiming latches and the clock buffer to the right, one column a gate input, nmos on the vss side and pmos on the vdd side |
+| dummies | at both ends of the input and latch rows, tied to their rails |
+| ports | labelled on metal in the schematic's order; fn, fp, outn, outp, sr_q, sr_qb and the retiming latches' inner nets, which the benches probe, carry labels too |
+
+The island is symmetric because the comparator decides at 1 mV in its
+bench, and about 10 aF more on fn than on fp moves its offset by about
+0.2 mV. In the extraction fn and fp differ by 12.8 aF and outn and outp by
+1.6 aF. The wiring (about 4.6 fF on fn and fp, 5.4 fF on outn and outp,
+against the 1 to 2 fF once estimated) slows the comparator: at tt its
+delay at 1 mV is 1.52 ns drawn against 0.95 ns on the schematic, and the
+retimed output follows the falling edge by 0.56 ns against 0.32 ns. The
+planted fault of signoff/comparator.toml,
+tests/faults/comparator_gate_inp.patch, puts the gate of one inner input
+finger on inp, and LVS must find it.
+
+### DAC
+
+| part | how it is drawn |
+|---|---|
+| legs | one row of four (d1p, d1n, d2p, d2n), each a 12 um pmos over a 4 um nmos as single fingers, drawn and wired alike, with a dummy pair tied to the rails at each end |
+| references | vrefp above the row and vrefn below it, each reaching the four leg sources through a tree of two levels on metal 2, so every leg's path has the same length and width |
+| wells | the legs' pmos in their own n-well on vrefp, tapped at the root of its tree; the buffers' pmos in an n-well on vdd; the substrate taps on vss |
+| buffers | the q chain and the qb chain left of the legs; gp and gn run as metal 2 buses across the leg row, between the nmos and the pmos |
+| outputs | d1p, d1n, d2p and d2n leave their legs alike on metal 3 |
+| ports | labelled on metal in the schematic's order |
+
+The extracted legs carry no nrd and nrs, so their on-resistance reads
+about 8 % lower than on the schematic (430 against 469 ohm at tt in the
+`dac` bench). The planted fault of signoff/dac.toml,
+tests/faults/dac_d1n_gate.patch, puts the gate of the d1n leg on gp, and
+LVS must find it.
+
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on the
 design machines together with ngspice, xschem, Magic, netgen, KLayout,
 Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` and the SKY130
 PDK under `$PDK_ROOT`. It judges every row of
-`signoff/suisigma.limits.toml` (a copy of the locked limits), and the drawn
-first integrator under `signoff/int1.toml`. Only a last line of SIGNOFF
+`signoff/suisigma.limits.toml` (a copy of the locked limits), and each
+drawn block under its own configuration (`signoff/int1.toml`,
+`signoff/comparator.toml`, `signoff/dac.toml`). Only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failure is on the list of
 open items in `signoff/pending`.
 
@@ -326,22 +382,23 @@ order, because the first installs the Python packages that the second uses:
     make sim      # whole modulator on transistors at tt, writes build/bitstream_tt.txt
 
 `make check` regenerates the netlists and compares them with the committed
-ones, runs the pytest cases, draws and extracts the first integrator
-(`make layout`), then runs `signoff run signoff/int1.toml` and
-`signoff run signoff/suisigma.toml`, and prints the open items.
+ones, runs the pytest cases, draws and extracts the drawn blocks
+(`make layout`), then runs `signoff run` on signoff/int1.toml,
+signoff/comparator.toml, signoff/dac.toml and signoff/suisigma.toml, and
+prints the open items.
 
 | command | what it does |
 |---|---|
 | `make sim` | the modulator_tone bench at tt, the bitstream copied to build/bitstream_tt.txt and measured |
-| `make corners` | `signoff run` on both configurations: every corner (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the 30-seed mismatch runs |
+| `make corners` | `signoff run` on every configuration: every corner (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the 30-seed mismatch runs |
 | `make netlist` | xschem netlists of the leaf cells |
 | `make sndr FILE=...` | mean and SNDR of a bitstream file |
-| `make gds` | layout/int1.tcl in Magic, writing build/layout/int1.gds |
-| `make layout` | `make gds`, then `signoff extract`, which matches it to the schematic and writes build/extracted/int1.spice |
+| `make gds` | layout/int1.tcl, layout/comparator.tcl and layout/dac.tcl in Magic, writing build/layout/CELL.gds |
+| `make layout` | `make gds`, then `signoff extract` for each drawn block, which matches it to its schematic and writes build/extracted/CELL.spice |
 | `make model` | the model bench at tt: block runs, the transistor means and the model's tone; the tone's bitstream is copied to build/model_tt.txt and measured, and the parameters to build/model_tt.json |
 | `make sweep` | SNDR against input level from the model with build/model_tt.json, into doc/sndr_vs_level.csv and .png (about 15 minutes on 4 cores) |
 | `make decim` | the decim_sim bench (Icarus) and the decim_flow bench (OpenROAD, sky130hd) |
-| `make plots` | doc/spectrum_tt.png from build/bitstream_tt.txt, doc/model_spectrum_tt.png from build/model_tt.txt, doc/int1_layout.png from build/layout/int1.gds, and doc/int1_loop_gain.png and doc/int1_offset_histogram.png from the int1_loop and int1_offset benches, which it runs at tt |
+| `make plots` | doc/spectrum_tt.png from build/bitstream_tt.txt, doc/model_spectrum_tt.png from build/model_tt.txt, doc/int1_layout.png, doc/comparator_layout.png and doc/dac_layout.png from the GDS files, and doc/int1_loop_gain.png and doc/int1_offset_histogram.png from the int1_loop and int1_offset benches, which it runs at tt |
 | `make drift` | operating points of self-biased inverters at the five corners over device flavour, lengths and P/N ratio, into doc/trip_drift.csv (outside CI, about 7 minutes on 2 cores) |
 | `make test` | the pytest cases of the measurement code, the model's parameter extraction, the decimator's report parsers and the plot scripts |
 
@@ -352,7 +409,8 @@ One bench at one corner runs with
 
 | path | contents |
 |---|---|
-| cells/*.py | leaf cells, each typing out its xschem schematic cells/*.sch; cells/nauta.py builds both integrators, whose OTA outputs are the ports otap/otan |
+| cells/*.sch | xschem schematics of the leaf cells: the comparator's and the DAC's drawn wire by wire, the integrators' typed out by cells/int1.py and cells/int2.py |
+| cells/*.py | the integrators' scripts; cells/nauta.py builds both, whose OTA outputs are the ports otap/otan |
 | cells/*.spice | netlists generated by xschem from the schematics |
 | cells/modulator.spice | the level above: the four leaves and their routing loads; it joins each integrator's otap/otan to its outp/outn |
 | benches/*.sp | ngspice testbenches, one for each group of rows |
@@ -360,10 +418,10 @@ One bench at one corner runs with
 | model/ | the real-number model suisigma_model.sv and model_run.sv, which runs it from reset and writes the bitstream |
 | rtl/, tb/ | the decimator sinc3_decim.sv and its self-checking testbench |
 | flow/ | the decimator's OpenROAD configuration, SDC and timing scripts |
-| layout/ | the first integrator's Magic Tcl script and the layout plot script |
+| layout/ | the Magic Tcl scripts of the drawn blocks (int1, comparator, dac) and the layout plot script |
 | suisigma/ | measurement code: bitstream files, mean, SNDR, in-band noise, bench post-processing, the trip-point drift table (drift.py), the ideal loop equations (suisigma/loop.py), the model bench (model.py) and its sweep (sweep.py), the decimator's benches (decim_sim.py, decim_flow.py) and the plot scripts |
 | tests/ | pytest cases; tests/cases holds the inputs written for them, tests/faults the planted faults |
-| signoff/ | sign-off configurations (suisigma.toml for the specification, int1.toml for the drawn cell), the copy of the locked limits, open items |
+| signoff/ | sign-off configurations (suisigma.toml for the specification, int1.toml, comparator.toml and dac.toml for the drawn blocks), the copy of the locked limits, open items |
 | doc/ | datasheet, design review and design notes |
 
 The bitstream file has a header line `# suisigma bitstream fs=11264000 n=N`
