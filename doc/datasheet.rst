@@ -221,9 +221,9 @@ Operating conditions
 Performance
 -----------
 
-Every row of the specification, as ``signoff run`` judges it. "int1
-extracted" means that the first integrator is its extracted layout and
-the other blocks are schematics.
+Every row of the specification, as ``signoff run`` judges it. "drawn
+extracted" means that the first integrator, the comparator and the DAC
+are their extracted layouts and the second integrator is a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -236,87 +236,87 @@ the other blocks are schematics.
      - Bench
    * - sndr (-6 dBFS, 22 kHz)
      - at least 72 dB
-     - 77.08 dB, 5.08 dB margin; 78.11 dB at tt
+     - 77.71 dB, 5.71 dB margin; 78.16 dB at tt
      - ff_hot
-     - model, int1 extracted
+     - model, drawn extracted
      - model
    * - sndr_stretch
      - at least 80 dB
-     - 77.08 dB, missed by 2.92 dB (stretch)
+     - 77.71 dB, missed by 2.29 dB (stretch)
      - ff_hot
-     - model, int1 extracted
+     - model, drawn extracted
      - model
    * - model_mean_agreement
      - at most 0.015 FS
-     - 0.015 FS, on the limit
-     - ff_cold
-     - model and int1 extracted
+     - 0.01 FS, 0.005 FS margin
+     - ss_hot, ff_cold
+     - model and drawn extracted
      - model
    * - tone_sndr (-6 dBFS near 4 kHz)
      - at least 72 dB
-     - 82.26 dB, 10.26 dB margin
+     - 82.28 dB, 10.28 dB margin
      - tt only
-     - int1 extracted
+     - drawn extracted
      - modulator_tone
    * - dc_mean_pos, dc_mean_neg
      - at most 0.02 FS
      - 0.01 FS (dc_mean_pos), 0.01 FS margin
-     - ff_cold
-     - int1 extracted
+     - ss_hot, ff_cold
+     - drawn extracted
      - modulator
    * - int1_ota_cm
      - at most 80 mV from VDD/2
-     - 72.59 mV, 7.41 mV margin
+     - 72.55 mV, 7.45 mV margin
      - ss_cold
-     - int1 extracted
+     - drawn extracted
      - modulator
    * - int2_ota_cm
      - at most 80 mV from VDD/2
-     - 58.42 mV, 21.58 mV margin
+     - 58.38 mV, 21.62 mV margin
      - ff_hot
-     - int1 extracted
+     - drawn extracted
      - modulator
    * - idd
      - at most 1.4 mA
      - 0.809 mA, 0.591 mA margin
      - tt only
-     - int1 extracted
+     - drawn extracted
      - modulator
    * - startup
      - at most 50 clocks
-     - 28 clocks, 22 clocks margin
+     - 26 clocks, 24 clocks margin
      - ss_cold
-     - int1 extracted
+     - drawn extracted
      - startup
    * - int1_ota_gain
      - at least 30 dB
      - 36.31 dB, 6.31 dB margin
      - ff_hot
-     - int1 extracted, loaded by the int2 schematic
+     - int1 and comparator extracted, int1 loaded by the int2 schematic
      - ota_gain
    * - int2_ota_gain
      - at least 30 dB
      - 32.45 dB, 2.45 dB margin
      - ff_hot
-     - schematic
+     - int2 schematic
      - ota_gain
    * - int1_phase_margin
      - at least 60 deg
      - 90.87 deg, 30.87 deg margin
      - ss_cold
-     - int1 extracted
+     - int1 and comparator extracted
      - int1_loop
    * - int2_phase_margin
      - at least 60 deg
-     - 89.54 deg, 29.54 deg margin
+     - 89.56 deg, 29.56 deg margin
      - tt
-     - schematic
+     - int2 schematic, comparator extracted
      - int2_loop
    * - ota_stability
      - above 0 %
      - 0.108 % (OTA2); OTA1 0.188 %
      - ss_cold
-     - int1 extracted
+     - int1 and comparator extracted
      - ota_gain
    * - int1_offset (3 sigma, 30 samples)
      - at most 9 mV
@@ -380,28 +380,52 @@ The project's own rows:
      - int1_noise
    * - overload_recovery
      - at most 100 clocks
-     - 4 clocks (0 to 4)
+     - 5 clocks (0 to 5)
      - ss_cold
-     - int1 extracted
+     - drawn extracted
      - overload
    * - overload_recovery_mismatch
      - at most 100 clocks, every sample
      - 7 clocks (0 to 7)
      - ss_cold, 30 samples
-     - int1 extracted
+     - drawn extracted
      - overload
    * - startup_mismatch
      - at most 50 clocks, every sample
-     - 28 clocks (27 to 28)
+     - 27 clocks (26 to 27)
      - ss_cold, 30 samples
-     - int1 extracted
+     - drawn extracted
      - startup
    * - comparator and DAC rows
      - see signoff/suisigma.toml
      - every one met
      - every corner
-     - schematic
+     - extracted
      - comparator, dac
+   * - comparator_delay_1mv, comparator_errors (signoff/comparator.toml)
+     - at most 9 ns, no error
+     - 2.23 ns, 6.77 ns margin; no error
+     - ss_cold
+     - extracted
+     - comparator
+   * - comparator_area (signoff/comparator.toml)
+     - at most 650 um2
+     - 637 um2, 13 um2 margin
+     -
+     - layout
+     -
+   * - dac_levels (signoff/dac.toml)
+     - at most 5 mV
+     - 0.54 mV, 4.46 mV margin
+     - ss_cold
+     - extracted
+     - dac
+   * - dac_area (signoff/dac.toml)
+     - at most 650 um2
+     - 594 um2, 56 um2 margin
+     -
+     - layout
+     -
    * - int1_supply (signoff/int1.toml)
      - at most 550 uA
      - 540.1 uA, 9.9 uA margin
@@ -417,8 +441,8 @@ The project's own rows:
 
 The SNDR is set mostly by the first integrator's input-referred noise. At
 -6 dBFS the signal is 318 mV rms, so 39.22 uV of in-band noise (ss_hot)
-alone would set 78.2 dB. The model without its noise gives 84.6 to
-91.3 dB over the corners, which is the loop's own quantisation noise with
+alone would set 78.2 dB. The model without its noise gives 85.1 to
+91.5 dB over the corners, which is the loop's own quantisation noise with
 each corner's gains, poles and coefficients.
 
 Model
@@ -478,9 +502,8 @@ past the band. The ``ota_gain`` bench closes int2 at DC with an inductor
 instead, so R2 is partly bootstrapped there and OTA1 reads 1.5 to 3.7 dB
 higher (41.2 dB against 38.6 dB at tt, 36.3 dB against 34.8 dB at ff_hot).
 
-Block parameters from the model bench, in the spec check of ``signoff run
-signoff/suisigma.toml`` at commit e565726 (int1 extracted; CI's run gave
-the same):
+Block parameters from the model bench, rerun by ``signoff sim`` at commit
+dc73dc1 (drawn blocks extracted):
 
 .. list-table::
    :header-rows: 1
@@ -503,10 +526,10 @@ the same):
      - 0.368
      - 0.252
      - 36.14 uV
-     - 0.63, 0.047 ns
-     - 0.55 ns
-     - 78.11 dB
-     - 90.82 dB
+     - 1.05, 0.064 ns
+     - 0.82 ns
+     - 78.16 dB
+     - 91.50 dB
    * - ss_cold
      - 39.56 dB
      - 48.70 dB
@@ -514,10 +537,10 @@ the same):
      - 0.300
      - 0.252
      - 34.79 uV
-     - 0.79, 0.084 ns
-     - 0.71 ns
-     - 78.67 dB
-     - 91.12 dB
+     - 1.41, 0.116 ns
+     - 1.09 ns
+     - 78.50 dB
+     - 91.51 dB
    * - ss_hot
      - 37.88 dB
      - 40.38 dB
@@ -525,10 +548,10 @@ the same):
      - 0.287
      - 0.252
      - 39.22 uV
-     - 0.86, 0.066 ns
-     - 0.68 ns
-     - 77.93 dB
-     - 91.31 dB
+     - 1.46, 0.095 ns
+     - 1.03 ns
+     - 77.84 dB
+     - 90.99 dB
    * - ff_cold
      - 38.46 dB
      - 38.55 dB
@@ -536,10 +559,10 @@ the same):
      - 0.480
      - 0.252
      - 34.28 uV
-     - 0.48, 0.033 ns
-     - 0.46 ns
-     - 78.51 dB
-     - 87.53 dB
+     - 0.79, 0.046 ns
+     - 0.68 ns
+     - 78.32 dB
+     - 85.13 dB
    * - ff_hot
      - 34.79 dB
      - 32.45 dB
@@ -547,10 +570,10 @@ the same):
      - 0.460
      - 0.252
      - 37.56 uV
-     - 0.50, 0.036 ns
-     - 0.45 ns
-     - 77.08 dB
-     - 84.64 dB
+     - 0.82, 0.049 ns
+     - 0.66 ns
+     - 77.71 dB
+     - 85.23 dB
 
 The plots below come from the model at tt. The spectrum is the tone run
 of ``make model`` (doc/model_spectrum_tt.png, made by ``make plots`` with
@@ -662,12 +685,92 @@ the lower one is the larger in size.
 
 .. image:: int1_offset_histogram.png
 
-The spectrum of the transistor tone run at tt (``make sim``, int1
+The spectrum of the transistor tone run at tt (``make sim``, drawn blocks
 extracted) is spectrum_tt.png. Devices are silent in transient, so its
 floor holds the circuit's distortion and the simulator's own error, not
 its noise.
 
 .. image:: spectrum_tt.png
+
+Comparator layout
+-----------------
+
+The comparator is one drawn cell of 42.4 x 15.0 um (637 um2), clean in
+KLayout's and Magic's DRC and matched device for device by LVS. The
+StrongARM and its first two output buffers form an island on the left that
+is a mirror image about its own axis. The input pair stands in ABBA order
+between lvt dummies, the tail is drawn as two parallel halves either side
+of the axis, and fn and fp each take the low track of one half and the
+high track of the other, so both are equally long. The clock reaches the
+island only through symmetric risers, and a vss shield runs between the
+tail's clock and the input tracks. The SR latch, both retiming latches and
+the clock buffer stand to the right, one column a gate input. In the
+extraction fn and fp differ by 12.8 aF and outn and outp by 1.6 aF.
+
+.. image:: comparator_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - inp, inn
+     - metal 3, bottom edge
+     - inputs, x2p and x2n in the modulator
+   * - clk
+     - metal 2, right edge
+     - decides at the rising edge
+   * - q, qb
+     - metal 3, top edge
+     - retimed decision, moves after the falling edge
+   * - vdd, vss
+     - metal 1 rails
+     - supply and substrate
+
+The wiring (122.5 fF, about 4.6 fF on fn and fp and 5.4 fF on outn and
+outp) slows the comparator against its schematic. In the ``comparator``
+bench at tt the delay from the clock to the SR latch at 1 mV is 1.52 ns
+against 0.95 ns, and the retimed output follows the falling edge by
+0.56 ns against 0.32 ns. At ss_cold the delay at 1 mV is 2.23 ns, against
+a limit of 9 ns.
+
+DAC layout
+----------
+
+The DAC is one drawn cell of 22.0 x 27.0 um (594 um2), clean in KLayout's
+and Magic's DRC and matched device for device by LVS. The four legs stand
+in one row (d1p, d1n, d2p, d2n), each a 12 um pmos over a 4 um nmos,
+drawn and wired alike, with a dummy pair at each end. vrefp above the row
+and vrefn below it reach the four leg sources through trees of two levels,
+so every leg's path has the same length and width. The legs' pmos stand
+in their own n-well on vrefp, and the buffers' pmos in an n-well on vdd.
+
+.. image:: dac_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - q, qb
+     - metal 3, 2.3 um above the bottom edge
+     - retimed decision from the comparator
+   * - vrefp, vrefn
+     - metal 2, top and bottom edges, at the roots of their trees
+     - references, 1.35 V and 0.45 V
+   * - d1p, d1n, d2p, d2n
+     - metal 3, 2.3 um above the bottom edge
+     - legs into Rd1 and Rd2
+   * - vdd, vss
+     - metal 1 rails
+     - buffers' supply and substrate
+
+The extracted legs carry no nrd and nrs, so their on-resistance reads
+about 8 % lower than on the schematic (430 against 469 ohm at tt). The
+worst leg skew is 0.053 ns at ss_hot and the worst level error 0.54 mV at
+ss_cold.
 
 Changes from the first-order design
 -----------------------------------
@@ -717,7 +820,7 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - unchanged
    * - SNR
      - 69 dB ideal, 60.5 dB measured
-     - 82.3 dB SNDR on transistors at tt (noiseless), 78.1 dB from the
+     - 82.3 dB SNDR on transistors at tt (noiseless), 78.2 dB from the
        model with the .noise estimate at tt
      - the first OTA's flicker noise sets most of the model's figure
    * - Quantiser
@@ -739,5 +842,5 @@ Open items
 ----------
 
 Every row of the specification is met. The two stretch rows are missed:
-the model's SNDR is 77.08 dB at ff_hot against 80 dB, and the offset is
+the model's SNDR is 77.71 dB at ff_hot against 80 dB, and the offset is
 6.23 mV (its lower 3 sigma bound) against 5 mV.

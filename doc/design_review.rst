@@ -435,3 +435,73 @@ netlists of int1 to settle case 33.
        at the landed 0.5 % it reads 0.015 FS at ff_cold, on its limit
        again (400-clock means step by 0.005 FS).
      - every row at all five corners with int1 extracted
+
+Comparator and DAC layout
+-------------------------
+
+The drawn comparator (layout/comparator.tcl) and DAC (layout/dac.tcl) were
+read case by case against the specification and the plan while they were
+drawn. Cases 40 to 44 name the check or the extracted run that covers
+each. Every bench that includes either block simulates its extracted
+netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 40
+     - Unequal wiring on fn and fp or on outn and outp gives the
+       comparator an offset that its 1 mV decisions see. The first layout
+       read -28.5 mV, from the clock's coupling onto outp.
+     - high
+     - The StrongARM and its first two buffers are one island, a mirror
+       image about its axis, with the input pair in ABBA order, the tail
+       in two halves, fn and fp swapping tracks at the axis and the clock
+       entering through symmetric risers. fn and fp differ by 12.8 aF and
+       outn and outp by 1.6 aF in the extraction, and no decision is
+       wrong down to 1 mV at any corner.
+     - ``comparator`` (comparator_errors), ``pex``
+   * - 41
+     - The comparator's wiring slows its decision and the retimed DAC
+       edge, which the loop's coefficients assume half a clock after the
+       decision.
+     - medium
+     - The delay at 1 mV is 2.23 ns at ss_cold (9 ns allowed) and the DAC
+       edge moved 0.2 to 0.4 ns later, against a half clock of 44.4 ns.
+       The model fits TD0, TAU and the DAC edge from the drawn block, and
+       its SNDR moved by less than 0.7 dB at every corner.
+     - ``comparator`` (comparator_delay_1mv, comparator_retime_spread),
+       ``model``
+   * - 42
+     - The model's comparator run asked for decisions at 0.1 mV, below the
+       drawn comparator's offset, and at ss_cold and ss_hot it voided the
+       model bench.
+     - medium
+     - The run decides at 100, 10, 3 and 1 mV, as low as the comparator
+       bench.
+     - ``model`` at all five corners
+   * - 43
+     - Unequal DAC legs or reference paths give the two feedback paths
+       different levels or edges, which the loop does not shape.
+     - medium
+     - The four legs are drawn and wired alike in one row, with dummies
+       at the ends, and each reference reaches every leg through a tree
+       of equal branches. The worst skew reads 0.053 ns and the worst
+       level error 0.54 mV, extracted.
+     - ``dac`` (dac_skew, dac_levels), ``modulator`` mean rows
+   * - 44
+     - A planted fault in the DAC's schematic alone no longer changes what
+       the benches simulate once the DAC is extracted, and the estimated
+       wire loads of both blocks would be counted twice.
+     - medium
+     - tests/faults/dac_d2_gates.patch swaps the d2 legs' gates in the
+       layout, the schematic and its netlist alike and is built by
+       ``make gds``. The wire loads are gone from both schematics, and
+       each block has a planted LVS fault of its own.
+     - ``faults`` in signoff/suisigma.toml, signoff/comparator.toml and
+       signoff/dac.toml, ``lvs``

@@ -100,35 +100,36 @@ length for the offset. The datasheet gives every device's size.
 ## Results
 
 Figures from the spec check of `signoff run signoff/suisigma.toml --only spec`
-at commit e565726, which runs each bench at the five corners tt
+at commit 89fedcf, with the model bench rerun by `signoff sim` at commit
+dc73dc1 (its comparator run changed there). It runs each bench at the five corners tt
 (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 85 C), ff_cold
 (1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names fewer; the
 whole `signoff run` of CI on a clean clone gave the same figures. Every
-bench that includes the first integrator simulates its extracted layout
-(capacitance only); the second integrator, the comparator and the DAC are schematics with junction areas
-and estimated wire loads. In the view column, "int1 extracted" means that
-mix. Worst means the worst corner, and the margin is the distance from the
+bench that includes the first integrator, the comparator or the DAC
+simulates their extracted layouts (capacitance only); the second
+integrator is a schematic with junction areas and estimated wire loads. In
+the view column, "drawn extracted" means that mix. Worst means the worst corner, and the margin is the distance from the
 limit there.
 
 | row | limit | worst | margin | at | view | bench |
 |---|---|---|---|---|---|---|
-| dc_mean_pos | <= 0.02 FS | 0.01 FS | 0.01 FS | ff_cold | int1 extracted | modulator |
-| dc_mean_neg | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_hot | int1 extracted | modulator |
-| int1_ota_cm | <= 80 mV | 72.59 mV (70.86 mV at ff_hot) | 7.41 mV | ss_cold | int1 extracted | modulator |
-| int2_ota_cm | <= 80 mV | 58.42 mV | 21.58 mV | ff_hot | int1 extracted | modulator |
-| idd | <= 1.4 mA | 0.809 mA | 0.591 mA | tt only | int1 extracted | modulator |
-| tone_sndr | >= 72 dB | 82.26 dB | 10.26 dB | tt only | int1 extracted | modulator_tone |
-| startup | <= 50 clocks | 28 clocks | 22 clocks | ss_cold | int1 extracted | startup |
-| int1_ota_gain | >= 30 dB | 36.31 dB | 6.31 dB | ff_hot | int1 extracted, loaded by the int2 schematic | ota_gain |
-| int2_ota_gain | >= 30 dB | 32.45 dB | 2.45 dB | ff_hot | schematic | ota_gain |
-| ota_stability | >= 0 % | 0.108 % (OTA1: 0.188 %) | 0.108 % | ss_cold (OTA2) | int1 extracted | ota_gain |
-| int1_phase_margin | >= 60 deg | 90.87 deg | 30.87 deg | ss_cold | int1 extracted, loop broken at the drawn cell's otap/otan | int1_loop |
-| int2_phase_margin | >= 60 deg | 89.54 deg | 29.54 deg | tt | schematic, loop broken at otap/otan | int2_loop |
+| dc_mean_pos | <= 0.02 FS | 0.01 FS | 0.01 FS | ss_hot | drawn extracted | modulator |
+| dc_mean_neg | <= 0.02 FS | 0 FS | 0.02 FS | every corner | drawn extracted | modulator |
+| int1_ota_cm | <= 80 mV | 72.55 mV (70.86 mV at ff_hot) | 7.45 mV | ss_cold | drawn extracted | modulator |
+| int2_ota_cm | <= 80 mV | 58.38 mV | 21.62 mV | ff_hot | drawn extracted | modulator |
+| idd | <= 1.4 mA | 0.809 mA | 0.591 mA | tt only | drawn extracted | modulator |
+| tone_sndr | >= 72 dB | 82.28 dB | 10.28 dB | tt only | drawn extracted | modulator_tone |
+| startup | <= 50 clocks | 26 clocks | 24 clocks | ss_cold | drawn extracted | startup |
+| int1_ota_gain | >= 30 dB | 36.31 dB | 6.31 dB | ff_hot | int1 and comparator extracted, int1 loaded by the int2 schematic | ota_gain |
+| int2_ota_gain | >= 30 dB | 32.45 dB | 2.45 dB | ff_hot | int2 schematic | ota_gain |
+| ota_stability | >= 0 % | 0.108 % (OTA1: 0.188 %) | 0.108 % | ss_cold (OTA2) | int1 and comparator extracted | ota_gain |
+| int1_phase_margin | >= 60 deg | 90.87 deg | 30.87 deg | ss_cold | int1 and comparator extracted, loop broken at the drawn cell's otap/otan | int1_loop |
+| int2_phase_margin | >= 60 deg | 89.56 deg | 29.56 deg | tt | int2 schematic, loop broken at otap/otan, comparator extracted | int2_loop |
 | int1_offset | <= 9 mV (3 sigma) | 6.23 mV (3 sigma bounds -6.23 and +5.71 mV; signoff's figure is the upper one) | 2.77 mV | tt, 30 samples | extracted | int1_offset |
 | int1_offset_stretch | <= 5 mV (3 sigma) | 6.23 mV, missed (stretch) | -1.23 mV | tt, 30 samples | extracted | int1_offset |
-| sndr | >= 72 dB | 77.08 dB (78.11 dB at tt) | 5.08 dB | ff_hot | model, int1 extracted | model |
-| sndr_stretch | >= 80 dB | 77.08 dB, missed (stretch) | -2.92 dB | ff_hot | model, int1 extracted | model |
-| model_mean_agreement | <= 0.015 FS | 0.015 FS, on the limit | 0 FS | ff_cold | model and int1 extracted | model |
+| sndr | >= 72 dB | 77.71 dB (78.16 dB at tt) | 5.71 dB | ff_hot | model, drawn extracted | model |
+| sndr_stretch | >= 80 dB | 77.71 dB, missed (stretch) | -2.29 dB | ff_hot | model, drawn extracted | model |
+| model_mean_agreement | <= 0.015 FS | 0.01 FS | 0.005 FS | ss_hot (0.01 FS at ff_cold too) | model and drawn extracted | model |
 | decim_failures | 0 | 0 | | once | RTL, Icarus | decim_sim |
 | decim_checked | >= 1000 | 1093 words | 93 | once | RTL, Icarus | decim_sim |
 | decim_setup_slack | >= 0 ns | 24.595 ns | 24.595 ns | ss_100C_1v60 | routed, sky130hd | decim_flow |
@@ -140,9 +141,9 @@ The project's own rows:
 | row | limit | worst | at | view | bench |
 |---|---|---|---|---|---|
 | int1_noise_in_band | <= 40 uV | 39.22 uV, 0.78 uV margin (36.14 uV at tt) | ss_hot | extracted, .noise | int1_noise |
-| overload_recovery | <= 100 clocks | 4 clocks (0 to 4) | ss_cold | int1 extracted | overload |
-| overload_recovery_mismatch | <= 100 clocks, every sample | 7 clocks (0 to 7) | ss_cold, 30 samples | int1 extracted | overload |
-| startup_mismatch | <= 50 clocks, every sample | 28 clocks (27 to 28) | ss_cold, 30 samples | int1 extracted | startup |
+| overload_recovery | <= 100 clocks | 5 clocks (0 to 5) | ss_cold | drawn extracted | overload |
+| overload_recovery_mismatch | <= 100 clocks, every sample | 7 clocks (0 to 7) | ss_cold, 30 samples | drawn extracted | overload |
+| startup_mismatch | <= 50 clocks, every sample | 27 clocks (26 to 27) | ss_cold, 30 samples | drawn extracted | startup |
 | int1_supply (signoff/int1.toml) | <= 550 uA | 540.1 uA, 9.9 uA margin | tt only | extracted | int1_offset |
 | int1_area (signoff/int1.toml) | <= 11000 um2 | 9569 um2, 1431 um2 margin | | layout | |
 
@@ -154,12 +155,14 @@ The project's own rows:
 nearly so (see doc/design_notes.rst).
 
 The project's own rows for the comparator and the DAC are met at every
-corner: no wrong decision down to 1 mV, 1.36 ns from clock to SR latch at
-1 mV (ss_cold), 1 ps spread of the retimed output over input amplitude, DAC
-leg on-resistance 0.126 % of its resistor, leg skew 0.049 ns and level error
-0.58 mV.
+corner, both blocks extracted: no wrong decision down to 1 mV, 2.23 ns from
+clock to SR latch at 1 mV (ss_cold), 12 ps spread of the retimed output
+over input amplitude (ss_cold), DAC leg on-resistance 0.117 % of its
+resistor (ss_cold), leg skew 0.053 ns (ss_hot) and level error 0.54 mV
+(ss_cold). On the schematics these read 1.36 ns, 1 ps, 0.126 %, 0.049 ns
+and 0.58 mV.
 
-The spectrum of the tt tone run (`make sim`, first integrator extracted) is
+The spectrum of the tt tone run (`make sim`, drawn blocks extracted) is
 in doc/spectrum_tt.png (made by
 `make plots` from build/bitstream_tt.txt with suisigma/plot.py).
 The first integrator's loop gain and phase at tt (doc/int1_loop_gain.png)
@@ -189,23 +192,26 @@ parameters. The noise is an estimate from .noise, added at the input as a
 line at every multiple of fs/2^16 up to 22 kHz with seeded random phases,
 and the bench says so in a note.
 
-Model figures at each corner, from the model bench in that spec check (int1 extracted):
+Model figures at each corner, from the model bench rerun at commit dc73dc1 (drawn blocks extracted):
 
 | corner | OTA1 gain | OTA2 gain | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 38.58 dB | 40.38 dB | 0.0950 | 0.368 | 0.252 | 1.02, 0.69 | 36.14 uV | 0.63, 0.047 ns | 0.55 ns | 78.11 dB | 90.82 dB | 0.005 FS |
-| ss_cold | 39.56 dB | 48.70 dB | 0.0779 | 0.300 | 0.252 | 0.87, 0.64 | 34.79 uV | 0.79, 0.084 ns | 0.71 ns | 78.67 dB | 91.12 dB | 0.005 FS |
-| ss_hot | 37.88 dB | 40.38 dB | 0.0744 | 0.287 | 0.252 | 0.89, 0.65 | 39.22 uV | 0.86, 0.066 ns | 0.68 ns | 77.93 dB | 91.31 dB | 0.005 FS |
-| ff_cold | 38.46 dB | 38.55 dB | 0.1230 | 0.480 | 0.252 | 1.16, 0.72 | 34.28 uV | 0.48, 0.033 ns | 0.46 ns | 78.51 dB | 87.53 dB | 0.015 FS |
-| ff_hot | 34.79 dB | 32.45 dB | 0.1176 | 0.460 | 0.252 | 1.14, 0.70 | 37.56 uV | 0.50, 0.036 ns | 0.45 ns | 77.08 dB | 84.64 dB | 0.005 FS |
+| tt | 38.58 dB | 40.38 dB | 0.0950 | 0.368 | 0.252 | 1.02, 0.69 | 36.14 uV | 1.05, 0.064 ns | 0.82 ns | 78.16 dB | 91.50 dB | 0 FS |
+| ss_cold | 39.56 dB | 48.70 dB | 0.0779 | 0.300 | 0.252 | 0.87, 0.64 | 34.79 uV | 1.41, 0.116 ns | 1.09 ns | 78.50 dB | 91.51 dB | 0 FS |
+| ss_hot | 37.88 dB | 40.38 dB | 0.0744 | 0.287 | 0.252 | 0.89, 0.65 | 39.22 uV | 1.46, 0.095 ns | 1.03 ns | 77.84 dB | 90.99 dB | 0.01 FS |
+| ff_cold | 38.46 dB | 38.55 dB | 0.1230 | 0.480 | 0.252 | 1.16, 0.72 | 34.28 uV | 0.79, 0.046 ns | 0.68 ns | 78.32 dB | 85.13 dB | 0.01 FS |
+| ff_hot | 34.79 dB | 32.45 dB | 0.1176 | 0.460 | 0.252 | 1.14, 0.70 | 37.56 uV | 0.82, 0.049 ns | 0.66 ns | 77.71 dB | 85.23 dB | 0 FS |
 
-The means are of 400 clocks, so they step by 0.005 FS. At ff_cold the
-transistors read 0.290 FS at +0.3 FS and the model 0.305 FS, which puts
-mean_agree on its limit of 0.015 FS there.
+The means are of 400 clocks, so they step by 0.005 FS. At ss_hot and
+ff_cold the transistors read 0.290 FS at +0.3 FS and the model 0.300 FS.
+TD0 and TAU are fitted from decisions at 100 mV down to 1 mV. With the
+comparator drawn, TD0 is 0.3 to 0.6 ns and the DAC edge 0.2 to 0.4 ns
+later than with its schematic (whose fit went down to 0.1 mV), and the
+SNDR moved by less than 0.7 dB at every corner.
 
 The first integrator's noise sets most of the SNDR: 39.22 uV in band at
 ss_hot against a 318 mV rms signal would alone set 78.2 dB, and the
-noiseless model gives 84.6 to 91.3 dB. cp1 is larger than with the lvt
+noiseless model gives 85.1 to 91.5 dB. cp1 is larger than with the lvt
 OTA (0.41 at tt), because INV1/2 now have about five times its gate area
 on the summing nodes.
 The integrator runs hold int2's summing node at a virtual ground with
@@ -265,10 +271,11 @@ model about 5 minutes for one corner on its own (the transistor means about
 decim_flow 3 minutes on 3 cores.
 
 In signoff's own table (build/signoff/suisigma/spec/table.md) every met
-row reads "met on the schematic", because each bench that holds int1 also holds
-int2, the comparator or the DAC, which are not drawn. In those benches int1
-is its extracted netlist, as the run's notes show by listing only int2, the
-comparator and the DAC as simulated from their SPICE netlists.
+row of a bench that holds int2 reads "met on the schematic", because int2
+is not drawn. In those benches int1, the comparator and the DAC are their
+extracted netlists, as the run's notes show by listing only int2 as
+simulated from its SPICE netlist. The rows of the comparator, dac,
+int1_offset and int1_noise benches, which hold no int2, read "met".
 
 ## Layout
 
@@ -433,5 +440,5 @@ any other character, is refused.
 `signoff/pending`, which CI prints, lists every row not yet met with its
 reason, and it is empty: every row of the specification is met. Two
 stretch rows are missed and are not sign-off bars: the model's SNDR reads
-77.08 dB at ff_hot against 80 dB, and the first integrator's offset
+77.71 dB at ff_hot against 80 dB, and the first integrator's offset
 6.23 mV (its lower 3 sigma bound; the upper is 5.71 mV) against 5 mV.
