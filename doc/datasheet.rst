@@ -584,9 +584,9 @@ that ``make model`` leaves).
 .. image:: model_spectrum_tt.png
 
 With the noise estimate, the SNDR crosses 0 dB near -84 dBFS, so the
-dynamic range at tt is about 84 dB, and it peaks at 81.2 dB at -3 dBFS.
-Noiseless, it reads 90.8 dB at -6 dBFS and 90.7 dB at -3 dBFS, and falls to
-78.0 dB at -1 dBFS, where the loop begins to overload. The points are in doc/sndr_vs_level.csv.
+dynamic range at tt is about 84 dB, and it peaks at 81.4 dB at -3 dBFS.
+Noiseless, it reads 91.6 dB at -6 dBFS and 91.4 dB at -3 dBFS, and falls to
+76.1 dB at -1 dBFS, where the loop begins to overload. The points are in doc/sndr_vs_level.csv.
 
 .. image:: sndr_vs_level.png
 

@@ -223,9 +223,10 @@ and reads 41.2 dB and 36.3 dB for the same OTA.
 `make sweep` runs the model with the tt parameters that `make model`
 leaves at 13 input levels, with and without the noise, and writes
 doc/sndr_vs_level.csv and doc/sndr_vs_level.png (suisigma/sweep.py).
-With the tt parameters of the extracted int1 and the noise, the SNDR
-crosses 0 dB near -84 dBFS and peaks at 81.2 dB at -3 dBFS. Noiseless, it
-reads 90.8 dB at -6 dBFS and 90.7 dB at -3 dBFS.
+With the tt parameters of the model bench at commit dc73dc1 (drawn blocks
+extracted) and the noise, the SNDR
+crosses 0 dB near -84 dBFS and peaks at 81.4 dB at -3 dBFS. Noiseless, it
+reads 91.6 dB at -6 dBFS and 91.4 dB at -3 dBFS.
 
 ## Decimator
 
