@@ -590,9 +590,10 @@ Comparator offset from the input pair's neighbours
    halves either side of the axis, the B drains face the A drains, fn and
    fp swap tracks at the axis with equal lengths, and a vss shield runs
    between the tail's clock and the input tracks. fn and fp now differ by
-   12.8 aF in the extraction and outn and outp by 1.6 aF. A ramp outside
-   CI found an offset of -0.1 to +0.3 mV over the five corners at 0.8,
-   0.9 and 1.0 V common mode.
+   12.8 aF in the extraction and outn and outp by 1.6 aF. A slow input
+   ramp on the extracted comparator, run outside CI, found an offset of
+   -0.1 to +0.3 mV over the five corners at 0.8, 0.9 and 1.0 V common
+   mode.
 
 Comparator DRC
    The first DRC runs of the comparator found vias at the edge of the

@@ -264,7 +264,14 @@ A clean-clone run of .ci/run of commit 4cf3eb9, with the first OTA on
 nfet_01v8 nmos and int1 drawn again, under `taskset -c 0,1` (2 cores) and
 an empty HOME took 3545 s (59 minutes) and ended in SIGNOFF PASS; the same
 run of commit e565726 (boost 0.5 %) took 3650 s (61 minutes), 2489 s of
-it in the spec check and 1134 s in the three planted faults.
+it in the spec check and 1134 s in the three planted faults. With the
+comparator and the DAC drawn as well, the same run of commit dc73dc1 took
+4163 s (69 minutes) and ended in SIGNOFF PASS for all four configurations:
+2870 s in the spec check, 1156 s in its three planted faults, 87 s for
+signoff/comparator.toml and 21 s for signoff/dac.toml. The extracted
+comparator and DAC added 381 s to the spec check, mostly in the modulator
+benches, and the two new configurations with their drawing and
+extraction added about 2 minutes.
 
 The new benches took, in single `signoff sim` runs on the design machine:
 model about 5 minutes for one corner on its own (the transistor means about
