@@ -414,8 +414,7 @@ netlists of int1 to settle case 33.
      - Measured on 2 cores, in the README: 3545 s (59 minutes) for a
        clean-clone run of commit 4cf3eb9, 3650 s (61 minutes) for
        e565726, and 4163 s (69 minutes) for dc73dc1 with three drawn
-       blocks, within the 120-minute limit and the 90 minutes allowed for
-       that change.
+       blocks, within the 120-minute limit.
      - ``.ci/run`` under ``taskset -c 0,1``
    * - 38
      - lvt nmos with 0.5 um pmos, Ln = 6 um, r = 0.2 and a 2 % boost give
