@@ -1,4 +1,5 @@
 # run from the project root by make gds
+source layout/draw.tcl
 file mkdir build/layout
 cd build/layout
 
@@ -7,11 +8,6 @@ file delete -force comparator.mag
 load comparator
 units microns
 snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
 
 proc via1 {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -47,12 +43,6 @@ proc riser {x y1 y2} {
     vwire m3 $x $y1 $y2 0.3
 }
 
-proc pin {name layer x1 y1 x2 y2 index} {
-    box $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
 proc probe {name layer x y} {
     box [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
     label $name c $layer
@@ -70,17 +60,11 @@ proc mos {name model w l x bottom gate} {
         pfet { set device sky130_fd_pr__pfet_01v8 }
     }
     if {$model eq "pfet"} {
-        set llx [expr {$x - $l / 2 - 0.47}]
-        set lly [expr {$bottom - ($top ? 0.31 : 0.5)}]
         set pad [expr {$top ? $bottom + $w + 0.32 : $bottom - 0.32}]
     } else {
-        set llx [expr {$x - $l / 2 - 0.29}]
-        set lly [expr {$bottom - ($top ? 0.13 : 0.44)}]
         set pad [expr {$top ? $bottom + $w + 0.275 : $bottom - 0.275}]
     }
-    box $llx $lly $llx $lly
-    magic::gencell sky130::$device x$name w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]
-    select clear
+    place_mos x$name $device $w $l $x $bottom $top
     set strip [expr {$l / 2 + 0.145}]
     set dev($name,left) [expr {$x - $strip}]
     set dev($name,right) [expr {$x + $strip}]

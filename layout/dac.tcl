@@ -1,4 +1,5 @@
 # run from the project root by make gds
+source layout/draw.tcl
 file mkdir build/layout
 cd build/layout
 
@@ -7,11 +8,6 @@ file delete -force dac.mag
 load dac
 units microns
 snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
 
 # narrow m1 pads, so that a via fits on a drain or gate wire beside its neighbour
 proc via1 {x y} {
@@ -36,27 +32,11 @@ proc vwire {layer x y1 y2 {width 0.4}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-proc pin {name layer x1 y1 x2 y2 index} {
-    box $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
 # place a kit transistor by its diffusion: x is the gate's centre, edge the diffusion
 # edge on the gate contact's side, toward +1 with that contact above the diffusion
 proc mos {name model w l x edge toward} {
     set bottom [expr {$toward > 0 ? $edge - $w : $edge}]
-    if {$model eq "nfet"} {
-        set llx [expr {$x - $l / 2 - 0.29}]
-        set lly [expr {$bottom - ($toward > 0 ? 0.13 : 0.44)}]
-    } else {
-        set llx [expr {$x - $l / 2 - 0.47}]
-        set lly [expr {$bottom - ($toward > 0 ? 0.31 : 0.5)}]
-    }
-    box $llx $lly $llx $lly
-    magic::gencell sky130::sky130_fd_pr__${model}_01v8 $name w $w l $l nf 1 guard 0 \
-        topc [expr {$toward > 0}] botc [expr {$toward < 0}]
-    select clear
+    place_mos $name sky130_fd_pr__${model}_01v8 $w $l $x $bottom [expr {$toward > 0}]
 }
 
 # reference tree: a branch from each leg's source, pairs joined at a first split and

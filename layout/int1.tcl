@@ -1,4 +1,5 @@
 # run from the project root by make gds
+source layout/draw.tcl
 file mkdir build/layout
 cd build/layout
 
@@ -7,11 +8,6 @@ file delete -force int1.mag
 load int1
 units microns
 snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
 
 proc via1 {x y} {
     rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -41,29 +37,12 @@ proc vwire {layer x y1 y2 {width 0.4}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-proc pin {name layer x1 y1 x2 y2 index} {
-    box $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
 # place a kit transistor by its diffusion: x is the gate's centre, edge the diffusion
 # edge on the gate contact's side, toward +1 with that contact above the diffusion
 proc mos {name model w l x edge toward} {
     set bottom [expr {$toward > 0 ? $edge - $w : $edge}]
-    if {$model eq "nfet"} {
-        set device sky130_fd_pr__nfet_01v8
-        set llx [expr {$x - $l / 2 - 0.29}]
-        set lly [expr {$bottom - ($toward > 0 ? 0.13 : 0.44)}]
-    } else {
-        set device sky130_fd_pr__pfet_01v8_lvt
-        set llx [expr {$x - $l / 2 - 0.47}]
-        set lly [expr {$bottom - ($toward > 0 ? 0.31 : 0.5)}]
-    }
-    box $llx $lly $llx $lly
-    magic::gencell sky130::$device $name w $w l $l nf 1 guard 0 \
-        topc [expr {$toward > 0}] botc [expr {$toward < 0}]
-    select clear
+    set device [expr {$model eq "nfet" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_lvt"}]
+    place_mos $name $device $w $l $x $bottom [expr {$toward > 0}]
 }
 
 # floorplan: resistor bank on the left, OTA rows to its right, C1 over the load rows

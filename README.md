@@ -433,7 +433,7 @@ One bench at one corner runs with
 | model/ | the real-number model suisigma_model.sv and model_run.sv, which runs it from reset and writes the bitstream |
 | rtl/, tb/ | the decimator sinc3_decim.sv and its self-checking testbench |
 | flow/ | the decimator's OpenROAD configuration, SDC and timing scripts |
-| layout/ | the Magic Tcl scripts of the drawn blocks (int1, comparator, dac) and the layout plot script |
+| layout/ | the Magic Tcl scripts of the drawn blocks (int1, comparator, dac), the procs they share (draw.tcl: rectangles, ports and the kit transistor's placement by its diffusion) and the layout plot script |
 | suisigma/ | measurement code: bitstream files, mean, SNDR, in-band noise, bench post-processing, the trip-point drift table (drift.py), the ideal loop equations (suisigma/loop.py), the model bench (model.py) and its sweep (sweep.py), the decimator's benches (decim_sim.py, decim_flow.py) and the plot scripts |
 | tests/ | pytest cases; tests/cases holds the inputs written for them, tests/faults the planted faults |
 | signoff/ | sign-off configurations (suisigma.toml for the specification, int1.toml, comparator.toml and dac.toml for the drawn blocks), the copy of the locked limits, open items |
