@@ -7,7 +7,7 @@ from schematic import Schematic
 OHM_PER_UM = 1004.6  # res_high_po, 0.35 um wide, typical
 SEGMENTS = 4  # each resistor in four equal pieces, for a common-centroid draw
 MIM_FF_PER_UM2 = 2.02  # cap_mim_m3_1, typical
-MIM_UNITS = 4  # the kit's MIM cell stops at 30 um a side
+MIM_UNITS = 8  # the kit's MIM cell stops at 30 um a side
 GRID = 0.01  # drawn sizes: Magic's extraction prints widths to 0.01 um
 
 
