@@ -11,10 +11,8 @@ netlist: $(CELLS:%=cells/%.spice)
 cells/%.spice: cells/%.sch cells/netlist.sh
 	cells/netlist.sh $*
 
-# the integrators' schematics are typed out by their scripts, both through cells/nauta.py
-cells/int1.spice: cells/int1.py
-cells/int2.spice: cells/int2.py
-cells/int1.spice cells/int2.spice: cells/nauta.py cells/schematic.py
+# the second integrator's schematic is typed out by its script through cells/nauta.py
+cells/int2.spice: cells/int2.py cells/nauta.py cells/schematic.py
 
 # whole modulator at typical, then the bitstream is measured
 sim: netlist

@@ -7,12 +7,6 @@ from schematic import Schematic
 OHM_PER_UM = 1004.6  # res_high_po, 0.35 um wide, typical
 SEGMENTS = 4  # each resistor in four equal pieces, for a common-centroid draw
 MIM_FF_PER_UM2 = 2.02  # cap_mim_m3_1, typical
-MIM_UNITS = 8  # the kit's MIM cell stops at 30 um a side
-GRID = 0.01  # drawn sizes: Magic's extraction prints widths to 0.01 um
-
-
-def on_grid(value):
-    return round(round(value / GRID) * GRID, 3)
 
 
 @dataclass(frozen=True)
@@ -50,35 +44,27 @@ def inverter(sch, name, inp, out, sizes, note):
             place(f"M{name}{kind}{suffix}", out, inp, rail, rail, device.width, device.length, text, model=device.model)
 
 
-def resistor(sch, name, a, b, ohms, note, drawn=False):
+def resistor(sch, name, a, b, ohms, note):
     length = round(ohms / SEGMENTS / OHM_PER_UM, 3)
-    if drawn:
-        length = on_grid(length)
     nodes = [a] + [f"{name.lower()}_{i}" for i in range(1, SEGMENTS)] + [b]
     for i in range(SEGMENTS):
         sch.res(f"{name}{i + 1}", nodes[i], nodes[i + 1], "vss", 0.35, length,
                 f"{ohms / 1e3:g} k in {SEGMENTS} pieces of {length} um")
 
 
-def integrator(name, r_in, r_dac, c_int, ota, notes, wire_sum=None, wire_out=None, drawn=False):
+def integrator(name, r_in, r_dac, c_int, ota, notes, wire_sum, wire_out):
     """Inverting differential active-RC integrator:
     (outp - outn) = -(1/(s C)) ((inp - inn)/r_in + (dacp - dacn)/r_dac)
     inp and dacp meet at sump, whose inverter INV1 drives otap; the level
     above joins otap to outp, where C sits, and a loop bench breaks it there."""
     sch = Schematic(name, ["inp", "inn", "dacp", "dacn", "outp", "outn", "otap", "otan", "vdd", "vss"])
-    resistor(sch, "RINP", "inp", "sump", r_in, "input resistor", drawn)
-    resistor(sch, "RINN", "inn", "sumn", r_in, "input resistor", drawn)
-    resistor(sch, "RDACP", "dacp", "sump", r_dac, "dac resistor", drawn)
-    resistor(sch, "RDACN", "dacn", "sumn", r_dac, "dac resistor", drawn)
-    if drawn:
-        side = round((c_int * 1e15 / MIM_FF_PER_UM2 / MIM_UNITS) ** 0.5, 2)
-        for unit in range(1, MIM_UNITS + 1):
-            sch.mim(f"CINTP{unit}", "sump", "outp", side, side, f"{c_int * 1e12:g} pF in {MIM_UNITS} units; bottom plate on the driven output")
-            sch.mim(f"CINTN{unit}", "sumn", "outn", side, side, f"{c_int * 1e12:g} pF in {MIM_UNITS} units; bottom plate on the driven output")
-    else:
-        side = round((c_int * 1e15 / MIM_FF_PER_UM2) ** 0.5, 2)
-        sch.mim("CINTP", "sump", "outp", side, side, f"{c_int * 1e12:g} pF; bottom plate on the driven output")
-        sch.mim("CINTN", "sumn", "outn", side, side, f"{c_int * 1e12:g} pF; bottom plate on the driven output")
+    resistor(sch, "RINP", "inp", "sump", r_in, "input resistor")
+    resistor(sch, "RINN", "inn", "sumn", r_in, "input resistor")
+    resistor(sch, "RDACP", "dacp", "sump", r_dac, "dac resistor")
+    resistor(sch, "RDACN", "dacn", "sumn", r_dac, "dac resistor")
+    side = round((c_int * 1e15 / MIM_FF_PER_UM2) ** 0.5, 2)
+    sch.mim("CINTP", "sump", "outp", side, side, f"{c_int * 1e12:g} pF; bottom plate on the driven output")
+    sch.mim("CINTN", "sumn", "outn", side, side, f"{c_int * 1e12:g} pF; bottom plate on the driven output")
 
     inverter(sch, "INV1", "sump", "otap", ota.input, notes["input"])
     inverter(sch, "INV2", "sumn", "otan", ota.input, "matched to INV1")
@@ -87,10 +73,8 @@ def integrator(name, r_in, r_dac, c_int, ota, notes, wire_sum=None, wire_out=Non
     inverter(sch, "INV4", "otan", "otan", ota.diode, notes["diode"])
     inverter(sch, "INV5", "otap", "otap", ota.diode, "matched to INV4")
 
-    # the drawn cell's wires come from its extraction
-    if not drawn:
-        sch.wire_load("CW_SUMP", "sump", "vss", wire_sum, "estimated wire")
-        sch.wire_load("CW_SUMN", "sumn", "vss", wire_sum, "estimated wire")
-        sch.wire_load("CW_OUTP", "outp", "vss", wire_out, "estimated wire")
-        sch.wire_load("CW_OUTN", "outn", "vss", wire_out, "estimated wire")
+    sch.wire_load("CW_SUMP", "sump", "vss", wire_sum, "estimated wire")
+    sch.wire_load("CW_SUMN", "sumn", "vss", wire_sum, "estimated wire")
+    sch.wire_load("CW_OUTP", "outp", "vss", wire_out, "estimated wire")
+    sch.wire_load("CW_OUTN", "outn", "vss", wire_out, "estimated wire")
     sch.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), f"{name}.sch"))
