@@ -1,12 +1,15 @@
 suisigma int1_offset: first integrator's untrimmed offset, referred to its input, with its DC loop closed by kit resistors
 
-* Each integrating capacitor gets a 400 k res_high_po resistor across it (in
-* series with a 1e12 H inductor, which is a short at DC and open at the 1 Hz of
-* the AC runs).  The inputs and the dac legs sit at vcmi: the legs are static and
-* balanced.  With Rf = R1 = Rd1 the output offset is Vos (1 + Rf/(R1 || Rd1)) =
-* 3 Vos, where Vos is the OTA's summing-node offset; at the modulator's input
-* that offset appears as Vos (1 + R1/Rd1) = 2 Vos.  So vos_mv = (2/3) Vout.
-* The same sample's supply current, OTA gain and stability margin are printed beside it.
+* rf across each C1 is built like R1, four res_high_po pieces of rpiece, which
+* must equal the length of R1's pieces in cells/int1.spice. a 1e12 H inductor in
+* series makes it a short at DC and open at the 1 Hz of the AC runs. the inputs and
+* dac legs sit at vcmi, static and balanced.
+* the output offset is Vos (1 + Rf/R1 + Rf/Rd1), where Vos is the OTA's summing-node
+* offset, and the modulator's input sees Vos (1 + R1/Rd1). with Rf = R1 = Rd1 these
+* are 3 Vos and 2 Vos at any R1, so vos_mv = (2/3) Vout.
+* the same sample's supply current, OTA gain and stability margin are printed beside it.
+
+.param rpiece = 99.54
 
 vsup vdd 0 {vdd}
 vcm cm 0 {vcmi}
@@ -16,16 +19,16 @@ vinn inn 0 dc {vcmi} ac 0
 .include cells/int1.spice
 xdut inp inn cm cm outp outn outp outn vdd 0 int1
 
-* the DC loop: Rf = 400 k, four 99.54 um pieces like R1, across each C1
-xrfp1 xdut.sump rfp1 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
-xrfp2 rfp1 rfp2 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
-xrfp3 rfp2 rfp3 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
-xrfp4 rfp3 rfp4 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
+* dc loop
+xrfp1 xdut.sump rfp1 0 sky130_fd_pr__res_high_po w=0.35 l={rpiece}
+xrfp2 rfp1 rfp2 0 sky130_fd_pr__res_high_po w=0.35 l={rpiece}
+xrfp3 rfp2 rfp3 0 sky130_fd_pr__res_high_po w=0.35 l={rpiece}
+xrfp4 rfp3 rfp4 0 sky130_fd_pr__res_high_po w=0.35 l={rpiece}
 lfp rfp4 outp 1e12
-xrfn1 xdut.sumn rfn1 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
-xrfn2 rfn1 rfn2 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
-xrfn3 rfn2 rfn3 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
-xrfn4 rfn3 rfn4 0 sky130_fd_pr__res_high_po w=0.35 l=99.542
+xrfn1 xdut.sumn rfn1 0 sky130_fd_pr__res_high_po w=0.35 l={rpiece}
+xrfn2 rfn1 rfn2 0 sky130_fd_pr__res_high_po w=0.35 l={rpiece}
+xrfn3 rfn2 rfn3 0 sky130_fd_pr__res_high_po w=0.35 l={rpiece}
+xrfn4 rfn3 rfn4 0 sky130_fd_pr__res_high_po w=0.35 l={rpiece}
 lfn rfn4 outn 1e12
 
 * current probes into the outputs for the AC runs

@@ -213,6 +213,199 @@ Offset from the load inverters
    boost of 0.7 %, and 6.23 mV at the landed 0.5 % (bounds -6.23 and
    +5.71 mV).
 
+Offset by device
+   The offset at the modulator's input is the sum of one term for each
+   device, its threshold mismatch times its sensitivity. The sensitivity
+   is the change of vos_mv for 1 mV of one finger's delvto, altered alone
+   in a scratch copy of ``int1_offset`` at the nominal point, or for 1 %
+   of one resistor chain, from an ideal resistor put in series with it.
+   The kit's sigma is what the benches draw, from the combined library's
+   continuous/models_global.spice: 3.356 mV um for nfet_01v8 (times a
+   width and length factor of 0.97 to 0.99 in
+   continuous/models_fet.spice), 10.89 mV um for pfet_01v8_lvt and
+   2.06 % um for the res_high_po body, with 6.3 % um^0.5 for each head
+   and 0.47 % um for cap_mim_m3_1. These transistors draw no
+   current-factor term, because the deltox and mulu0 lines of
+   models_fet.spice are commented out. The 13.89 mV um and the toxe
+   slopes of the kit's pfet_01v8_lvt mismatch corner file (libs.ref) are
+   not read by the combined library. 400 instances of the 13.2/4 um pmos
+   finger drew a delvto sigma of 1.468 mV, against 1.499 mV from
+   10.89 mV um.
+
+   A 1 mV source in series with the gate gives the nmos sensitivities
+   within 4 %, but 1.40 times the pmos ones, since the pfet_01v8_lvt
+   current moves less for 1 mV of delvto than for 1 mV at its gate.
+   With gate sources the total reads 6.65 mV, against the 5.09 mV below.
+
+   The landed cell (R1 = Rd1 = 400 k, C1 = 2.2 pF), at tt on the
+   schematic, with the share of each row in the 3 sigma offset at the
+   modulator's input:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Finger (um), count
+        - Kit sigma per finger
+        - Sensitivity per finger
+        - Share of 3 sigma
+      * - INV1/2 nmos
+        - 12/6, 4
+        - 0.391 mV
+        - 0.524 mV/mV
+        - 1.23 mV
+      * - INV1/2 pmos
+        - 13.2/4, 8
+        - 1.499 mV
+        - 0.167 mV/mV
+        - 2.12 mV
+      * - INV3/6 nmos
+        - 20.08/6, 4
+        - 0.299 mV
+        - 0.858 mV/mV
+        - 1.54 mV
+      * - INV3/6 pmos
+        - 42.57/4, 4
+        - 0.835 mV
+        - 0.551 mV/mV
+        - 2.76 mV
+      * - INV4/5 nmos
+        - 19.98/6, 4
+        - 0.300 mV
+        - 0.857 mV/mV
+        - 1.54 mV
+      * - INV4/5 pmos
+        - 42.36/4, 4
+        - 0.837 mV
+        - 0.547 mV/mV
+        - 2.75 mV
+      * - R1p, R1n, Rd1p, Rd1n
+        - 0.35/99.54, 4 each
+        - 0.177 % of the chain
+        - 0.028 mV/%
+        - 0.015 mV each
+      * - Rf (bench only)
+        - 0.35/99.54, 4 each
+        - 0.177 % of the chain
+        - 0.057 mV/%
+        - 0.030 mV each
+      * - C1
+        - 16.5/16.5, 4 each
+        - 0.028 % per unit
+        - none at DC
+        - 0
+
+   The terms add in power to 5.09 mV (sigma 1.70 mV). The 30 samples of
+   ``int1_offset`` at tt on the schematic give a sigma of 1.64 mV (bounds
+   -4.76 and +5.09 mV), and 300 samples (``--samples 300``) 1.74 mV. In 100
+   seeded runs of the scratch copy the terms, applied to each sample's own
+   delvto and resistor draws, reproduced its vos_mv to 6.5 uV rms, and no
+   term is missing. Every term falls with gate area. With every OTA1
+   device's W and L scaled by 1.414 in a scratch netlist, the 30 samples
+   gave a vsum_mv sigma of 0.585 mV against 0.82 mV, and the table 0.60 mV.
+
+   Resistor mismatch turns the summing nodes' common-mode error into a
+   differential current, but that error is small. In the bench Rf pulls
+   the summing nodes 4.4 mV below vcmi, towards the output common mode,
+   and in the running modulator C1 carries no DC current, so they sit at
+   vcmi. The resistor terms stay below 0.1 mV at every R1 tried, and R1
+   can be chosen for noise alone. The load pmos carry 58 % of the
+   variance, the load nmos 18 %, the INV1/2 pmos 17 % and the INV1/2
+   nmos 6 %. The pmos terms alone give 4.43 mV, and no nmos sizing
+   reaches 4.5 mV.
+
+   The resized cells are given below at tt on the schematic
+   (``int1_offset``, 30 samples, with Rf following R1). The trial has
+   R1 = Rd1 = 200 k, C1 = 4.4 pF and the load nmos at twice the gate area
+   with the same W/L. The sensitivities stay within 1 % of the landed
+   ones.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Trial finger (um)
+        - Trial share
+        - Recommended finger (um)
+        - Recommended share
+      * - INV1/2 nmos
+        - 2 x 12/6
+        - 1.22 mV
+        - 2 x 12/6
+        - 1.23 mV
+      * - INV1/2 pmos
+        - 4 x 13.2/4
+        - 2.11 mV
+        - 4 x 13.2/4
+        - 2.13 mV
+      * - INV3/6 nmos
+        - 2 x 28.39/8.48
+        - 1.08 mV
+        - 2 x 28.39/8.48
+        - 1.08 mV
+      * - INV3/6 pmos
+        - 2 x 42.57/4
+        - 2.75 mV
+        - 2 x 60.19/5.66
+        - 1.94 mV
+      * - INV4/5 nmos
+        - 2 x 28.25/8.48
+        - 1.08 mV
+        - 2 x 28.25/8.48
+        - 1.08 mV
+      * - INV4/5 pmos
+        - 2 x 42.36/4
+        - 2.74 mV
+        - 2 x 59.89/5.66
+        - 1.93 mV
+      * - R1, Rd1 (each chain)
+        - 4 x 0.35/49.77
+        - 0.023 mV
+        - 4 x 0.35/49.77
+        - 0.028 mV
+      * - Rf (bench, each chain)
+        - 4 x 0.35/49.77
+        - 0.047 mV
+        - 4 x 0.35/49.77
+        - 0.058 mV
+      * - Sum in power
+        -
+        - 4.83 mV
+        -
+        - 3.98 mV
+      * - 30 samples
+        -
+        - -4.56 to +4.94 mV
+        -
+        - -3.86 to +4.03 mV
+
+   At 120 k and 7.3 pF, with the trial's load nmos, the table gives
+   4.79 mV and the samples -4.52 to +4.89 mV. Its MIM units would be
+   30.06 um a side, over the kit's 30 um cell.
+
+   The recommended cell meets 3 sigma of 4.5 mV with margin for the
+   30-sample estimate. In cells/int1.py it is r_in = r_dac = 200e3,
+   c_int = 4.4e-12, LOAD_LENGTHS = (8.48, 5.66), LOAD_NMOS = 56.5 and
+   LOAD_RATIO = 2.12, which scales the whole load inverters' W and L by
+   1.414. The 5.66 um pmos stay in the kit's 4 to 8 um bin, while the
+   8.48 um nmos move into its 8 to 20.2 um bin. The least that reaches
+   4.5 mV is 1.26 times the load pmos area with the trial's nmos, or
+   1.6 times with the landed nmos. The INV1/2 terms are left, because
+   INV1/2's gate area loads the summing nodes.
+
+   The recommended cell on the schematic, against the landed one in the
+   same runs: ``modulator`` int1_ota_cm 77.28 mV at ss_cold and 65.14 mV
+   at ff_hot (72.64 and 70.85 mV), ``ota_gain`` gain1_db 39.61 dB at
+   ff_hot (36.30 dB) and stab1_pct 0.124 % at ss_cold (0.188 %),
+   ``int1_loop`` pm_deg 92.7 deg or more with the unity crossing at
+   4.64 MHz at tt (6.67 MHz), ``int1_noise`` 29.58 uV at ss_hot
+   (39.20 uV) and ``int1_offset`` supply_ua 534.0 to 535.0 uA at tt. The
+   common mode sits 4.6 mV lower at ss_cold and 5.7 mV lower at ff_hot,
+   2.72 mV inside the 80 mV row at ss_cold. LOAD_RATIO = 2.29 centres it
+   in ``ota_gain`` but draws 551 uA, over the 550 uA row. The layout was not redrawn. The
+   recommended cell adds about 2300 um2 of gate and 2180 um2 of MIM
+   against the 1431 um2 margin of the int1_area row.
+
 Lvt nmos in the first OTA
    The specification names lvt devices, but OTA1 pairs nfet_01v8 nmos with
    pfet_01v8_lvt pmos, because no sizing tried with lvt nmos met the gain,
@@ -721,6 +914,15 @@ Noise referred through the noise gain
    integrator with a 40 dB OTA leaks below about 3.5 kHz. With the chopper
    retired the bench sweeps only the band, where the zero plays no part,
    and refers every device's share to the input by the signal gain.
+
+Loop resistor of the offset bench
+   ``int1_offset`` closed its DC loop with a fixed 400 k across each C1
+   and took vos_mv = (2/3) Vout, which holds only for Rf = R1 = Rd1. With
+   R1 = Rd1 = 200 k the output offset is 5 Vos instead of 3 Vos, and the
+   trial cell read bounds of -7.45 and +8.06 mV instead of -4.56 and
+   +4.94 mV (30 samples at tt, schematic). Rf is now four pieces of the
+   deck's rpiece, which must equal the length of R1's pieces, so the
+   factor stays 2/3 at any R1.
 
 Overload recovery criterion
    After 100 clocks at 1.2 FS the loop gives 14 (tt) to 17 (ss_cold) ones
