@@ -130,9 +130,10 @@ figures at each corner. With nfet_01v8 nmos every row is met (see
 Performance).
 
 The lengths are set by the noise and the offset. The kit's vth0 mismatch
-slopes, read from its mismatch parameter files, are 5.46 mV um for
-nfet_01v8_lvt, 3.36 for nfet_01v8 and 13.9 for pfet_01v8_lvt, so the lvt
-pmos carry much of the offset unless they are long. The first OTA's nmos
+slopes, read from continuous/models_global.spice of the combined library
+that the benches use, are 5.46 mV um for nfet_01v8_lvt, 3.36 for
+nfet_01v8 and 10.89 for pfet_01v8_lvt, so the lvt pmos carry much of the
+offset unless they are long. The first OTA's nmos
 are 6 um long and its pmos 4 um.
 
 Ports

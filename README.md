@@ -84,8 +84,9 @@ OTA at ss_cold, and with 2 um pmos the common mode read 81.5 to 85.8 mV at
 ff_hot. Both gave 63 to 103 uV of in-band noise against 40 uV
 (doc/design_notes.rst, "Lvt nmos in the first OTA"). The kit's vth0
 mismatch slopes (5.46 mV um for nfet_01v8_lvt, 3.36 for nfet_01v8 and
-13.9 for pfet_01v8_lvt, from its mismatch parameter files) set the pmos
-length for the offset. The datasheet gives every device's size.
+10.89 for pfet_01v8_lvt, from continuous/models_global.spice of the
+combined library that the benches read) set the pmos length for the
+offset. The datasheet gives every device's size.
 
 ## Ports
 
