@@ -9,7 +9,7 @@ suisigma int1_offset: first integrator's untrimmed offset, referred to its input
 * are 3 Vos and 2 Vos at any R1, so vos_mv = (2/3) Vout.
 * the same sample's supply current, OTA gain and stability margin are printed beside it.
 
-.param rpiece = 99.54
+.param rpiece = 29.86
 
 vsup vdd 0 {vdd}
 vcm cm 0 {vcmi}
