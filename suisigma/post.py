@@ -293,6 +293,19 @@ def int1_devices(path):
     return ota, chains["input"], chains["dac"]
 
 
+def int1_ota_groups(path):
+    """The OTA's transistors by role: INV1/2 have their gates on the summing nodes, the loads on the outputs."""
+    groups = {"input_nmos": [], "input_pmos": [], "load_nmos": [], "load_pmos": []}
+    for name, nodes, model in subckt_devices(path, "int1"):
+        if "fet_" in model:
+            role = "input" if nodes[1] in ("sump", "sumn") else "load"
+            groups[f"{role}_{'nmos' if 'nfet_' in model else 'pmos'}"].append(name)
+    empty = [group for group, names in groups.items() if not names]
+    if empty:
+        raise PostError(f"{path}: int1 holds no {', '.join(empty)} transistors (input gates on sump and sumn)")
+    return groups
+
+
 def int1_noise(folder):
     path = folder / "noise.txt"
     columns = read_wrdata(path, ("onoise_spectrum", "inoise_spectrum"), scale="frequency", matching=DEVICE_TERM)
@@ -327,11 +340,14 @@ def int1_noise(folder):
         return band_power(frequency, power(devices) / gain**2) if devices else 0.0
 
     others = [device for device in terms if device not in ota_devices + input_resistors + dac_resistors]
-    return {
+    figures = {
         "noise_ota_uv": f"{1e6 * math.sqrt(in_band(ota_devices)):.3f}",
         "noise_resistors_uv": f"{1e6 * math.sqrt(in_band(input_resistors + dac_resistors)):.3f}",
         "noise_other_uv": f"{1e6 * math.sqrt(in_band(others)):.4f}",
-    }, []
+    }
+    for group, devices in int1_ota_groups(folder / "cells.spice").items():
+        figures[f"noise_{group}_uv"] = f"{1e6 * math.sqrt(in_band(devices)):.3f}"
+    return figures, []
 
 
 def overload(folder):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from suisigma.noise import NoiseError, band_power
-from suisigma.post import PostError, int1_devices, int1_noise
+from suisigma.post import PostError, int1_devices, int1_noise, int1_ota_groups
 
 # dec 20 from 20 Hz towards 25 kHz, as ngspice steps it: the last point is 22.4 kHz
 SWEEP = 20 * 10 ** (np.arange(62) / 20)
@@ -70,6 +70,9 @@ INPUT_RESISTORS = tuple(f"xrin{side}{part}" for side in "pn" for part in range(1
 DAC_RESISTORS = tuple(f"xrdac{side}{part}" for side in "pn" for part in range(1, 5))
 
 
+GATES = {1: "sump", 2: "sumn", 3: "otap", 4: "otan", 5: "otap", 6: "otan"}
+
+
 def chain(prefix, start, end, body="vss"):
     nodes = [start] + [f"{prefix}_{part}" for part in range(1, 4)] + [end]
     return [f"X{prefix}{part + 1} {nodes[part + 1]} {nodes[part]} {body} sky130_fd_pr__res_high_po W=0.35 L=99.54"
@@ -80,7 +83,8 @@ def int1_netlist(path, names=None):
     lines = [".subckt int1 inp inn dacp dacn outp outn otap otan vdd vss"]
     for device in OTA_DEVICES:
         model = "nfet_01v8_lvt" if device.endswith("n") else "pfet_01v8_lvt"
-        lines.append(f"{device.upper()} otap sump vss vss sky130_fd_pr__{model}\n+ L=1 W=2")
+        gate = GATES[int(device[5])]
+        lines.append(f"{device.upper()} otap {gate} vss vss sky130_fd_pr__{model}\n+ L=1 W=2")
     lines += chain("RINP", "inp", "sump") + chain("RINN", "inn", "sumn")
     lines += chain("RDACP", "dacp", "sump") + chain("RDACN", "dacn", "sumn")
     lines += ["XCINTP sump outp sky130_fd_pr__cap_mim_m3_1 W=33 L=33", ".ends"]
@@ -134,6 +138,9 @@ def test_noise_known_answer(tmp_path):
     assert float(figures["noise_ota_uv"]) == pytest.approx(1e6 * math.sqrt(ota), abs=1e-3)
     assert float(figures["noise_resistors_uv"]) == pytest.approx(1e6 * math.sqrt(resistors), abs=1e-3)
     assert float(figures["noise_other_uv"]) == pytest.approx(1e6 * math.sqrt(other), abs=1e-4)
+    # two input transistors of each type and four loads, each a twelfth of the OTA's flicker
+    for group, count in (("input_nmos", 2), ("input_pmos", 2), ("load_nmos", 4), ("load_pmos", 4)):
+        assert float(figures[f"noise_{group}_uv"]) == pytest.approx(1e6 * math.sqrt(ota * count / 12), abs=1e-3), group
     assert notes == []
 
 
@@ -152,7 +159,9 @@ def test_noise_command_line(tmp_path, root):
     done = subprocess.run([sys.executable, "-m", "suisigma.post", "int1_noise"], cwd=root, capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr
-    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == ["noise_ota_uv", "noise_resistors_uv", "noise_other_uv"]
+    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == [
+        "noise_ota_uv", "noise_resistors_uv", "noise_other_uv",
+        "noise_input_nmos_uv", "noise_input_pmos_uv", "noise_load_nmos_uv", "noise_load_pmos_uv"]
 
 
 def test_devices_by_connection(tmp_path):
@@ -163,6 +172,22 @@ def test_devices_by_connection(tmp_path):
     assert sorted(ota) == sorted(numbered[device] for device in OTA_DEVICES)
     assert sorted(inputs) == sorted(numbered[device] for device in INPUT_RESISTORS)
     assert sorted(dacs) == sorted(numbered[device] for device in DAC_RESISTORS)
+
+
+def test_ota_groups_by_gate(tmp_path):
+    int1_netlist(tmp_path / "cells.spice")
+    groups = int1_ota_groups(tmp_path / "cells.spice")
+    assert groups == {"input_nmos": ["xminv1n", "xminv2n"], "input_pmos": ["xminv1p", "xminv2p"],
+                      "load_nmos": ["xminv3n", "xminv4n", "xminv5n", "xminv6n"],
+                      "load_pmos": ["xminv3p", "xminv4p", "xminv5p", "xminv6p"]}
+
+
+def test_ota_without_input_gates_is_refused(tmp_path):
+    int1_netlist(tmp_path / "cells.spice")
+    path = tmp_path / "cells.spice"
+    path.write_text(path.read_text().replace(" sump ", " nsump ").replace(" sumn ", " nsumn "))
+    with pytest.raises(PostError, match="no input_nmos, input_pmos"):
+        int1_ota_groups(path)
 
 
 def test_shorted_dummy_is_no_chain_member(tmp_path):
