@@ -5,8 +5,8 @@
 // come from the command line (iverilog -P), and each is passed down.
 module model_run;
 
-  parameter real G1 = 1.136e6, GD1 = 1.136e6, A1 = 65.0, WP1 = 2.3e6, WQ1 = 2.0e8, CP1 = 0.0, VOS1 = 0.0;
-  parameter real G2 = 4.17e6, GD2 = 1.04e6, A2 = 104.0, WP2 = 1.9e6, WQ2 = 3.6e8, CP2 = 0.0, VOS2 = 0.0;
+  parameter real G1 = 1.136e6, GD1 = 1.136e6, A1 = 65.0, WP1 = 2.3e6, WZ1 = 2.2e8, CP1 = 0.0, VOS1 = 0.0;
+  parameter real G2 = 4.17e6, GD2 = 1.04e6, A2 = 104.0, WP2 = 1.9e6, WZ2 = 3.6e8, CP2 = 0.0, VOS2 = 0.0;
   parameter real VD1_HIGH = -0.9, VD1_LOW = 0.9, VD2_HIGH = 0.9, VD2_LOW = -0.9;
   parameter real TD0 = 0.35e-9, TAU = 0.1e-9, T_RETIME = 0.3e-9;
   parameter real NOISE_RMS = 0.0;
@@ -35,8 +35,8 @@ module model_run;
   integer file, edges;
 
   suisigma_model #(
-    .G1(G1), .GD1(GD1), .A1(A1), .WP1(WP1), .WQ1(WQ1), .CP1(CP1), .VOS1(VOS1),
-    .G2(G2), .GD2(GD2), .A2(A2), .WP2(WP2), .WQ2(WQ2), .CP2(CP2), .VOS2(VOS2),
+    .G1(G1), .GD1(GD1), .A1(A1), .WP1(WP1), .WZ1(WZ1), .CP1(CP1), .VOS1(VOS1),
+    .G2(G2), .GD2(GD2), .A2(A2), .WP2(WP2), .WZ2(WZ2), .CP2(CP2), .VOS2(VOS2),
     .VD1_HIGH(VD1_HIGH), .VD1_LOW(VD1_LOW), .VD2_HIGH(VD2_HIGH), .VD2_LOW(VD2_LOW),
     .TD0(TD0), .TAU(TAU), .T_RETIME(T_RETIME),
     .NOISE_RMS(NOISE_RMS), .FS(FS), .SEED(SEED), .MAX_STEP(MAX_STEP)

@@ -1,10 +1,14 @@
 `timescale 1ns / 1fs
 
 // Voltages are differential, in volts, and times in seconds. Both integrators
-// invert:
+// invert. With each node's own capacitance as a share of C (cp at the summing
+// node, co at the OTA's output), and the OTA a transconductor of gm = wz C and
+// output conductance gm/a0:
 //   d(vsum - x)/dt + cp dvsum/dt = g (u - vsum) + gd (vdac - vsum)
-//                                    currents into C and the summing node
-//   dy/dt = wp (-a0 vsum - y),  dx/dt = wq (y - x)       two-pole OTA
+//                                    summing node: currents into C and cp
+//   co dx/dt + wz (vsum + x/a0) = d(vsum - x)/dt
+//                                    output node: C's current meets the OTA's
+// so that -x/vsum = a0 (1 - s/wz)/(1 + s/wp), with wp = wz/(a0 (1 + co)).
 // The comparator decides on the sign of x2 at each rising edge, and the
 // retimed DAC follows half a clock later.
 module suisigma_model #(
@@ -13,7 +17,7 @@ module suisigma_model #(
   parameter real GD1 = 1.136e6,
   parameter real A1 = 65.0,
   parameter real WP1 = 2.3e6,
-  parameter real WQ1 = 2.0e8,
+  parameter real WZ1 = 2.2e8,
   parameter real CP1 = 0.0,
   parameter real VOS1 = 0.0,
 
@@ -22,7 +26,7 @@ module suisigma_model #(
   parameter real GD2 = 1.04e6,
   parameter real A2 = 104.0,
   parameter real WP2 = 1.9e6,
-  parameter real WQ2 = 3.6e8,
+  parameter real WZ2 = 3.6e8,
   parameter real CP2 = 0.0,
   parameter real VOS2 = 0.0,
 
@@ -53,14 +57,17 @@ module suisigma_model #(
   output logic bit_out
 );
 
-  // vsum1, y1, x1, vsum2, y2, x2
-  real state [0:5];
-  real probe [0:5];
-  real rate [0:5];
-  real k1 [0:5];
-  real k2 [0:5];
-  real k3 [0:5];
-  real k4 [0:5];
+  localparam real CO1 = WZ1 / (A1 * WP1) - 1.0;
+  localparam real CO2 = WZ2 / (A2 * WP2) - 1.0;
+
+  // vsum1, x1, vsum2, x2
+  real state [0:3];
+  real probe [0:3];
+  real rate [0:3];
+  real k1 [0:3];
+  real k2 [0:3];
+  real k3 [0:3];
+  real k4 [0:3];
   real vd1, vd2;
   real u_last, t_last, t_switch;
   real noise_now, noise_amplitude;
@@ -101,28 +108,39 @@ module suisigma_model #(
     return b ? VD2_HIGH : VD2_LOW;
   endfunction
 
+  // both nodes of one integrator, solved together, from the resistors' current into the summing node
+  task automatic integrator_slopes(input real vsum, input real x, input real current, input real a0,
+                                   input real wz, input real cp, input real co, output real dvsum, output real dx);
+    real ota, determinant;
+    ota = -wz * (vsum + x / a0);
+    determinant = (1.0 + cp) * (1.0 + co) - 1.0;
+    dvsum = ((1.0 + co) * current + ota) / determinant;
+    dx = (current + (1.0 + cp) * ota) / determinant;
+  endtask
+
   // loop equations, at probe[]
   task automatic slopes(input real u);
-    rate[1] = WP1 * (-A1 * probe[0] - probe[1]);
-    rate[2] = WQ1 * (probe[1] - probe[2]);
-    rate[0] = (rate[2] + G1 * (u - probe[0]) + GD1 * (vd1 - probe[0])) / (1.0 + CP1);
-    rate[4] = WP2 * (-A2 * probe[3] - probe[4]);
-    rate[5] = WQ2 * (probe[4] - probe[5]);
-    rate[3] = (rate[5] + G2 * (probe[2] + VOS2 - probe[3]) + GD2 * (vd2 - probe[3])) / (1.0 + CP2);
+    real dvsum, dx;
+    integrator_slopes(probe[0], probe[1], G1 * (u - probe[0]) + GD1 * (vd1 - probe[0]), A1, WZ1, CP1, CO1, dvsum, dx);
+    rate[0] = dvsum;
+    rate[1] = dx;
+    integrator_slopes(probe[2], probe[3], G2 * (probe[1] + VOS2 - probe[2]) + GD2 * (vd2 - probe[2]), A2, WZ2, CP2, CO2, dvsum, dx);
+    rate[2] = dvsum;
+    rate[3] = dx;
   endtask
 
   // fourth-order Runge-Kutta over one step, input linear across it
   task automatic step(input real h, input real ua, input real ub);
     integer i;
-    for (i = 0; i < 6; i = i + 1) probe[i] = state[i];
+    for (i = 0; i < 4; i = i + 1) probe[i] = state[i];
     slopes(ua);
-    for (i = 0; i < 6; i = i + 1) begin k1[i] = rate[i]; probe[i] = state[i] + 0.5 * h * k1[i]; end
+    for (i = 0; i < 4; i = i + 1) begin k1[i] = rate[i]; probe[i] = state[i] + 0.5 * h * k1[i]; end
     slopes(0.5 * (ua + ub));
-    for (i = 0; i < 6; i = i + 1) begin k2[i] = rate[i]; probe[i] = state[i] + 0.5 * h * k2[i]; end
+    for (i = 0; i < 4; i = i + 1) begin k2[i] = rate[i]; probe[i] = state[i] + 0.5 * h * k2[i]; end
     slopes(0.5 * (ua + ub));
-    for (i = 0; i < 6; i = i + 1) begin k3[i] = rate[i]; probe[i] = state[i] + h * k3[i]; end
+    for (i = 0; i < 4; i = i + 1) begin k3[i] = rate[i]; probe[i] = state[i] + h * k3[i]; end
     slopes(ub);
-    for (i = 0; i < 6; i = i + 1) begin
+    for (i = 0; i < 4; i = i + 1) begin
       k4[i] = rate[i];
       state[i] = state[i] + h / 6.0 * (k1[i] + 2.0 * k2[i] + 2.0 * k3[i] + k4[i]);
     end
@@ -157,7 +175,7 @@ module suisigma_model #(
     real now, u_now, u_switch, td;
     now = $realtime * 1.0e-9;
     if (!rst_n) begin
-      for (int i = 0; i < 6; i = i + 1) state[i] = 0.0;
+      for (int i = 0; i < 4; i = i + 1) state[i] = 0.0;
       decision = 1'b0;
       pending = 1'b0;
       bit_out <= 1'b0;
@@ -182,9 +200,9 @@ module suisigma_model #(
       end
 
       // a decision not reached by the falling edge is lost, and the latch holds
-      td = comparator_delay(state[5]);
+      td = comparator_delay(state[3]);
       if (td < 0.5 / FS)
-        decision = state[5] > 0.0;
+        decision = state[3] > 0.0;
 
       clocks = clocks + 1;
       noise_now = noise_at(clocks);

@@ -18,8 +18,12 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SOURCES = [ROOT / "model" / "suisigma_model.sv", ROOT / "model" / "model_run.sv"]
 
-# frequencies of the integrator runs: the dc gain, the band, the clock
-FREQUENCIES = (1.0, 50e3, 11.264e6)
+# frequencies of the integrator runs: the dc gain, then the band up to the clock
+FREQUENCIES = (1.0, 22e3, 100e3, 500e3, 2e6, 5.632e6, 11.264e6)
+
+# The capacitor's current is fitted only up to here, because above it the
+# resistors' own capacitance to the substrate shows (c reads 3 % low at 2 MHz).
+CURRENT_FIT_TOP = 500e3
 
 # largest share by which the fitted OTA may miss its measured gain at any frequency
 GAIN_TOLERANCE = 0.10
@@ -49,7 +53,7 @@ class Integrator:
     gd: float
     a0: float
     wp: float
-    wq: float = math.inf
+    wz: float = math.inf
     cp: float = 0.0
     vos: float = 0.0
 
@@ -60,6 +64,16 @@ class Integrator:
     @property
     def gbw_hz(self):
         return self.a0 * self.wp / (2.0 * math.pi)
+
+    @property
+    def co(self):
+        """The OTA output node's own capacitance as a share of C, from wp = wz / (a0 (1 + co))."""
+        return self.wz / (self.a0 * self.wp) - 1.0
+
+    def gain(self, frequency):
+        """The OTA's gain -x/vsum."""
+        s = 2j * math.pi * frequency
+        return self.a0 * (1.0 - s / self.wz) / (1.0 + s / self.wp)
 
 
 @dataclass(frozen=True)
@@ -77,15 +91,15 @@ class Parameters:
 
     def defines(self, noise=True):
         values = {
-            "G1": self.int1.g, "GD1": self.int1.gd, "A1": self.int1.a0, "WP1": self.int1.wp, "WQ1": self.int1.wq,
+            "G1": self.int1.g, "GD1": self.int1.gd, "A1": self.int1.a0, "WP1": self.int1.wp, "WZ1": self.int1.wz,
             "CP1": self.int1.cp, "VOS1": self.int1.vos,
-            "G2": self.int2.g, "GD2": self.int2.gd, "A2": self.int2.a0, "WP2": self.int2.wp, "WQ2": self.int2.wq,
+            "G2": self.int2.g, "GD2": self.int2.gd, "A2": self.int2.a0, "WP2": self.int2.wp, "WZ2": self.int2.wz,
             "CP2": self.int2.cp, "VOS2": self.int2.vos,
             "VD1_HIGH": self.vd1_high, "VD1_LOW": self.vd1_low, "VD2_HIGH": self.vd2_high, "VD2_LOW": self.vd2_low,
             "TD0": self.td0, "TAU": self.tau, "T_RETIME": self.t_retime,
             "NOISE_RMS": self.noise_rms if noise else 0.0,
         }
-        # an absent second pole goes to the model as a very high one
+        # an absent zero goes to the model as a very high one
         values = {name: min(value, 1e15) for name, value in values.items()}
         return {name: f"{value:.9e}" for name, value in values.items()}
 
@@ -114,20 +128,22 @@ def integrator_drive(parameters, frequency, input=0.0, dac=0.0):
     """The nodes of the model's integrator under a given drive, for the extraction's tests."""
     s = 2j * math.pi * frequency
     p = parameters
-    gain = p.a0 / ((1.0 + s / p.wp) * (1.0 + s / p.wq))
+    gain = p.gain(frequency)
     # s (vsum - x) + s cp vsum = g (u - vsum) + gd (d - vsum), with x = -gain vsum
     vsum = (p.g * input + p.gd * dac) / (s * (1.0 + gain + p.cp) + p.g + p.gd)
     return Drive(frequency, complex(input), complex(dac), vsum, -gain * vsum)
 
 
 def extract_integrator(runs, vsum_dc=0.0):
-    """g, gd, a0 and wp of an integrator from its ac runs.
+    """g, gd, cp, a0, wp and wz of an integrator from its ac runs.
 
     The capacitor's current gives g, gd and the summing node's own
-    capacitance cp (as a share of C) by least squares over the runs in the
-    band. The OTA's gain -x/vsum at the lowest frequency gives a0, and
-    its gain in the band and at the top gives two real poles, wp and wq, with
-    a0/A = (1 + s/wp)(1 + s/wq). Every run must then agree with the fitted OTA.
+    capacitance cp (as a share of C) by least squares over the runs above the
+    lowest frequency and up to CURRENT_FIT_TOP. The OTA's gain A = -x/vsum at
+    the lowest frequency gives a0, and its gain at every other frequency gives
+    the pole wp and the zero wz of A = a0 (1 - s/wz)/(1 + s/wp). The zero lies
+    in the right half-plane, because C carries the summing node's swing
+    straight onto the output. Every run must then agree with the fitted OTA.
     """
     runs = list(runs)
     if len(runs) < 3:
@@ -138,10 +154,9 @@ def extract_integrator(runs, vsum_dc=0.0):
             raise ModelError(f"an integrator's ac run at {run.frequency:g} Hz is not usable: {values}")
 
     low = min(run.frequency for run in runs)
-    high = max(run.frequency for run in runs)
-    band = [run for run in runs if low < run.frequency < high]
+    band = [run for run in runs if low < run.frequency <= CURRENT_FIT_TOP]
     if not band:
-        raise ModelError("an integrator needs an ac run between its lowest and highest frequency")
+        raise ModelError(f"an integrator needs an ac run above its lowest frequency and up to {CURRENT_FIT_TOP:g} Hz")
 
     # capacitor current: s (vsum - x) = g (u - vsum) + gd (d - vsum) - s cp vsum
     rows, right = [], []
@@ -152,10 +167,12 @@ def extract_integrator(runs, vsum_dc=0.0):
         rows += [[c.real for c in coefficients], [c.imag for c in coefficients]]
         right += [current.real, current.imag]
     (g, gd, cp), *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
+    if not (g > 0 and gd > 0 and cp > -0.01):
+        raise ModelError(f"the integrator does not invert from both its input and its dac port (g = {g:.4g}, gd = {gd:.4g} rad/s, cp = {cp:.4g})")
 
-    # OTA gain -x/vsum: a0 at the lowest frequency, then a0/A - 1 = s (1/wp + 1/wq) + s^2/(wp wq),
-    # linear in the sum and product of the inverse poles, by least squares over the other runs,
-    # each weighted by 1/|a0/A| so that the band counts as much as the top
+    # OTA gain: a0 at the lowest frequency, then a0/A - 1 = s/wp + s (a0/A)/wz, linear in 1/wp
+    # and 1/wz, by least squares over the other runs, each weighted by 1/|a0/A| so that the
+    # band counts as much as the top
     gains = [(run.frequency, -run.output / run.vsum) for run in runs]
     a0 = float(np.mean([gain.real for frequency, gain in gains if frequency == low]))
     if not a0 > 1:
@@ -167,26 +184,22 @@ def extract_integrator(runs, vsum_dc=0.0):
         s = 2j * math.pi * frequency
         ratio = a0 / gain
         weight = 1.0 / abs(ratio)
-        rows += [[weight * s.imag, 0.0], [0.0, weight * (s * s).real]]
-        right += [weight * (ratio - 1).imag, weight * (ratio - 1).real]
-    (total, product), *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
-    if product <= 0:
-        inverse = (total, 0.0)
-    else:
-        discriminant = total**2 - 4 * product
-        if discriminant < 0:
-            raise ModelError(f"the OTA's gain needs complex poles: 1/wp + 1/wq = {total:.4g} s, 1/(wp wq) = {product:.4g} s^2")
-        inverse = ((total + math.sqrt(discriminant)) / 2, (total - math.sqrt(discriminant)) / 2)
-    if not (g > 0 and gd > 0 and cp > -0.01):
-        raise ModelError(f"the integrator does not invert from both its input and its dac port (g = {g:.4g}, gd = {gd:.4g} rad/s, cp = {cp:.4g})")
-    if not inverse[0] > 0 or inverse[1] < 0:
-        raise ModelError(f"the OTA's gain has no real poles in the left half-plane: 1/wp + 1/wq = {total:.4g} s")
+        coefficients = (s, s * ratio)
+        rows += [[weight * c.real for c in coefficients], [weight * c.imag for c in coefficients]]
+        right += [weight * (ratio - 1).real, weight * (ratio - 1).imag]
+    (pole, zero), *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
+    if not pole > 0:
+        raise ModelError(f"the OTA's gain has no pole in the left half-plane: 1/wp = {pole:.4g} s")
 
-    found = Integrator(g=float(g), gd=float(gd), a0=a0, cp=max(float(cp), 0.0), wp=1.0 / inverse[0],
-                       wq=1.0 / inverse[1] if inverse[1] > 0 else math.inf, vos=-vsum_dc * (1.0 + gd / g))
+    wz = 1.0 / zero if zero > 0 else math.inf
+    found = Integrator(g=float(g), gd=float(gd), a0=a0, cp=max(float(cp), 0.0), wp=float(1.0 / pole), wz=float(wz),
+                       vos=-vsum_dc * (1.0 + gd / g))
+
+    # a zero below the unity-gain frequency would need a negative capacitance on the output
+    if not found.co > 0:
+        raise ModelError(f"the OTA's zero at {wz / (2 * math.pi):.4g} Hz lies below its unity-gain frequency of {found.gbw_hz:.4g} Hz")
     for run in runs:
-        s = 2j * math.pi * run.frequency
-        model = a0 / ((1 + s / found.wp) * (1 + s / found.wq))
+        model = found.gain(run.frequency)
         measured = -run.output / run.vsum
         if abs(model - measured) > GAIN_TOLERANCE * abs(measured):
             raise ModelError(f"the fitted OTA gives {model:.4g} at {run.frequency:g} Hz against {measured:.4g} from the runs")
@@ -217,8 +230,9 @@ def complex_point(values, name, point):
 
 def block_parameters(folder):
     folder = Path(folder)
-    names = ["vsum1", "vsum2", "vd1_high", "vd1_low", "vd2_high", "vd2_low"]
-    names += [f"{name}_{part}{point}" for name in RESPONSES for part in ("re", "im") for point in range(3)]
+    points = range(len(FREQUENCIES))
+    names = ["vsum1", "vsum2", "vd1_high", "vd1_low", "vd2_high", "vd2_low"] + [f"frequency{point}" for point in points]
+    names += [f"{name}_{part}{point}" for name in RESPONSES for part in ("re", "im") for point in points]
     try:
         blocks = read_params(folder / "integrators.txt", names)
         count = len(AMPLITUDES)
@@ -230,6 +244,8 @@ def block_parameters(folder):
     # each integrator driven at its input (u, b) and at its dac port (a, c)
     int1_runs, int2_runs = [], []
     for k, frequency in enumerate(FREQUENCIES):
+        if not math.isclose(blocks[f"frequency{k}"], frequency, rel_tol=1e-4):
+            raise ModelError(f"integrators.txt: run {k} is at {blocks[f'frequency{k}']:g} Hz, not {frequency:g} Hz")
         point = {name: complex_point(blocks, name, k) for name in RESPONSES}
         int1_runs += [Drive(frequency, 1.0, 0.0, point["s1u"], point["x1u"]), Drive(frequency, 0.0, 1.0, point["s1a"], point["x1a"])]
         int2_runs += [Drive(frequency, 1.0, 0.0, point["s2b"], point["x2b"]), Drive(frequency, 0.0, 1.0, point["s2c"], point["x2c"])]
@@ -345,6 +361,8 @@ def bench(folder, header, netlist):
         "c_ratio": f"{parameters.int2.gd / parameters.int2.g:.5f}",
         "cp1": f"{parameters.int1.cp:.4f}",
         "cp2": f"{parameters.int2.cp:.4f}",
+        "zero1_mhz": f"{min(parameters.int1.wz, 1e15) / (2e6 * math.pi):.2f}",
+        "zero2_mhz": f"{min(parameters.int2.wz, 1e15) / (2e6 * math.pi):.2f}",
         "vos1_uv": f"{1e6 * parameters.int1.vos:.3f}",
         "noise_uv": f"{1e6 * parameters.noise_rms:.2f}",
         "comparator_td0_ns": f"{1e9 * parameters.td0:.4f}",

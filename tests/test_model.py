@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -6,31 +7,67 @@ from suisigma import model
 from suisigma.model import (AMPLITUDES, FREQUENCIES, Integrator, ModelError, block_parameters, extract_integrator,
                             fit_comparator, integrator_drive, worst_difference)
 
-FIRST = Integrator(g=1.0709e6, gd=1.0709e6, a0=65.16, wp=2.327e6, wq=2.034e8, cp=0.02)
-SECOND = Integrator(g=4.117e6, gd=1.036e6, a0=104.4, wp=1.929e6, wq=3.625e8, cp=0.05)
+FIRST = Integrator(g=1.1136e6, gd=1.1136e6, a0=120.7, wp=3.010e5, wz=1.117e8, cp=0.92)
+SECOND = Integrator(g=4.159e6, gd=1.171e6, a0=104.4, wp=1.859e6, wz=3.644e8, cp=1.05)
 
 
-def runs(parameters, sign=1.0):
+def runs(parameters, sign=1.0, ota=None):
+    """ac runs of an integrator, with the OTA's gain taken from ota(frequency) where given."""
     drives = []
     for frequency in FREQUENCIES:
         for port in ("input", "dac"):
-            drive = integrator_drive(parameters, frequency, **{port: 1.0})
+            if ota is None:
+                drive = integrator_drive(parameters, frequency, **{port: 1.0})
+            else:
+                drive = drive_with_gain(parameters, frequency, ota(frequency), **{port: 1.0})
             drives.append(model.Drive(frequency, drive.input, drive.dac, drive.vsum, sign * drive.output))
     return drives
+
+
+def drive_with_gain(parameters, frequency, gain, input=0.0, dac=0.0):
+    s = 2j * math.pi * frequency
+    p = parameters
+    vsum = (p.g * input + p.gd * dac) / (s * (1.0 + gain + p.cp) + p.g + p.gd)
+    return model.Drive(frequency, complex(input), complex(dac), vsum, -gain * vsum)
 
 
 @pytest.mark.parametrize("known", [FIRST, SECOND])
 def test_integrator_known_answer(known):
     found = extract_integrator(runs(known))
-    for name in ("g", "gd", "a0", "wp", "wq", "cp"):
+    for name in ("g", "gd", "a0", "wp", "wz", "cp"):
         assert getattr(found, name) == pytest.approx(getattr(known, name), rel=1e-6), name
 
 
+def test_output_node_capacitance_follows_from_the_pole_and_zero():
+    # wp = wz / (a0 (1 + co)): the trial's first OTA carries about twice C on its output
+    assert FIRST.co == pytest.approx(FIRST.wz / (FIRST.a0 * FIRST.wp) - 1.0)
+    assert FIRST.gain(0.0) == pytest.approx(FIRST.a0)
+    assert FIRST.gain(1e12) == pytest.approx(-1.0 / (1.0 + FIRST.co), rel=1e-3)
+
+
 def test_integrator_factor_of_two_is_seen():
-    doubled = Integrator(g=2 * FIRST.g, gd=FIRST.gd, a0=FIRST.a0, wp=FIRST.wp, wq=FIRST.wq, cp=FIRST.cp)
+    doubled = replace(FIRST, g=2 * FIRST.g)
     found = extract_integrator(runs(doubled))
     assert found.g == pytest.approx(2 * FIRST.g, rel=1e-6)
     assert found.g / found.gd == pytest.approx(2.0, rel=1e-6)
+
+
+def test_zero_at_twice_the_frequency_is_seen():
+    # half the capacitor doubles gm/C
+    found = extract_integrator(runs(replace(FIRST, wz=2 * FIRST.wz)))
+    assert found.wz == pytest.approx(2 * FIRST.wz, rel=1e-6)
+    assert found.wp == pytest.approx(FIRST.wp, rel=1e-6)
+
+
+def test_ota_with_a_second_pole_below_the_clock_is_refused():
+    second_pole = 2 * math.pi * 3e6
+    with pytest.raises(ModelError, match="fitted OTA"):
+        extract_integrator(runs(FIRST, ota=lambda frequency: FIRST.gain(frequency) / (1 + 2j * math.pi * frequency / second_pole)))
+
+
+def test_zero_below_the_unity_gain_frequency_is_refused():
+    with pytest.raises(ModelError, match="unity-gain"):
+        extract_integrator(runs(replace(FIRST, wz=0.5 * FIRST.a0 * FIRST.wp)))
 
 
 def test_integrator_that_does_not_invert_is_refused():
@@ -70,6 +107,7 @@ def test_worst_difference_either_order(models, transistors):
 def write_blocks(folder, first=FIRST, second=SECOND, comparator_signs=None):
     lines = ["vsum1 1e-13", "vsum2 -1e-13", "vd1_high -0.899", "vd1_low 0.899", "vd2_high 0.8997", "vd2_low -0.8997"]
     for point, frequency in enumerate(FREQUENCIES):
+        lines.append(f"frequency{point} {frequency:.5g}")
         nodes = {}
         for name, parameters, port in (("u", first, "input"), ("a", first, "dac")):
             drive = integrator_drive(parameters, frequency, **{port: 1.0})
@@ -94,6 +132,7 @@ def test_block_parameters_known_answer(tmp_path):
     write_blocks(tmp_path)
     parameters = block_parameters(tmp_path)
     assert parameters.int1.a0 == pytest.approx(FIRST.a0, rel=1e-6)
+    assert parameters.int1.wz == pytest.approx(FIRST.wz, rel=1e-6)
     assert parameters.int2.gd / parameters.int2.g == pytest.approx(SECOND.gd / SECOND.g, rel=1e-6)
     assert parameters.tau == pytest.approx(0.05e-9, rel=1e-6)
     assert parameters.t_retime == pytest.approx(5.5e-10)
@@ -113,6 +152,28 @@ def test_block_result_garbled_fails(tmp_path):
     text = (tmp_path / "integrators.txt").read_text().replace("x1u_re1 ", "x1u_re1 -1.2e", 1)
     (tmp_path / "integrators.txt").write_text(text)
     with pytest.raises(ModelError, match="integrators.txt"):
+        block_parameters(tmp_path)
+
+
+def test_block_result_at_another_frequency_fails(tmp_path):
+    write_blocks(tmp_path)
+    text = (tmp_path / "integrators.txt").read_text().replace("frequency4 2e+06", "frequency4 5e+04", 1)
+    (tmp_path / "integrators.txt").write_text(text)
+    with pytest.raises(ModelError, match="run 4 is at 50000 Hz"):
+        block_parameters(tmp_path)
+
+
+def test_block_result_with_a_garbled_zero_fails(tmp_path):
+    # the output at fs with its imaginary part's sign lost, as a wrong column would give
+    write_blocks(tmp_path)
+    lines = (tmp_path / "integrators.txt").read_text().splitlines()
+    last = len(FREQUENCIES) - 1
+    for name in ("x1u", "x1a"):
+        index = next(k for k, line in enumerate(lines) if line.startswith(f"{name}_im{last} "))
+        value = float(lines[index].split()[1])
+        lines[index] = f"{name}_im{last} {-value:.12e}"
+    (tmp_path / "integrators.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError):
         block_parameters(tmp_path)
 
 

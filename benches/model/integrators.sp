@@ -81,17 +81,14 @@ let vd2_low = v(d2p) - v(d2n)
 echo "vd1_low $&vd1_low" >> integrators.txt
 echo "vd2_low $&vd2_low" >> integrators.txt
 
-* responses at 1 Hz, in the band, and at the clock frequency
-foreach point 0 1 2
-  if $point = 0
-    ac lin 1 1 1
-  end
-  if $point = 1
-    ac lin 1 50k 50k
-  end
-  if $point = 2
-    ac lin 1 11.264meg 11.264meg
-  end
+* responses from 1 Hz, through the band, up to the clock frequency; the
+* list lives in the const plot, because each ac run makes a plot of its own
+setplot const
+compose frequencies values 1 22k 100k 500k 2meg 5.632meg 11.264meg
+foreach point 0 1 2 3 4 5 6
+  let frequency = const.frequencies[$point]
+  ac lin 1 $&frequency $&frequency
+  echo "frequency$point $&frequency" >> integrators.txt
   let x1u = v(x1up) - v(x1un)
   let s1u = v(xu.xint1.sump) - v(xu.xint1.sumn)
   let x1a = v(x1ap) - v(x1an)
