@@ -314,97 +314,84 @@ Offset by device
    nmos 6 %. The pmos terms alone give 4.43 mV, and no nmos sizing
    reaches 4.5 mV.
 
-   The resized cells are given below at tt on the schematic
-   (``int1_offset``, 30 samples, with Rf following R1). The trial has
-   R1 = Rd1 = 200 k, C1 = 4.4 pF and the load nmos at twice the gate area
-   with the same W/L. The sensitivities stay within 1 % of the landed
-   ones.
+   The final cell (R1 = Rd1 = 120 k, C1 = 7.33 pF), at tt on the
+   schematic, with Rf following R1:
 
    .. list-table::
       :header-rows: 1
 
       * - Devices
-        - Trial finger (um)
-        - Trial share
-        - Recommended finger (um)
-        - Recommended share
+        - Finger (um), count
+        - Kit sigma per finger
+        - Sensitivity per finger
+        - Share of 3 sigma
       * - INV1/2 nmos
-        - 2 x 12/6
-        - 1.22 mV
-        - 2 x 12/6
-        - 1.23 mV
+        - 14.43/7.4, 4
+        - 0.319 mV
+        - 0.520 mV/mV
+        - 0.99 mV
       * - INV1/2 pmos
-        - 4 x 13.2/4
+        - 12.87/4, 8
+        - 1.518 mV
+        - 0.164 mV/mV
         - 2.11 mV
-        - 4 x 13.2/4
-        - 2.13 mV
       * - INV3/6 nmos
-        - 2 x 28.39/8.48
-        - 1.08 mV
-        - 2 x 28.39/8.48
-        - 1.08 mV
+        - 15.5/9.5, 8
+        - 0.271 mV
+        - 0.427 mV/mV
+        - 0.98 mV
       * - INV3/6 pmos
-        - 2 x 42.57/4
-        - 2.75 mV
-        - 2 x 60.19/5.66
-        - 1.94 mV
+        - 23.75/4.4, 8
+        - 1.065 mV
+        - 0.280 mV/mV
+        - 2.53 mV
       * - INV4/5 nmos
-        - 2 x 28.25/8.48
-        - 1.08 mV
-        - 2 x 28.25/8.48
-        - 1.08 mV
+        - 15.42/9.5, 8
+        - 0.271 mV
+        - 0.426 mV/mV
+        - 0.98 mV
       * - INV4/5 pmos
-        - 2 x 42.36/4
-        - 2.74 mV
-        - 2 x 59.89/5.66
-        - 1.93 mV
-      * - R1, Rd1 (each chain)
-        - 4 x 0.35/49.77
-        - 0.023 mV
-        - 4 x 0.35/49.77
-        - 0.028 mV
-      * - Rf (bench, each chain)
-        - 4 x 0.35/49.77
-        - 0.047 mV
-        - 4 x 0.35/49.77
-        - 0.058 mV
-      * - Sum in power
-        -
-        - 4.83 mV
-        -
-        - 3.98 mV
-      * - 30 samples
-        -
-        - -4.56 to +4.94 mV
-        -
-        - -3.86 to +4.03 mV
+        - 23.63/4.4, 8
+        - 1.068 mV
+        - 0.278 mV/mV
+        - 2.52 mV
+      * - R1p, R1n, Rd1p, Rd1n
+        - 0.35/29.86, 4 each
+        - 0.334 % of the chain
+        - 0.024 mV/%
+        - 0.025 mV each
+      * - Rf (bench only)
+        - 0.35/29.86, 4 each
+        - 0.334 % of the chain
+        - 0.051 mV/%
+        - 0.051 mV each
+      * - C1
+        - 21.3/21.3, 8 each
+        - 0.022 % per unit
+        - none at DC
+        - 0
 
-   At 120 k and 7.3 pF, with the trial's load nmos, the table gives
-   4.79 mV and the samples -4.52 to +4.89 mV. Its MIM units would be
-   30.06 um a side, over the kit's 30 um cell.
+   The terms add in power to 4.49 mV (sigma 1.50 mV). The 30 samples of
+   ``int1_offset`` at tt on the schematic give a sigma of 1.47 mV and a
+   mean of +0.30 mV, and the row reads 4.71 mV (bounds -4.11 and
+   +4.71 mV, samples from -3.16 to +2.66 mV). The nominal point has no
+   offset, and 30 samples leave the mean a standard error of 0.27 mV. In
+   100 seeded runs of the scratch copy the sigma is 1.42 mV with a mean
+   of +0.20 mV, and the terms reproduce each sample's vos_mv to 4.7 uV
+   rms.
 
-   The recommended cell meets 3 sigma of 4.5 mV with margin for the
-   30-sample estimate. In cells/int1.py it is r_in = r_dac = 200e3,
-   c_int = 4.4e-12, LOAD_LENGTHS = (8.48, 5.66), LOAD_NMOS = 56.5 and
-   LOAD_RATIO = 2.12, which scales the whole load inverters' W and L by
-   1.414. The 5.66 um pmos stay in the kit's 4 to 8 um bin, while the
-   8.48 um nmos move into its 8 to 20.2 um bin. The least that reaches
-   4.5 mV is 1.26 times the load pmos area with the trial's nmos, or
-   1.6 times with the landed nmos. The INV1/2 terms are left, because
-   INV1/2's gate area loads the summing nodes.
+   The load pmos now carry 63 % of the variance, the INV1/2 pmos 22 %,
+   the load nmos 10 % and the INV1/2 nmos 5 %. The pmos terms alone give
+   4.15 mV and the nmos terms 1.71 mV. The table meets the 4.5 mV budget
+   with 0.01 mV to spare, and the 30-sample row meets the 5 mV stretch
+   row but reads 0.21 mV over 4.5 mV, mostly through its mean. No nmos
+   sizing takes the total below 4.15 mV, so further margin lies in the
+   pmos terms, the load pmos first, because INV1/2's gate area loads the
+   summing nodes.
 
-   The recommended cell on the schematic, against the landed one in the
-   same runs: ``modulator`` int1_ota_cm 77.28 mV at ss_cold and 65.14 mV
-   at ff_hot (72.64 and 70.85 mV), ``ota_gain`` gain1_db 39.61 dB at
-   ff_hot (36.30 dB) and stab1_pct 0.124 % at ss_cold (0.188 %),
-   ``int1_loop`` pm_deg 92.7 deg or more with the unity crossing at
-   4.64 MHz at tt (6.67 MHz), ``int1_noise`` 29.58 uV at ss_hot
-   (39.20 uV) and ``int1_offset`` supply_ua 534.0 to 535.0 uA at tt. The
-   common mode sits 4.6 mV lower at ss_cold and 5.7 mV lower at ff_hot,
-   2.72 mV inside the 80 mV row at ss_cold. LOAD_RATIO = 2.29 centres it
-   in ``ota_gain`` but draws 551 uA, over the 550 uA row. The layout was not redrawn. The
-   recommended cell adds about 2300 um2 of gate and 2180 um2 of MIM
-   against the 1431 um2 margin of the int1_area row.
+   A trial at R1 = Rd1 = 200 k and C1 = 4.4 pF, with the load nmos at
+   twice the gate area, gave 4.83 mV in the table and bounds of -4.56
+   and +4.94 mV in 30 samples at tt on the schematic.
 
 Lvt nmos in the first OTA
    The specification names lvt devices, but OTA1 pairs nfet_01v8 nmos with
