@@ -429,13 +429,13 @@ The project's own rows:
      -
    * - int1_supply (signoff/int1.toml)
      - at most 550 uA
-     - 540.1 uA, 9.9 uA margin
+     - 535.4 uA, 14.6 uA margin
      - tt only
      - extracted
      - int1_offset
    * - int1_area (signoff/int1.toml)
      - at most 11000 um2
-     - 9569 um2, 1431 um2 margin
+     - 9821 um2, 1179 um2 margin
      -
      - layout
      -
@@ -633,19 +633,20 @@ carry chain.
 First integrator layout
 -----------------------
 
-The first integrator is one drawn cell of 78.8 x 121.4 um (9569 um2),
+The first integrator is one drawn cell of 104.1 x 94.3 um (9821 um2),
 clean in KLayout's and Magic's DRC and matched device for device by LVS.
-The 16 resistor segments stand in a bank on the left, interdigitated so
-that R1 and Rd1 of both halves share one centroid. The OTA stands in five
-rows to the right of the bank: the INV1/2 nmos over the bottom vss rail,
-the INV1/2 pmos under the vdd rail, the load pmos above that rail, and the
-INV3/6 and INV4/5 nmos on either side of a second vss rail at the top.
-INV1/2 are common-centroid (ABBA in the nmos row, ABBAABBA in the pmos
-row), every load pair is interleaved about the cell's axis, and each row
-ends in a dummy tied to its rail. The two C1 columns stand side by side
-over the load rows, with only local interconnect and metal 1 and 2 under
-the MIM units. The plot is made by ``make plots`` with layout/plot.py from
-build/layout/int1.gds.
+The 16 resistor segments lie along x in a bank at the bottom left,
+interdigitated so that R1 and Rd1 of both halves share one centroid. The
+INV1/2 nmos over the bottom vss rail and the INV1/2 pmos under the vdd rail
+stand to the right of the bank. Above them, across the whole cell, stand
+the load pmos on the vdd rail and the INV3/6 and INV4/5 nmos on either
+side of a second vss rail at the top. INV1/2 are common-centroid (ABBA in
+the nmos row, ABBAABBA in the pmos row), every load pair is interleaved
+about the cell's axis, and each row ends in a dummy tied to its rail. The
+eight C1 units of each side stand in two columns over the whole cell, the
+n columns the mirror image of the p columns, with only local interconnect
+and metal 1 and 2 under the MIM units. The plot is made by ``make plots``
+with layout/plot.py from build/layout/int1.gds.
 
 .. image:: int1_layout.png
 
@@ -665,7 +666,7 @@ build/layout/int1.gds.
      - metal 3, bottom plates of C1
      - integrator outputs
    * - otap, otan
-     - metal 3, straps beside C1
+     - metal 3, straps on the axis between the C1 columns
      - OTA outputs; the level above joins them to outp and outn
    * - vdd, vss
      - metal 1 rails

@@ -145,8 +145,8 @@ The project's own rows:
 | overload_recovery | <= 100 clocks | 5 clocks (0 to 5) | ss_cold | drawn extracted | overload |
 | overload_recovery_mismatch | <= 100 clocks, every sample | 7 clocks (0 to 7) | ss_cold, 30 samples | drawn extracted | overload |
 | startup_mismatch | <= 50 clocks, every sample | 27 clocks (26 to 27) | ss_cold, 30 samples | drawn extracted | startup |
-| int1_supply (signoff/int1.toml) | <= 550 uA | 540.1 uA, 9.9 uA margin | tt only | extracted | int1_offset |
-| int1_area (signoff/int1.toml) | <= 11000 um2 | 9569 um2, 1431 um2 margin | | layout | |
+| int1_supply (signoff/int1.toml) | <= 550 uA | 535.4 uA, 14.6 uA margin | tt only | extracted | int1_offset |
+| int1_area (signoff/int1.toml) | <= 11000 um2 | 9821 um2, 1179 um2 margin | | layout | |
 
 ``int1_noise`` also prints each part's share, which add in power: at tt
 26.6 uV from the OTA and 24.1 uV from the input and DAC resistors, of
@@ -303,7 +303,7 @@ layout/plot.py from the GDS files.
 
 | block | size | area | wiring (signoff's CELL.wiring_fF) |
 |---|---|---|---|
-| int1 | 78.8 x 121.4 um | 9569 um2 | 1004.6 fF |
+| int1 | 104.1 x 94.3 um | 9821 um2 | 1870.2 fF |
 | comparator | 42.4 x 15.0 um | 637 um2 | 122.5 fF |
 | dac | 22.0 x 27.0 um | 594 um2 | 69.0 fF |
 
@@ -314,28 +314,32 @@ capacitors.
 
 | part | how it is drawn |
 |---|---|
-| OTA | five rows right of the resistor bank: INV1/2 nmos over the bottom vss rail, INV1/2 pmos under the vdd rail, the load pmos above it, and INV3/6 and INV4/5 nmos on either side of a second vss rail; sump and sumn run on tracks between the INV1/2 rows, otap and otan on metal 3 straps beside C1 |
+| OTA | INV1/2 nmos over the bottom vss rail and INV1/2 pmos under the vdd rail, right of the resistor bank, with sump and sumn on tracks between them; over these the load pmos in one row on the vdd rail and the INV3/6 and INV4/5 nmos on either side of a second vss rail, each row across the whole cell; otap and otan on metal 3 straps on the axis |
 | INV1/2 | common-centroid: nmos two fingers each as ABBA, pmos four fingers each as ABBAABBA |
-| INV3/6, INV4/5 | two fingers each in both rows, every pair interleaved with its centroid on the axis |
+| INV3/6, INV4/5 | four fingers each; the nmos of each pair in its own row as ABBA BAAB, the pmos of both pairs in one row, every pair with its centroid on the axis and each finger's mirror image its partner |
 | dummies | one at each end of every row, tied to its rail |
-| R1, Rd1 | 16 segments of 99.54 um, interdigitated so that all four chains have their centroid on one slot, between two dummies tied to vss |
-| C1 | two columns of four 16.5 um units side by side over the load rows, the n column mirrored, with only local interconnect and metal 1 and 2 under them; the bottom plates (outp, outn) on metal 3 |
-| taps | p-taps under both vss rails and beside the resistor bank, n-taps under the vdd rail and in strips through the load pmos row |
-| ports | labelled on metal in the schematic's order: inp, inn, dacp, dacn and otap, otan on metal 3, outp, outn on the capacitors' bottom plates, vdd and vss on metal 1 |
+| R1, Rd1 | 16 segments of 29.86 um lying along x, interdigitated so that all four chains have their centroid on one slot, between two dummies tied to vss |
+| C1 | eight 21.3 um units a side, in two columns of four on each side of the axis over the whole cell, the n columns the mirror image of the p columns, with only local interconnect and metal 1 and 2 under them; the bottom plates (outp, outn) on metal 3, the top plates down to the summing tracks in the gap on the axis |
+| taps | p-taps under both vss rails, along the gate side of both load nmos rows and around the resistor bank; n-taps under the vdd rail and along the gate side of the load pmos row, so that every diffusion lies within 15 um of a tap |
+| ports | labelled on metal in the schematic's order: inp, inn, dacp, dacn and otap, otan on metal 3, outp, outn on the capacitors' bottom plates, vdd and vss on metal 1; sump and sumn are labelled on their tracks |
 
 The schematic carries the same fingers and capacitor units, with widths on
 the 0.01 um grid to which the extraction rounds them, so LVS matches device
 for device. `signoff run signoff/int1.toml` (kind analog) judges the layout
 alone: DRC with KLayout and with Magic's full rules, LVS, extraction, the
-cell's area and its supply current at rest (540.1 uA at tt, extracted,
-against the first OTA's 550 uA budget). The extraction holds 1004.6 fF of
-wiring (signoff's int1.wiring_fF), of which 334 fF lies between vdd and
-vss. About 118 fF joins each summing node to its output (108 fF of it
-between sump and outp on the MIM units, the rest to otap), in parallel
-with C1, which it enlarges by 5.3 %. An earlier trial outside CI with the
-metal 4 that joins the top plates narrowed to 2 um took only 4 fF of it
-away, so most of it is counted over the MIM units
-themselves. The planted fault of signoff/int1.toml,
+cell's area and its supply current at rest (535.4 uA at tt, extracted,
+against the first OTA's 550 uA budget). The extraction holds 1870.2 fF of
+wiring (signoff's int1.wiring_fF), of which 369 fF lies between vdd and
+vss. Besides C1, 365.6 fF joins sump to outp and otap (355.1 fF of it to
+outp) and 371.0 fF joins sumn to outn and otan (361.2 fF to outn), which
+enlarges C1 by 5.0 and 5.1 %. A trial outside CI with the metal 4 that
+joins the top plates narrowed to 2 um took only 2 fF of it away, so
+nearly all of it is counted over the MIM units themselves. The INV1/2 rows
+lie under the n columns, so 14.0 fF joins sump to outn and otan against
+9.9 fF from sumn to outp and otap. The summing tracks themselves add alike
+to both sides, because they are mirror images about the axis and run as
+far under outp as under outn. otap and otan carry 295.9 and 293.1 fF in
+all. The planted fault of signoff/int1.toml,
 tests/faults/int1_gate_sumn.patch, ties one INV1 pmos finger to the wrong
 summing node, and LVS must find it.
 
