@@ -126,25 +126,25 @@ T {INV1: W/L 3.9 sets gm1 and the int1 loop} 690 -470 0 0 0.2 0.2 {}
 T {pmos 12.87/4: P/N centres the trip point} 690 -448 0 0 0.2 0.2 {}
 T {nmos 14.43/7.4: gate area for flicker} 690 280 0 0 0.2 0.2 {}
 T {fingers common-centroid with INV2} 690 302 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1470 -200 0 0 {name=MINV5PA L=4.4 W=23.63 nf=1 mult=1 ad=6.8527 as=6.8527 pd=47.84 ps=47.84 nrd=0.0122725 nrs=0.0122725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1470 -200 0 0 {name=MINV5PA L=5.1 W=27.72 nf=1 mult=1 ad=8.0388 as=8.0388 pd=56.02 ps=56.02 nrd=0.0104618 nrs=0.0104618 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1490 -230 1490 -500 {lab=vdd}
 N 1490 -200 1510 -200 {lab=vdd}
 N 1510 -200 1510 -500 {lab=vdd}
 N 1490 -170 1490 -100 {lab=otap}
 N 1450 -200 1450 0 {lab=otap}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1590 -200 0 0 {name=MINV5PB L=4.4 W=23.63 nf=1 mult=1 ad=6.8527 as=6.8527 pd=47.84 ps=47.84 nrd=0.0122725 nrs=0.0122725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1590 -200 0 0 {name=MINV5PB L=5.1 W=27.72 nf=1 mult=1 ad=8.0388 as=8.0388 pd=56.02 ps=56.02 nrd=0.0104618 nrs=0.0104618 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1610 -230 1610 -500 {lab=vdd}
 N 1610 -200 1630 -200 {lab=vdd}
 N 1630 -200 1630 -500 {lab=vdd}
 N 1610 -170 1610 -100 {lab=otap}
 N 1570 -200 1570 0 {lab=otap}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1710 -200 0 0 {name=MINV5PC L=4.4 W=23.63 nf=1 mult=1 ad=6.8527 as=6.8527 pd=47.84 ps=47.84 nrd=0.0122725 nrs=0.0122725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1710 -200 0 0 {name=MINV5PC L=5.1 W=27.72 nf=1 mult=1 ad=8.0388 as=8.0388 pd=56.02 ps=56.02 nrd=0.0104618 nrs=0.0104618 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1730 -230 1730 -500 {lab=vdd}
 N 1730 -200 1750 -200 {lab=vdd}
 N 1750 -200 1750 -500 {lab=vdd}
 N 1730 -170 1730 -100 {lab=otap}
 N 1690 -200 1690 0 {lab=otap}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1830 -200 0 0 {name=MINV5PD L=4.4 W=23.63 nf=1 mult=1 ad=6.8527 as=6.8527 pd=47.84 ps=47.84 nrd=0.0122725 nrs=0.0122725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1830 -200 0 0 {name=MINV5PD L=5.1 W=27.72 nf=1 mult=1 ad=8.0388 as=8.0388 pd=56.02 ps=56.02 nrd=0.0104618 nrs=0.0104618 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1850 -230 1850 -500 {lab=vdd}
 N 1850 -200 1870 -200 {lab=vdd}
 N 1870 -200 1870 -500 {lab=vdd}
@@ -181,28 +181,28 @@ N 1410 0 1810 0 {lab=otap}
 N 1410 0 1410 640 {lab=otap}
 N 1910 100 1910 640 {lab=otap}
 T {INV5: diode, matched to INV4} 1430 -470 0 0 0.2 0.2 {}
-T {pmos 23.63/4.4: area for offset, P/N centres the CM} 1430 -448 0 0 0.2 0.2 {}
+T {pmos 27.72/5.1: area for offset, P/N centres the CM} 1430 -448 0 0 0.2 0.2 {}
 T {nmos 15.42/9.5: gate area for flicker} 1430 280 0 0 0.2 0.2 {}
 T {W/L set by the 0.3 common-mode gain} 1430 302 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2210 -200 0 0 {name=MINV3PA L=4.4 W=23.75 nf=1 mult=1 ad=6.8875 as=6.8875 pd=48.08 ps=48.08 nrd=0.0122105 nrs=0.0122105 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2210 -200 0 0 {name=MINV3PA L=5.1 W=27.86 nf=1 mult=1 ad=8.0794 as=8.0794 pd=56.3 ps=56.3 nrd=0.0104092 nrs=0.0104092 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2230 -230 2230 -500 {lab=vdd}
 N 2230 -200 2250 -200 {lab=vdd}
 N 2250 -200 2250 -500 {lab=vdd}
 N 2230 -170 2230 -100 {lab=otan}
 N 2190 -200 2190 0 {lab=otap}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2330 -200 0 0 {name=MINV3PB L=4.4 W=23.75 nf=1 mult=1 ad=6.8875 as=6.8875 pd=48.08 ps=48.08 nrd=0.0122105 nrs=0.0122105 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2330 -200 0 0 {name=MINV3PB L=5.1 W=27.86 nf=1 mult=1 ad=8.0794 as=8.0794 pd=56.3 ps=56.3 nrd=0.0104092 nrs=0.0104092 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2350 -230 2350 -500 {lab=vdd}
 N 2350 -200 2370 -200 {lab=vdd}
 N 2370 -200 2370 -500 {lab=vdd}
 N 2350 -170 2350 -100 {lab=otan}
 N 2310 -200 2310 0 {lab=otap}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2450 -200 0 0 {name=MINV3PC L=4.4 W=23.75 nf=1 mult=1 ad=6.8875 as=6.8875 pd=48.08 ps=48.08 nrd=0.0122105 nrs=0.0122105 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2450 -200 0 0 {name=MINV3PC L=5.1 W=27.86 nf=1 mult=1 ad=8.0794 as=8.0794 pd=56.3 ps=56.3 nrd=0.0104092 nrs=0.0104092 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2470 -230 2470 -500 {lab=vdd}
 N 2470 -200 2490 -200 {lab=vdd}
 N 2490 -200 2490 -500 {lab=vdd}
 N 2470 -170 2470 -100 {lab=otan}
 N 2430 -200 2430 0 {lab=otap}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2570 -200 0 0 {name=MINV3PD L=4.4 W=23.75 nf=1 mult=1 ad=6.8875 as=6.8875 pd=48.08 ps=48.08 nrd=0.0122105 nrs=0.0122105 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2570 -200 0 0 {name=MINV3PD L=5.1 W=27.86 nf=1 mult=1 ad=8.0794 as=8.0794 pd=56.3 ps=56.3 nrd=0.0104092 nrs=0.0104092 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2590 -230 2590 -500 {lab=vdd}
 N 2590 -200 2610 -200 {lab=vdd}
 N 2610 -200 2610 -500 {lab=vdd}
@@ -239,28 +239,28 @@ N 2150 0 2550 0 {lab=otap}
 N 2150 0 2150 640 {lab=otap}
 N 2650 100 2650 720 {lab=otan}
 T {INV3: cross, 0.5 % wider than INV4} 2170 -470 0 0 0.2 0.2 {}
-T {pmos 23.75/4.4: area for offset, P/N centres the CM} 2170 -448 0 0 0.2 0.2 {}
+T {pmos 27.86/5.1: area for offset, P/N centres the CM} 2170 -448 0 0 0.2 0.2 {}
 T {nmos 15.5/9.5: gate area for flicker} 2170 280 0 0 0.2 0.2 {}
 T {W/L set by the 0.3 common-mode gain} 2170 302 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2950 -200 0 0 {name=MINV6PA L=4.4 W=23.75 nf=1 mult=1 ad=6.8875 as=6.8875 pd=48.08 ps=48.08 nrd=0.0122105 nrs=0.0122105 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2950 -200 0 0 {name=MINV6PA L=5.1 W=27.86 nf=1 mult=1 ad=8.0794 as=8.0794 pd=56.3 ps=56.3 nrd=0.0104092 nrs=0.0104092 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2970 -230 2970 -500 {lab=vdd}
 N 2970 -200 2990 -200 {lab=vdd}
 N 2990 -200 2990 -500 {lab=vdd}
 N 2970 -170 2970 -100 {lab=otap}
 N 2930 -200 2930 0 {lab=otan}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3070 -200 0 0 {name=MINV6PB L=4.4 W=23.75 nf=1 mult=1 ad=6.8875 as=6.8875 pd=48.08 ps=48.08 nrd=0.0122105 nrs=0.0122105 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3070 -200 0 0 {name=MINV6PB L=5.1 W=27.86 nf=1 mult=1 ad=8.0794 as=8.0794 pd=56.3 ps=56.3 nrd=0.0104092 nrs=0.0104092 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3090 -230 3090 -500 {lab=vdd}
 N 3090 -200 3110 -200 {lab=vdd}
 N 3110 -200 3110 -500 {lab=vdd}
 N 3090 -170 3090 -100 {lab=otap}
 N 3050 -200 3050 0 {lab=otan}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3190 -200 0 0 {name=MINV6PC L=4.4 W=23.75 nf=1 mult=1 ad=6.8875 as=6.8875 pd=48.08 ps=48.08 nrd=0.0122105 nrs=0.0122105 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3190 -200 0 0 {name=MINV6PC L=5.1 W=27.86 nf=1 mult=1 ad=8.0794 as=8.0794 pd=56.3 ps=56.3 nrd=0.0104092 nrs=0.0104092 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3210 -230 3210 -500 {lab=vdd}
 N 3210 -200 3230 -200 {lab=vdd}
 N 3230 -200 3230 -500 {lab=vdd}
 N 3210 -170 3210 -100 {lab=otap}
 N 3170 -200 3170 0 {lab=otan}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3310 -200 0 0 {name=MINV6PD L=4.4 W=23.75 nf=1 mult=1 ad=6.8875 as=6.8875 pd=48.08 ps=48.08 nrd=0.0122105 nrs=0.0122105 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3310 -200 0 0 {name=MINV6PD L=5.1 W=27.86 nf=1 mult=1 ad=8.0794 as=8.0794 pd=56.3 ps=56.3 nrd=0.0104092 nrs=0.0104092 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3330 -230 3330 -500 {lab=vdd}
 N 3330 -200 3350 -200 {lab=vdd}
 N 3350 -200 3350 -500 {lab=vdd}
@@ -297,28 +297,28 @@ N 2890 0 3290 0 {lab=otan}
 N 2890 0 2890 720 {lab=otan}
 N 3390 100 3390 640 {lab=otap}
 T {INV6: cross, matched to INV3} 2910 -470 0 0 0.2 0.2 {}
-T {pmos 23.75/4.4: area for offset, P/N centres the CM} 2910 -448 0 0 0.2 0.2 {}
+T {pmos 27.86/5.1: area for offset, P/N centres the CM} 2910 -448 0 0 0.2 0.2 {}
 T {nmos 15.5/9.5: gate area for flicker} 2910 280 0 0 0.2 0.2 {}
 T {W/L set by the 0.3 common-mode gain} 2910 302 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3690 -200 0 0 {name=MINV4PA L=4.4 W=23.63 nf=1 mult=1 ad=6.8527 as=6.8527 pd=47.84 ps=47.84 nrd=0.0122725 nrs=0.0122725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3690 -200 0 0 {name=MINV4PA L=5.1 W=27.72 nf=1 mult=1 ad=8.0388 as=8.0388 pd=56.02 ps=56.02 nrd=0.0104618 nrs=0.0104618 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3710 -230 3710 -500 {lab=vdd}
 N 3710 -200 3730 -200 {lab=vdd}
 N 3730 -200 3730 -500 {lab=vdd}
 N 3710 -170 3710 -100 {lab=otan}
 N 3670 -200 3670 0 {lab=otan}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3810 -200 0 0 {name=MINV4PB L=4.4 W=23.63 nf=1 mult=1 ad=6.8527 as=6.8527 pd=47.84 ps=47.84 nrd=0.0122725 nrs=0.0122725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3810 -200 0 0 {name=MINV4PB L=5.1 W=27.72 nf=1 mult=1 ad=8.0388 as=8.0388 pd=56.02 ps=56.02 nrd=0.0104618 nrs=0.0104618 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3830 -230 3830 -500 {lab=vdd}
 N 3830 -200 3850 -200 {lab=vdd}
 N 3850 -200 3850 -500 {lab=vdd}
 N 3830 -170 3830 -100 {lab=otan}
 N 3790 -200 3790 0 {lab=otan}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3930 -200 0 0 {name=MINV4PC L=4.4 W=23.63 nf=1 mult=1 ad=6.8527 as=6.8527 pd=47.84 ps=47.84 nrd=0.0122725 nrs=0.0122725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3930 -200 0 0 {name=MINV4PC L=5.1 W=27.72 nf=1 mult=1 ad=8.0388 as=8.0388 pd=56.02 ps=56.02 nrd=0.0104618 nrs=0.0104618 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3950 -230 3950 -500 {lab=vdd}
 N 3950 -200 3970 -200 {lab=vdd}
 N 3970 -200 3970 -500 {lab=vdd}
 N 3950 -170 3950 -100 {lab=otan}
 N 3910 -200 3910 0 {lab=otan}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4050 -200 0 0 {name=MINV4PD L=4.4 W=23.63 nf=1 mult=1 ad=6.8527 as=6.8527 pd=47.84 ps=47.84 nrd=0.0122725 nrs=0.0122725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4050 -200 0 0 {name=MINV4PD L=5.1 W=27.72 nf=1 mult=1 ad=8.0388 as=8.0388 pd=56.02 ps=56.02 nrd=0.0104618 nrs=0.0104618 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 4070 -230 4070 -500 {lab=vdd}
 N 4070 -200 4090 -200 {lab=vdd}
 N 4090 -200 4090 -500 {lab=vdd}
@@ -355,7 +355,7 @@ N 3630 0 4030 0 {lab=otan}
 N 3630 0 3630 720 {lab=otan}
 N 4130 100 4130 720 {lab=otan}
 T {INV4: diode, common-mode gain 0.3} 3650 -470 0 0 0.2 0.2 {}
-T {pmos 23.63/4.4: area for offset, P/N centres the CM} 3650 -448 0 0 0.2 0.2 {}
+T {pmos 27.72/5.1: area for offset, P/N centres the CM} 3650 -448 0 0 0.2 0.2 {}
 T {nmos 15.42/9.5: gate area for flicker} 3650 280 0 0 0.2 0.2 {}
 T {W/L set by the 0.3 common-mode gain} 3650 302 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4850 -200 0 1 {name=MINV2PA L=4 W=12.87 nf=1 mult=1 ad=3.7323 as=3.7323 pd=26.32 ps=26.32 nrd=0.022533 nrs=0.022533 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
