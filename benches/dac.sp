@@ -19,16 +19,16 @@ Xdut q qb vrefp vrefn d1p d1n d2p d2n vdd 0 dac
 
 * integrator resistors, each behind a 0 V ammeter
 Vs1p d1p r1p 0
-XRd1p r1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=398.17
+XRd1p r1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=119.44
 C1p d1p 0 10f
 Vs1n d1n r1n 0
-XRd1n r1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=398.17
+XRd1n r1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=119.44
 C1n d1n 0 10f
 Vs2p d2p r2p 0
-XRd2p r2p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=1592.67
+XRd2p r2p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=1423.45
 C2p d2p 0 10f
 Vs2n d2n r2n 0
-XRd2n r2n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=1592.67
+XRd2n r2n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=1423.45
 C2n d2n 0 10f
 
 .control

@@ -28,7 +28,7 @@ ota = Ota(
 )
 
 integrator(
-    "int2", r_in=400e3, r_dac=1.6e6, c_int=0.6e-12, ota=ota,
+    "int2", r_in=400e3, r_dac=1.43e6, c_int=0.6e-12, ota=ota,
     notes={"input": "half of INV1 in int1: only the comparator loads it",
            "cross": f"cross-coupled: {BOOST * 100:g} % wider than INV4, gain boost",
            "diode": f"diode: with INV3 sets common-mode gain {1 / LOAD:.2g}"},

@@ -54,46 +54,46 @@ C {lab_pin.sym} 520 170 0 0 {name=l22 lab=rinn_3}
 C {lab_pin.sym} 520 230 0 0 {name=l23 lab=sumn}
 C {lab_pin.sym} 500 200 0 0 {name=l24 lab=vss}
 T {400 k in 4 pieces of 99.542 um} 580 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 200 0 0 {name=RDACP1 W=0.35 L=398.168 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 200 0 0 {name=RDACP1 W=0.35 L=355.863 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 170 0 0 {name=l25 lab=dacp}
 C {lab_pin.sym} 1040 230 0 0 {name=l26 lab=rdacp_1}
 C {lab_pin.sym} 1020 200 0 0 {name=l27 lab=vss}
-T {1600 k in 4 pieces of 398.168 um} 1100 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 200 0 0 {name=RDACP2 W=0.35 L=398.168 model=res_high_po spiceprefix=X mult=1}
+T {1430 k in 4 pieces of 355.863 um} 1100 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 200 0 0 {name=RDACP2 W=0.35 L=355.863 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 170 0 0 {name=l28 lab=rdacp_1}
 C {lab_pin.sym} 1560 230 0 0 {name=l29 lab=rdacp_2}
 C {lab_pin.sym} 1540 200 0 0 {name=l30 lab=vss}
-T {1600 k in 4 pieces of 398.168 um} 1620 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2080 200 0 0 {name=RDACP3 W=0.35 L=398.168 model=res_high_po spiceprefix=X mult=1}
+T {1430 k in 4 pieces of 355.863 um} 1620 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 200 0 0 {name=RDACP3 W=0.35 L=355.863 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 170 0 0 {name=l31 lab=rdacp_2}
 C {lab_pin.sym} 2080 230 0 0 {name=l32 lab=rdacp_3}
 C {lab_pin.sym} 2060 200 0 0 {name=l33 lab=vss}
-T {1600 k in 4 pieces of 398.168 um} 2140 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=RDACP4 W=0.35 L=398.168 model=res_high_po spiceprefix=X mult=1}
+T {1430 k in 4 pieces of 355.863 um} 2140 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=RDACP4 W=0.35 L=355.863 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 170 0 0 {name=l34 lab=rdacp_3}
 C {lab_pin.sym} 2600 230 0 0 {name=l35 lab=sump}
 C {lab_pin.sym} 2580 200 0 0 {name=l36 lab=vss}
-T {1600 k in 4 pieces of 398.168 um} 2660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RDACN1 W=0.35 L=398.168 model=res_high_po spiceprefix=X mult=1}
+T {1430 k in 4 pieces of 355.863 um} 2660 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RDACN1 W=0.35 L=355.863 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 0 {name=l37 lab=dacn}
 C {lab_pin.sym} 0 430 0 0 {name=l38 lab=rdacn_1}
 C {lab_pin.sym} -20 400 0 0 {name=l39 lab=vss}
-T {1600 k in 4 pieces of 398.168 um} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 400 0 0 {name=RDACN2 W=0.35 L=398.168 model=res_high_po spiceprefix=X mult=1}
+T {1430 k in 4 pieces of 355.863 um} 60 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 400 0 0 {name=RDACN2 W=0.35 L=355.863 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 370 0 0 {name=l40 lab=rdacn_1}
 C {lab_pin.sym} 520 430 0 0 {name=l41 lab=rdacn_2}
 C {lab_pin.sym} 500 400 0 0 {name=l42 lab=vss}
-T {1600 k in 4 pieces of 398.168 um} 580 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 400 0 0 {name=RDACN3 W=0.35 L=398.168 model=res_high_po spiceprefix=X mult=1}
+T {1430 k in 4 pieces of 355.863 um} 580 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 400 0 0 {name=RDACN3 W=0.35 L=355.863 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 370 0 0 {name=l43 lab=rdacn_2}
 C {lab_pin.sym} 1040 430 0 0 {name=l44 lab=rdacn_3}
 C {lab_pin.sym} 1020 400 0 0 {name=l45 lab=vss}
-T {1600 k in 4 pieces of 398.168 um} 1100 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 400 0 0 {name=RDACN4 W=0.35 L=398.168 model=res_high_po spiceprefix=X mult=1}
+T {1430 k in 4 pieces of 355.863 um} 1100 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 400 0 0 {name=RDACN4 W=0.35 L=355.863 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 370 0 0 {name=l46 lab=rdacn_3}
 C {lab_pin.sym} 1560 430 0 0 {name=l47 lab=sumn}
 C {lab_pin.sym} 1540 400 0 0 {name=l48 lab=vss}
-T {1600 k in 4 pieces of 398.168 um} 1620 340 0 0 0.2 0.2 {}
+T {1430 k in 4 pieces of 355.863 um} 1620 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 400 0 0 {name=CINTP W=17.23 L=17.23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2080 370 0 0 {name=l49 lab=sump}
 C {lab_pin.sym} 2080 430 0 0 {name=l50 lab=outp}
