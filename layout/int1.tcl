@@ -58,17 +58,18 @@ proc tap {kind x1 y1 x2 y2} {
 
 # floorplan: the resistor bank and the INV1/2 rows side by side at the bottom, the load
 # pmos over both, the load nmos at the top; C1 covers it all, its p columns on the left
-set axis 52.0
-set ota_axis 79.05
+# the load pmos row is the widest, its end dummies' wells on both edges
+set axis 54.02
 set left 0.0
-set right 103.95
+set right [expr {2 * $axis}]
+set ota_axis [expr {$right - 24.9}]
 set vss_rail 0.5
 set n1_edge 15.63
 set track(sump) [expr {$n1_edge + 1.0}]
 set track(sumn) [expr {$n1_edge + 1.8}]
 set p1_edge [expr {$n1_edge + 2.65}]
 set vdd_rail [expr {$p1_edge + 12.87 + 1.1}]
-set p2_edge [expr {$vdd_rail + 1.1 + 23.75}]
+set p2_edge [expr {$vdd_rail + 1.1 + 27.86}]
 set n2_edge [expr {$p2_edge + 2.75}]
 set load_rail [expr {$n2_edge + 15.5 + 1.12}]
 set n3_edge [expr {$load_rail + 1.1 + 15.42}]
@@ -78,8 +79,8 @@ set riser(sump) [expr {$axis - 1.45}]
 set riser(sumn) [expr {$axis + 1.45}]
 set row_left [expr {$axis - 51.9}]
 set row_right [expr {$axis + 51.9}]
-set well_left [expr {$axis - 48.0}]
-set well_right [expr {$axis + 48.0}]
+set well_left [expr {$axis - 54.02}]
+set well_right [expr {$axis + 54.02}]
 set ota_left [expr {$ota_axis - 24.9}]
 
 # Every diffusion must lie within 15 um of a tap (LU.2, LU.3). The rails reach the
@@ -99,10 +100,10 @@ set p1_row {
     {INV1PC 12.87 otap sump} {INV2PC 12.87 otan sumn} {INV2PD 12.87 otan sumn} {INV1PD 12.87 otap sump} {dummy 12.87}
 }
 set p2_row {
-    {dummy 23.63} {INV4PA 23.63 otan otan} {INV3PA 23.75 otan otap} {INV6PA 23.75 otap otan} {INV5PA 23.63 otap otap}
-    {INV5PB 23.63 otap otap} {INV6PB 23.75 otap otan} {INV3PB 23.75 otan otap} {INV4PB 23.63 otan otan}
-    {INV5PC 23.63 otap otap} {INV6PC 23.75 otap otan} {INV3PC 23.75 otan otap} {INV4PC 23.63 otan otan}
-    {INV4PD 23.63 otan otan} {INV3PD 23.75 otan otap} {INV6PD 23.75 otap otan} {INV5PD 23.63 otap otap} {dummy 23.63}
+    {dummy 27.72} {INV4PA 27.72 otan otan} {INV3PA 27.86 otan otap} {INV6PA 27.86 otap otan} {INV5PA 27.72 otap otap}
+    {INV5PB 27.72 otap otap} {INV6PB 27.86 otap otan} {INV3PB 27.86 otan otap} {INV4PB 27.72 otan otan}
+    {INV5PC 27.72 otap otap} {INV6PC 27.86 otap otan} {INV3PC 27.86 otan otap} {INV4PC 27.72 otan otan}
+    {INV4PD 27.72 otan otan} {INV3PD 27.86 otan otap} {INV6PD 27.86 otap otan} {INV5PD 27.72 otap otap} {dummy 27.72}
 }
 set n2_row {
     {dummy 15.5} {INV3NA 15.5 otan otap} {INV6NA 15.5 otap otan} {INV6NB 15.5 otap otan} {INV3NB 15.5 otan otap}
@@ -164,7 +165,7 @@ proc draw_row {row devices model l pitch centre edge toward rail tracks {reach "
 set tracks [list sump $track(sump) sumn $track(sumn)]
 draw_row n1 $n1_row nfet 7.4 8.3 $ota_axis $n1_edge 1 $vss_rail $tracks
 draw_row p1 $p1_row pfet 4.0 4.9 $ota_axis $p1_edge -1 $vdd_rail $tracks
-draw_row p2 $p2_row pfet 4.4 5.3 $axis $p2_edge 1 $vdd_rail "" $strip(p2)
+draw_row p2 $p2_row pfet 5.1 6.0 $axis $p2_edge 1 $vdd_rail "" $strip(p2)
 draw_row n2 $n2_row nfet 9.5 10.4 $axis $n2_edge -1 $load_rail "" $strip(n2)
 draw_row n3 $n3_row nfet 9.5 10.4 $axis $n3_edge 1 $load_rail "" $strip(n3)
 
@@ -204,10 +205,10 @@ foreach row {n2 n3} {
     tap p $row_left [expr {$strip($row) - 0.25}] $row_right [expr {$strip($row) + 0.25}]
 }
 
-# the load rail joins the bottom one on m2 at the right edge
-vwire m2 [expr {$right - 0.5}] $vss_rail $load_rail 0.4
-via1 [expr {$right - 0.5}] $vss_rail
-via1 [expr {$right - 0.5}] $load_rail
+# the load rail joins the bottom one on m2 at its right end
+vwire m2 [expr {$row_right - 0.5}] $vss_rail $load_rail 0.4
+via1 [expr {$row_right - 0.5}] $vss_rail
+via1 [expr {$row_right - 0.5}] $load_rail
 
 # resistor bank: 16 segments along x between two dummies, 1.3 um apart, each chain
 # {port, its four slots, summing node} with its centroid at slot 7.5. A chain enters
