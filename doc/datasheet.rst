@@ -633,16 +633,18 @@ carry chain.
 First integrator layout
 -----------------------
 
-The first integrator is one drawn cell of 104.1 x 94.3 um (9821 um2),
+The first integrator is one drawn cell of 108.1 x 98.5 um (10644 um2),
 clean in KLayout's and Magic's DRC and matched device for device by LVS.
 The 16 resistor segments lie along x in a bank at the bottom left,
 interdigitated so that R1 and Rd1 of both halves share one centroid. The
 INV1/2 nmos over the bottom vss rail and the INV1/2 pmos under the vdd rail
 stand to the right of the bank. Above them, across the whole cell, stand
 the load pmos on the vdd rail and the INV3/6 and INV4/5 nmos on either
-side of a second vss rail at the top. INV1/2 are common-centroid (ABBA in
-the nmos row, ABBAABBA in the pmos row), every load pair is interleaved
-about the cell's axis, and each row ends in a dummy tied to its rail. The
+side of a second vss rail at the top. The load pmos row holds 18 fingers
+of 5.1 um length at 6.0 um pitch, dummies included, and sets the cell's
+width. INV1/2 are common-centroid (ABBA in the nmos row, ABBAABBA in the
+pmos row), every load pair is interleaved about the cell's axis, and each
+row ends in a dummy tied to its rail. The
 eight C1 units of each side stand in two columns over the whole cell, the
 n columns the mirror image of the p columns, with only local interconnect
 and metal 1 and 2 under the MIM units. The plot is made by ``make plots``

@@ -303,7 +303,7 @@ layout/plot.py from the GDS files.
 
 | block | size | area | wiring (signoff's CELL.wiring_fF) |
 |---|---|---|---|
-| int1 | 104.1 x 94.3 um | 9821 um2 | 1870.2 fF |
+| int1 | 108.1 x 98.5 um | 10644 um2 | 1981.0 fF |
 | comparator | 42.4 x 15.0 um | 637 um2 | 122.5 fF |
 | dac | 22.0 x 27.0 um | 594 um2 | 69.0 fF |
 
@@ -316,7 +316,7 @@ capacitors.
 |---|---|
 | OTA | INV1/2 nmos over the bottom vss rail and INV1/2 pmos under the vdd rail, right of the resistor bank, with sump and sumn on tracks between them; over these the load pmos in one row on the vdd rail and the INV3/6 and INV4/5 nmos on either side of a second vss rail, each row across the whole cell; otap and otan on metal 3 straps on the axis |
 | INV1/2 | common-centroid: nmos two fingers each as ABBA, pmos four fingers each as ABBAABBA |
-| INV3/6, INV4/5 | four fingers each; the nmos of each pair in its own row as ABBA BAAB, the pmos of both pairs in one row, every pair with its centroid on the axis and each finger's mirror image its partner |
+| INV3/6, INV4/5 | four fingers each; the nmos of each pair in its own row as ABBA BAAB, the pmos of both pairs in one row of 18 fingers at 6.0 um pitch (dummies included) that sets the cell's width, every pair with its centroid on the axis and each finger's mirror image its partner |
 | dummies | one at each end of every row, tied to its rail |
 | R1, Rd1 | 16 segments of 29.86 um lying along x, interdigitated so that all four chains have their centroid on one slot, between two dummies tied to vss |
 | C1 | eight 21.3 um units a side, in two columns of four on each side of the axis over the whole cell, the n columns the mirror image of the p columns, with only local interconnect and metal 1 and 2 under them; the bottom plates (outp, outn) on metal 3, the top plates down to the summing tracks in the gap on the axis |
@@ -327,18 +327,18 @@ The schematic carries the same fingers and capacitor units, with widths on
 the 0.01 um grid to which the extraction rounds them, so LVS matches device
 for device. `signoff run signoff/int1.toml` (kind analog) judges the layout
 alone: DRC with KLayout and with Magic's full rules, LVS, extraction, the
-cell's area and its supply current at rest (535.4 uA at tt, extracted,
-against the first OTA's 550 uA budget). The extraction holds 1870.2 fF of
-wiring (signoff's int1.wiring_fF), of which 369 fF lies between vdd and
-vss. Besides C1, 365.6 fF joins sump to outp and otap (355.1 fF of it to
-outp) and 371.0 fF joins sumn to outn and otan (361.2 fF to outn), which
+cell's area and its supply current at rest (534.8 uA at tt, extracted,
+against the first OTA's 550 uA budget). The extraction holds 1981.0 fF of
+wiring (signoff's int1.wiring_fF), of which 458 fF lies between vdd and
+vss. Besides C1, 366.1 fF joins sump to outp and otap (355.2 fF of it to
+outp) and 371.4 fF joins sumn to outn and otan (361.3 fF to outn), which
 enlarges C1 by 5.0 and 5.1 %. A trial outside CI with the metal 4 that
 joins the top plates narrowed to 2 um took only 2 fF of it away, so
 nearly all of it is counted over the MIM units themselves. The INV1/2 rows
-lie under the n columns, so 14.0 fF joins sump to outn and otan against
-9.9 fF from sumn to outp and otap. The summing tracks themselves add alike
+lie under the n columns, so 14.4 fF joins sump to outn and otan against
+10.5 fF from sumn to outp and otap. The summing tracks themselves add alike
 to both sides, because they are mirror images about the axis and run as
-far under outp as under outn. otap and otan carry 295.9 and 293.1 fF in
+far under outp as under outn. otap and otan carry 316.0 and 310.8 fF in
 all. The planted fault of signoff/int1.toml,
 tests/faults/int1_gate_sumn.patch, ties one INV1 pmos finger to the wrong
 summing node, and LVS must find it.
