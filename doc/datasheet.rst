@@ -456,7 +456,18 @@ differential. Each integrator obeys
 ::
 
    d(vsum - x)/dt + cp dvsum/dt = g (u - vsum) + gd (vdac - vsum)
-   dy/dt = wp (-a0 vsum - y),   dx/dt = wq (y - x)
+   co dx/dt + wz (vsum + x/a0) = d(vsum - x)/dt
+
+with every capacitance as a share of C. The second line is the OTA's
+output node: a transconductance gm = wz C with output conductance gm/a0,
+the node's own capacitance co C, and the current of C, which carries the
+summing node's swing onto the output. The OTA's gain is then
+
+::
+
+   -x/vsum = a0 (1 - s/wz) / (1 + s/wp),   wp = wz / (a0 (1 + co))
+
+with the zero wz = gm/C in the right half-plane.
 
 The comparator decides on the sign of x2 at each rising edge, with a
 decision time td = TD0 + TAU ln(1 V / |x2|). A decision not reached within
@@ -479,10 +490,12 @@ run folder:
 
    * - Run
      - Gives
-   * - integrators.sp (op and AC at 1 Hz, 50 kHz and fs)
-     - g, gd and cp by least squares on the capacitor current; a0 from the
-       OTA's gain -x/vsum at 1 Hz; wp and wq from its gain at 50 kHz and fs;
-       the offsets from the summing nodes; the DAC levels with the bit forced
+   * - integrators.sp (op, and AC at 1 Hz, 22 kHz, 100 kHz, 500 kHz, 2 MHz, fs/2 and fs)
+     - g, gd and cp by least squares on the capacitor current up to
+       500 kHz; a0 from the OTA's gain -x/vsum at 1 Hz; wp and wz by least
+       squares on its gain at the other six frequencies, which it must meet
+       within 10 %; the offsets from the summing nodes; the DAC levels with
+       the bit forced
    * - comparator.sp (8 decisions, 100 mV to 1 mV)
      - TD0 and TAU by least squares; T_RETIME, the DAC edge after the
        falling clock

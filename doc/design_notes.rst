@@ -834,11 +834,41 @@ Second integrator following at low frequency
 
 One pole was not enough
    A single-pole OTA fitted at 1 Hz and at fs missed the measured phase at
-   fs by 19 degrees on OTA1. The OTA now has two real poles, fitted by
-   least squares to its gain at 50 kHz and at fs: 370 kHz and 32 MHz for
+   fs by 19 degrees on OTA1. The OTA was then given two real poles, fitted
+   by least squares to its gain at 50 kHz and at fs: 370 kHz and 32 MHz for
    OTA1 at tt. At ss_cold a fit to fs alone missed the gain at 50 kHz by
-   7 %, so both points now count alike, and the fitted OTA must
+   7 %, so both points were made to count alike, and the fitted OTA must
    reproduce the measured gain within 10 % at every frequency of the runs.
+   The next note says why the second pole gave way to a zero.
+
+The zero of the integrating capacitor
+   A trial of a quieter first integrator (R1 = Rd1 = 200 kohm, C1 = 4.4 pF,
+   every OTA1 finger about 1.41 times wider and longer, schematic) stopped
+   the ``model`` bench at tt, ss_cold and ss_hot, because the two-pole fit
+   missed OTA1's gain at 50 kHz by 17 to 33 % (71.6-59.4j against
+   57.6-60.4j at tt). A dense AC sweep of -x/vsum showed one pole (47.9 kHz
+   at tt) and, above about 1 MHz, a gain that rose above that pole's while
+   its phase lagged further, which is the mark of a zero in the right
+   half-plane, here at 17.8 MHz. The OTA is a single stage, and C1 joins
+   the summing node to its output node, so -x/vsum = (gm - s C1)/(go +
+   s (C1 + Co)) and the zero lies at gm/C1. The second pole had stood in
+   for this zero's phase lag at fs. With the landed 2.2 pF the zero lies at
+   25 to 50 MHz, and the stand-in passed the check at its three
+   frequencies, although it missed the gain between them by 9 % at tt and
+   17 % at ss_hot near 1 MHz. With 4.4 pF the zero came down to 12 to
+   25 MHz, and no real pole can give its rise in gain as well as its lag.
+
+   The model now solves each summing node together with its OTA's output
+   node, into which C's current flows, and its OTA has the gain
+   a0 (1 - s/wz)/(1 + s/wp). The integrator runs are at 1 Hz, 22 kHz,
+   100 kHz, 500 kHz, 2 MHz, fs/2 and fs, the pole and the zero are fitted
+   by least squares over all of them but the first, and the 10 % check is
+   unchanged. The fit meets every run within 0.03 % at the five corners
+   with the trial, and within 0.06 % with the landed sizes, and the
+   trial's model bench reads 79.8 to 81.2 dB (87.9 to 93.0 dB noiseless).
+   The capacitor's current is fitted up to 500 kHz only, because above it
+   the resistors' own capacitance shows: c read 3.4 % low at 2 MHz
+   (ss_cold, Rd2 = 1.6 Mohm).
 
 Summing node capacitance
    With g and gd alone fitted to the capacitor current, c = gd/g read 0.194

@@ -179,8 +179,9 @@ those bounds.
 
 `suisigma_model` (model/suisigma_model.sv, Icarus -g2012) integrates the
 loop with each corner's measured blocks: both integrators with their
-resistor and capacitor ratios, the summing node's own capacitance, a
-two-pole OTA of measured DC gain, the residual offset at the summing nodes,
+resistor and capacitor ratios, the summing node's own capacitance, an OTA
+of measured DC gain with its pole and the right-half-plane zero that C
+adds, the residual offset at the summing nodes,
 the DAC levels with the bit forced, the comparator's decision time against
 x2, the retimed DAC edge and the first integrator's input-referred noise
 from .noise. The `model` bench (`python3 -m suisigma.model bench`) runs the
