@@ -4,7 +4,7 @@ import numpy as np
 
 from .spectrum import MODEL, sndr
 
-W1T, C, W2T = 0.1, 0.25, 0.37
+W1T, C, W2T = 0.1, 0.28, 0.37
 STEPS = 64
 
 
@@ -26,8 +26,10 @@ def run(u, w1t=W1T, c=C, w2t=W2T, steps=STEPS):
     return decided, sampled
 
 
-def ntf_denominator(g):
-    return np.array([1.0, 1.375 * g - 2.0, 1.0 + 0.75 * g, -1.125 * g])
+def ntf_denominator(g, ratio=C / W1T):
+    # (1 - z^-1)^2 + g L(z), with L(z) the sampled loop filter for a dac pulse from T/2 to 3T/2
+    # and ratio = c / (w1 T)
+    return np.array([1.0, g * (0.125 + ratio / 2) - 2.0, 1.0 + 0.75 * g, g * (0.125 - ratio / 2)])
 
 
 def main():

@@ -14,6 +14,13 @@ def test_negative_dc_input_mean():
 
 
 def test_ntf_zeros_at_dc_and_poles_inside():
-    denominator = ntf_denominator(0.273)
+    # c = 2.5 w1 T gives (1.375 z^-1 + 0.75 z^-2 - 1.125 z^-3) for the loop filter's numerator
+    denominator = ntf_denominator(0.273, ratio=2.5)
     assert np.allclose(denominator, [1.0, -1.624625, 1.20475, -0.307125])
+    assert np.all(np.abs(np.roots(denominator)) < 1)
+
+
+def test_ntf_follows_the_dac_weight():
+    denominator = ntf_denominator(0.2, ratio=2.8)
+    assert np.allclose(denominator, [1.0, 0.2 * 1.525 - 2.0, 1.15, -0.2 * 1.275])
     assert np.all(np.abs(np.roots(denominator)) < 1)
