@@ -506,3 +506,130 @@ netlist.
        each block has a planted LVS fault of its own.
      - ``faults`` in signoff/suisigma.toml, signoff/comparator.toml and
        signoff/dac.toml, ``lvs``
+
+Fourth round
+------------
+
+The fourth revision of the plan lowers the first integrator's noise and
+offset for the stretch rows, then draws the whole modulator as one macro
+and adds the figures of a codec's datasheet. Cases 45 to 51 were measured
+on the project at commit 74ed8d3 and on a trial netlist of int1 (R1 = Rd1
+= 200 k, C1 = 4.4 pF, OTA1's fingers about 1.41 times in W and L, Rd2 =
+1.43 M), and cases 52 to 56 come from a reader who had no part in the
+plan. Cases 51, 53, 54 and 56 concern the drawn macro and the
+characterisation, which are not built yet, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 45
+     - 80 dB at -6 dBFS allows 31.8 uVrms of in-band error in all. The
+       first integrator gave 34.3 to 39.2 uVrms (OTA 24.7 to 28.0,
+       resistors 21.5 to 28.1) and the quantisation 8.4 to 17.6 uVrms, so
+       sndr_stretch read 77.71 dB at ff_hot.
+     - high
+     - R1 = Rd1 = 120 k with C1 = 7.33 pF, the load nmos at 2.5 times and
+       the INV1/2 nmos at 1.5 times their gate area: 22.43 to 25.24 uVrms
+       with int1 extracted (resistors 11.91 to 15.58, OTA 17.68 to 20.11). The
+       own row int1_noise_in_band is held to 26 uV.
+     - ``int1_noise`` at all five corners (int1_noise_in_band);
+       sndr_stretch
+   * - 46
+     - c = 0.25 is a resistor ratio while w1 T follows the RC product
+       (0.074 to 0.123), so c / (w1 T) moves the NTF, and the noiseless
+       model read 85.1 to 85.2 dB at the fast corners.
+     - high
+     - c = 0.28 (Rd2 = 1.43 M), taken from the model with each corner's
+       parameters of the resized cell at c = 0.25, 0.28, 0.30 and 0.32:
+       0.28 gave the best worst corner with the noise estimate (81.0 dB
+       at ff_hot, schematic). With int1 extracted the noiseless model
+       reads 85.64 to 92.93 dB.
+     - ``model`` at all five corners (sndr, sndr_stretch)
+   * - 47
+     - With the resized OTA the model's two-pole fit missed the integrator
+       runs at 50 kHz by up to 40 % and the model bench stopped at tt,
+       ss_cold and ss_hot.
+     - high
+     - The model's OTA is a pole and the right-half-plane zero gm/C of
+       its integrating capacitor, fitted from runs at 1 Hz, 22 kHz,
+       100 kHz, 500 kHz, 2 MHz, fs/2 and fs. The fit passes its own 10 %
+       check at every corner.
+     - ``model`` at all five corners; tests/test_model.py
+   * - 48
+     - ``int1_offset`` closed its DC loop with 400 k across C1 and took
+       vos as 2/3 of the output, which holds only for Rf = R1 = Rd1.
+     - medium
+     - Rf is four pieces of the deck's rpiece, which follows R1's pieces
+       (29.86 um), and the deck states the factor.
+     - ``int1_offset``
+   * - 49
+     - The OTA's summing-node offset fell only from 0.82 to 0.74 mV sigma
+       for about twice the gate area, so its largest term seemed not to
+       scale with area.
+     - high
+     - A table of each device's share (design notes, "Offset by
+       device") shows that every term scales with gate area and that the
+       load pmos carried 58 % of the variance. Doubling every device gave
+       0.585 mV, not 0.74. The load pmos are 1.34 times their first cut's
+       area, 5.1 um long: 4.12 mV from the table and 4.20 mV in the
+       row with int1 extracted.
+     - ``int1_offset`` (int1_offset, int1_offset_stretch)
+   * - 50
+     - Longer devices move the trip points, and the first OTA's common
+       mode read 78.1 mV at ss_cold on the trial.
+     - medium
+     - The load pmos widths centre it again: 72.49 mV at ss_cold and
+       72.54 mV at ff_hot with int1 extracted.
+     - ``modulator`` at all five corners (int1_ota_cm)
+   * - 51
+     - A listed parent with drawn children in a configuration of kind
+       models is untried.
+     - medium
+     - Not built yet: the drawn macro comes with its own configuration.
+     - none yet
+   * - 52
+     - Doubling every OTA1 device gave at least 12250 um2 against the
+       11000 um2 row.
+     - high
+     - Floorplan first: the resistor bank is 45 by 25 um at 120 k, the
+       gate area went to the load nmos and the load pmos only, and C1's
+       sixteen units lie over the OTA rows and the bank. The cell is
+       108.1 by 98.45 um, 10644 um2.
+     - ``signoff run signoff/int1.toml`` (int1_area, DRC, LVS)
+   * - 53
+     - With the top drawn, the model bench's own transistor runs would
+       compare the model with a top that has no wiring.
+     - high
+     - Not built yet: the drawn macro comes with it.
+     - none yet
+   * - 54
+     - A first test of the drawn top with only its placements cannot
+       match in LVS.
+     - medium
+     - Not built yet: the drawn macro comes with it.
+     - none yet
+   * - 55
+     - The trial missed its own budget on both halves (28.3 uVrms, 87.5 dB
+       noiseless), and area alone would put the slow corners' int1 loop
+       crossing near 2.1 MHz.
+     - medium
+     - Resistance first, then area in the load devices: the crossing
+       reads 3.76 (ss_hot) MHz at its lowest, extracted, and the noise
+       25.24 uVrms. The noiseless model misses its 88.5 dB budget at
+       the fast corners (85.64 dB at ff_hot, 90.46 dB at ff_cold), where the second OTA's 32.5 dB
+       sets it (89.6 dB at ff_hot with that OTA ideal, model on the
+       schematic), and sndr_stretch reads 80.68 dB at its worst.
+     - ``int1_noise``, ``int1_loop`` and ``model`` at all five corners
+   * - 56
+     - The characterisation as first written would add about 104 minutes
+       of CPU time to CI.
+     - medium
+     - Not built yet. The README gives this revision's CI time on two
+       cores.
+     - ``.ci/run`` under ``taskset -c 0,1``

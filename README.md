@@ -19,6 +19,79 @@ runs. doc/datasheet.rst is the reference manual.
                                                                   (vrefn 0.45 V, vrefp 1.35 V)
 ```
 
+## Results
+
+Figures from the spec check `signoff run signoff/suisigma.toml --only spec`
+at commit 8f74e62, which met 31 of 31 items. It runs each bench at the five
+corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 85 C),
+ff_cold (1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names fewer.
+Every bench that includes the first integrator, the comparator or the DAC
+simulates their extracted layouts (capacitance only), and the second
+integrator is a schematic with junction areas and estimated wire loads. In
+the view column, "drawn extracted" means that mix. Worst means the worst
+corner, and the margin is the distance from the limit there.
+
+| row | limit | worst | margin | at | view | bench |
+|---|---|---|---|---|---|---|
+| dc_mean_pos | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_cold | drawn extracted | modulator |
+| dc_mean_neg | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_cold, ss_hot | drawn extracted | modulator |
+| int1_ota_cm | <= 80 mV | 72.54 mV (72.49 mV at ss_cold) | 7.46 mV | ff_hot | drawn extracted | modulator |
+| int2_ota_cm | <= 80 mV | 58.40 mV | 21.60 mV | ff_hot | drawn extracted | modulator |
+| idd | <= 1.4 mA | 0.803 mA | 0.597 mA | tt only | drawn extracted | modulator |
+| tone_sndr | >= 72 dB | 83.45 dB | 11.45 dB | tt only | drawn extracted | modulator_tone |
+| startup | <= 50 clocks | 19 clocks | 31 clocks | ss_cold | drawn extracted | startup |
+| int1_ota_gain | >= 30 dB | 39.16 dB | 9.16 dB | ff_hot | int1 and comparator extracted, int1 loaded by the int2 schematic | ota_gain |
+| int2_ota_gain | >= 30 dB | 32.45 dB | 2.45 dB | ff_hot | int2 schematic | ota_gain |
+| ota_stability | > 0 % | 0.108 % (OTA1: 0.119 %) | 0.108 % | ss_cold (OTA2) | int1 and comparator extracted | ota_gain |
+| int1_phase_margin | >= 60 deg | 92.77 deg | 32.77 deg | ff_cold | int1 and comparator extracted, loop broken at the drawn cell's otap/otan | int1_loop |
+| int2_phase_margin | >= 60 deg | 89.58 deg | 29.58 deg | tt | int2 schematic, loop broken at otap/otan, comparator extracted | int2_loop |
+| int1_offset | <= 9 mV (3 sigma) | 4.20 mV (3 sigma bounds -3.88 and +4.20 mV; signoff's figure is the upper one) | 4.80 mV | tt, 30 samples | extracted | int1_offset |
+| int1_offset_stretch | <= 5 mV (3 sigma) | 4.20 mV (stretch, met) | 0.80 mV | tt, 30 samples | extracted | int1_offset |
+| sndr | >= 72 dB | 80.68 dB (81.89 dB at tt) | 8.68 dB | ff_hot | model, drawn extracted | model |
+| sndr_stretch | >= 80 dB | 80.68 dB (stretch, met) | 0.68 dB | ff_hot | model, drawn extracted | model |
+| model_mean_agreement | <= 0.015 FS | 0.01 FS | 0.005 FS | ss_cold | model and drawn extracted | model |
+| decim_failures | 0 | 0 | | once | RTL, Icarus | decim_sim |
+| decim_checked | >= 1000 | 1093 words | 93 | once | RTL, Icarus | decim_sim |
+| decim_setup_slack | >= 0 ns | 24.595 ns | 24.595 ns | ss_100C_1v60 | routed, sky130hd | decim_flow |
+| decim_hold_slack | >= 0 ns | 0.211 ns | 0.211 ns | ff_n40C_1v95 | routed, sky130hd | decim_flow |
+| decim_drc | 0 | 0 | | once | routed GDS, KLayout | decim_flow |
+
+The project's own rows, from the same run and from `signoff run
+signoff/int1.toml` at commit 7f75132:
+
+| row | limit | worst | at | view | bench |
+|---|---|---|---|---|---|
+| int1_noise_in_band | <= 26 uV | 25.24 uV, 0.76 uV margin (23.43 uV at tt) | ss_hot | extracted, .noise | int1_noise |
+| overload_recovery | <= 100 clocks | 2 clocks (0 to 2) | ss_cold | drawn extracted | overload |
+| overload_recovery_mismatch | <= 100 clocks, every sample | 7 clocks (0 to 7) | ss_cold, 30 samples | drawn extracted | overload |
+| startup_mismatch | <= 50 clocks, every sample | 20 clocks (19 to 20) | ss_cold, 30 samples | drawn extracted | startup |
+| comparator_delay_1mv | <= 9 ns | 2.23 ns | ss_cold | extracted | comparator |
+| comparator_retime_spread | <= 0.05 ns | 0.012 ns | ss_cold | extracted | comparator |
+| comparator_errors, comparator_measures | 0 | 0 | every corner | extracted | comparator |
+| dac_ron | <= 0.5 % | 0.390 % of 120 kohm | ss_cold | extracted | dac |
+| dac_skew | <= 0.3 ns | 0.053 ns | ss_hot | extracted | dac |
+| dac_levels | <= 5 mV | 1.79 mV | ss_cold | extracted | dac |
+| int1_supply (signoff/int1.toml) | <= 550 uA | 534.8 uA, 15.2 uA margin | tt only | extracted | int1_offset |
+| int1_area (signoff/int1.toml) | <= 11000 um2 | 10644 um2, 356 um2 margin | | layout | |
+
+Both stretch rows are met: the model's SNDR reads 80.68 to 82.26 dB over
+the five corners and the offset 4.20 mV. The noiseless model reads 85.64 dB
+at ff_hot, under the 88.5 dB that the noise budget assumed, so the margin
+of sndr_stretch there is 0.68 dB (see Model). The DAC's legs now drive
+120 kohm, so their on-resistance is a larger share than with 400 kohm
+(0.117 % before).
+
+The spectrum of the tt tone run (`make sim`, drawn blocks extracted) is in
+doc/spectrum_tt.png, made by `make plots` from build/bitstream_tt.txt with
+suisigma/plot.py. The first integrator's loop gain and phase at tt
+(doc/int1_loop_gain.png) and the histogram of its 30 offset samples
+(doc/int1_offset_histogram.png) are made by `make plots` with
+suisigma/loop_gain.py and suisigma/offset_histogram.py, after it has run
+both benches at tt. The loop plot reads loop.txt, which benches/int1_loop.sp
+writes in its run folder. signoff's values.csv holds only the offset row's
+two 3-sigma bounds, so the histogram reads each sample's vos_mv from its
+run.log and must reproduce those bounds.
+
 ## Loop
 
 The loop is a second-order loop with a feedback DAC into each integrator,
@@ -35,23 +108,44 @@ first at the integrators' dacp/dacn ports. The retiming latch holds the DAC
 still while the comparator decides, so the DAC switches half a clock after
 each decision and its edges do not move with the decision time.
 
-The DAC weight c is 2.5 w1 T, which is the value for a DAC delayed by a
-whole clock. For the half-clock delay that is built, the sampled loop
-filter from the bit to x2 is
+The DAC weight c is 0.28, 2.8 w1 T at the nominal RC product. For the
+half-clock delay that is built, with r = c / (w1 T), the sampled loop filter
+from the bit to x2 is
 
-    L(z) = k w1T w2T (1.375 z^-1 + 0.75 z^-2 - 1.125 z^-3) / (1 - z^-1)^2
+    L(z) = k w1T w2T ((1/8 + r/2) z^-1 + 0.75 z^-2 + (1/8 - r/2) z^-3) / (1 - z^-1)^2
 
 with k the effective gain of the comparator, so the loop realises
 
-    NTF(z) = (1 - z^-1)^2 / (1 + (1.375 g - 2) z^-1 + (1 + 0.75 g) z^-2 - 1.125 g z^-3),  g = k w1T w2T
+    NTF(z) = (1 - z^-1)^2 / (1 + ((1/8 + r/2) g - 2) z^-1 + (1 + 0.75 g) z^-2 + (1/8 - r/2) g z^-3),  g = k w1T w2T
 
 Both zeros stay at DC, so the in-band shaping is of second order, but the
 poles are not those of (1 - z^-1)^2. `python3 -m suisigma.loop` runs the
 loop equations above with ideal integrators (2^16 clocks after 4096, -6 dBFS,
-Blackman-Harris) and takes k from a least-squares fit of the bits to x2: it
-gives k = 7.38, so g = 0.273, poles of radius 0.819 at +-44.6 degrees and a
-real pole at 0.458, and 91.3 dB SNDR in 22 kHz for the ideal loop. Because the comparator takes only the sign of x2, the second
+Blackman-Harris) and takes k from a least-squares fit of the bits to x2: at
+r = 2.8 it gives k = 7.13, so g = 0.264, poles of radius 0.794 at +-47.9
+degrees and a real pole at 0.534, and 90.7 dB SNDR in 22 kHz for the ideal
+loop. Because the comparator takes only the sign of x2, the second
 integrator's scale is free, and only the ratio c / (w1 T) sets the NTF.
+
+c is a resistor ratio, R2/Rd2, while w1 T follows the product of R1 and C1,
+which moves from 0.074 (ss_hot) to 0.121 (ff_cold) in the model bench with
+int1 extracted. At c = 0.25 the noiseless model read 85.1 dB at the fast
+corners with the landed first integrator. c was chosen from the model with
+each corner's parameters of the resized first integrator (model bench on the
+schematic at c = 0.25, then the model alone with int2's DAC weight scaled):
+
+| c | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.25 | 81.23 (91.51) | 82.27 (91.43) | 81.03 (90.87) | 80.16 (87.09) | 80.27 (83.70) |
+| 0.28 | 81.88 (91.15) | 82.23 (92.19) | 81.47 (90.75) | 81.43 (88.77) | 81.01 (82.98) |
+| 0.30 | 81.67 (91.41) | 81.96 (91.06) | 81.49 (90.11) | 81.70 (89.75) | 80.57 (85.49) |
+| 0.32 | 81.66 (90.46) | 82.33 (93.52) | 81.18 (89.37) | 82.06 (89.26) | 80.71 (86.24) |
+
+Each cell is the SNDR in dB at -6 dBFS with the .noise estimate, and in
+brackets without it. c = 0.28 has the best worst corner with the noise.
+Noiseless, a single run at ff_hot moves by about 1.5 dB from one small
+parameter change to the next, so 0.28 to 0.32 are not told apart, while
+0.25 is worse at ff_cold.
 
 w1 T is 0.1, half the first cut's value. At 0.2 the first integrator swung
 0.6 V differential, its summing node moved by up to 70 mV, and the Nauta
@@ -61,32 +155,72 @@ band: 53.4 dB SNDR in a 4096-clock run of the ``modulator_tone`` bench at tt
 
 | item | value | set by |
 |---|---|---|
-| w1 T | 0.10 | R1 = Rd1 = 400 kohm, C1 = 2.2 pF |
-| c | 0.25 | R2 = 400 kohm, Rd2 = 1.6 Mohm |
+| w1 T | 0.10 (0.094 from the model bench at tt, int1 extracted) | R1 = Rd1 = 120 kohm, C1 = 7.33 pF |
+| c | 0.28 | R2 = 400 kohm, Rd2 = 1.43 Mohm |
 | w2 T | 0.37 | C2 = 0.6 pF |
 | full scale | 0.9 V peak differential | DAC legs at 0.45 V and 1.35 V, Rd1 = R1 |
 | input common mode | 0.9 V (vcmi) | the bench |
 
 ## Integrators
 
-Both OTAs are Nauta's six inverters. The second OTA has lvt devices (nmos
-1 um, pmos 2.25 and 2.5 um long). The first OTA's nmos are nfet_01v8,
-6 um long, with pfet_01v8_lvt pmos 4 um long, although the specification
-names lvt devices. Its output common mode moves with the inverters' trip
-points, and a self-biased inverter's trip point moves by +-62 to 67 mV
-between ss_cold and ff_hot with lvt nmos 3 to 8 um long and pmos 1 to
-3 um long, against +-42 to 48 mV with nfet_01v8 (doc/trip_drift.csv,
-written by `make drift` from operating points at the five corners). Two
-lvt sizings with 6 um nmos were run on the schematic at the five
-corners: with 0.5 um pmos the gain
-at ff_hot stayed below 20 dB at every boost tried that did not latch the
-OTA at ss_cold, and with 2 um pmos the common mode read 81.5 to 85.8 mV at
-ff_hot. Both gave 63 to 103 uV of in-band noise against 40 uV
-(doc/design_notes.rst, "Lvt nmos in the first OTA"). The kit's vth0
-mismatch slopes (5.46 mV um for nfet_01v8_lvt, 3.36 for nfet_01v8 and
-10.89 for pfet_01v8_lvt, from continuous/models_global.spice of the
-combined library that the benches read) set the pmos length for the
-offset. The datasheet gives every device's size.
+Both OTAs are Nauta's six inverters: INV1/2 set gm, INV4/5 are
+diode-connected loads that set the common mode, and INV3/6, 0.5 % wider
+than INV4/5 in the first OTA, cross-couple the outputs for gain. The second
+OTA has lvt devices (nmos 1 um, pmos 2.25 and 2.5 um long). The first OTA
+and its resistors and capacitors are sized for noise and offset:
+
+| part | size (finger W/L in um, fingers a device) | set by |
+|---|---|---|
+| R1, Rd1 | 120 kohm, four res_high_po pieces of 0.35 x 29.86 | resistor noise, which goes as the square root of R |
+| C1 | 7.33 pF, eight cap_mim_m3_1 units of 21.3 x 21.3 | w1 T = 0.1 with R1 |
+| INV1/2 nmos | nfet_01v8, 2 x 14.43/7.4 | gm1 (W/L 3.9) and its flicker |
+| INV1/2 pmos | pfet_01v8_lvt, 4 x 12.87/4 | the trip point |
+| INV3/6 nmos | nfet_01v8, 4 x 15.5/9.5 | the loads' flicker, at 2.5 times their earlier gate area |
+| INV4/5 nmos | nfet_01v8, 4 x 15.42/9.5 | the common-mode gain gm1/(gm3 + gm4) of 0.3 |
+| INV3/6 pmos | pfet_01v8_lvt, 4 x 27.86/5.1 | the offset; widths centre the output common mode |
+| INV4/5 pmos | pfet_01v8_lvt, 4 x 27.72/5.1 | as INV3/6 pmos |
+
+Lowering R1 and Rd1 with C1 raised by the same factor keeps w1 T, and the
+OTA's noise referred to the input does not change, because its noise gain
+1 + R1/Rd1 stays 2. 120 kohm is the floor that the DAC's on-resistance
+allows (0.390 % of it at ss_cold against 0.5 %). The OTA's noise is
+flicker, and the load nmos carry most of it. The first integrator's
+in-band noise, input-referred (``int1_noise``, extracted, spec check at
+commit 8f74e62), with each part's share in uVrms, which add in power:
+
+| corner | in all | resistors | OTA | INV1/2 nmos | INV1/2 pmos | load nmos | load pmos |
+|---|---|---|---|---|---|---|---|
+| tt | 23.43 | 13.37 | 18.91 | 10.34 | 2.86 | 14.94 | 4.39 |
+| ss_cold | 22.45 | 13.30 | 17.68 | 9.59 | 2.76 | 13.95 | 4.27 |
+| ss_hot | 25.24 | 15.58 | 19.47 | 10.46 | 3.25 | 15.29 | 5.04 |
+| ff_cold | 22.43 | 11.91 | 18.76 | 10.36 | 2.63 | 14.88 | 4.01 |
+| ff_hot | 24.56 | 13.94 | 20.11 | 10.94 | 3.12 | 15.88 | 4.77 |
+
+At -6 dBFS the signal is 318 mVrms, so 80 dB allows 31.8 uVrms of in-band
+error in all. The own row int1_noise_in_band holds the first integrator to
+26 uV of it. It read 34.3 to 39.2 uV with 400 kohm and the earlier OTA.
+
+The offset is set by threshold mismatch. Per device, at tt on the
+schematic, the load pmos carry 56 % of its variance, the INV1/2 pmos 27 %,
+the load nmos 11 % and the INV1/2 nmos 6 %, and the terms add to 4.12 mV
+at 3 sigma (doc/design_notes.rst, "Offset by device"). The row reads
+4.20 mV with int1 extracted. The kit's vth0 mismatch slopes (5.46 mV um for
+nfet_01v8_lvt, 3.36 for nfet_01v8 and 10.89 for pfet_01v8_lvt, from
+continuous/models_global.spice of the combined library that the benches
+read) make the lvt pmos the largest terms. The resistors' terms stay below
+0.1 mV, because the summing nodes sit at vcmi in the running modulator.
+
+The first OTA's nmos are nfet_01v8, although the specification names lvt
+devices. Its output common mode moves with the inverters' trip points, and
+a self-biased inverter's trip point moves by +-62 to 67 mV between ss_cold
+and ff_hot with lvt nmos 3 to 8 um long and pmos 1 to 3 um long, against
++-42 to 48 mV with nfet_01v8 (doc/trip_drift.csv, written by `make drift`
+from operating points at the five corners). Two lvt sizings with 6 um nmos
+were run on the schematic at the five corners: with 0.5 um pmos the gain at
+ff_hot stayed below 20 dB at every boost tried that did not latch the OTA
+at ss_cold, and with 2 um pmos the common mode read 81.5 to 85.8 mV at
+ff_hot. Both gave 63 to 103 uV of in-band noise (doc/design_notes.rst,
+"Lvt nmos in the first OTA"). The datasheet gives every device's size.
 
 ## Ports
 
@@ -97,83 +231,6 @@ offset. The datasheet gives every device's size.
 | vrefp, vrefn | in | DAC references, 1.35 V and 0.45 V |
 | bit, bitb | out | bitstream, full swing on vdd, stable around each rising clock edge |
 | vdd, vss | supply | 1.71 to 1.89 V, 0 to 85 C |
-
-## Results
-
-Figures from the spec check of `signoff run signoff/suisigma.toml --only spec`
-at commit 89fedcf, with the model bench rerun by `signoff sim` at commit
-dc73dc1 (its comparator run changed there). It runs each bench at the five corners tt
-(1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 85 C), ff_cold
-(1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names fewer; the
-whole `signoff run` of CI on a clean clone gave the same figures. Every
-bench that includes the first integrator, the comparator or the DAC
-simulates their extracted layouts (capacitance only); the second
-integrator is a schematic with junction areas and estimated wire loads. In
-the view column, "drawn extracted" means that mix. Worst means the worst corner, and the margin is the distance from the
-limit there.
-
-| row | limit | worst | margin | at | view | bench |
-|---|---|---|---|---|---|---|
-| dc_mean_pos | <= 0.02 FS | 0.01 FS | 0.01 FS | ss_hot | drawn extracted | modulator |
-| dc_mean_neg | <= 0.02 FS | 0 FS | 0.02 FS | every corner | drawn extracted | modulator |
-| int1_ota_cm | <= 80 mV | 72.55 mV (70.86 mV at ff_hot) | 7.45 mV | ss_cold | drawn extracted | modulator |
-| int2_ota_cm | <= 80 mV | 58.38 mV | 21.62 mV | ff_hot | drawn extracted | modulator |
-| idd | <= 1.4 mA | 0.809 mA | 0.591 mA | tt only | drawn extracted | modulator |
-| tone_sndr | >= 72 dB | 82.28 dB | 10.28 dB | tt only | drawn extracted | modulator_tone |
-| startup | <= 50 clocks | 26 clocks | 24 clocks | ss_cold | drawn extracted | startup |
-| int1_ota_gain | >= 30 dB | 36.31 dB | 6.31 dB | ff_hot | int1 and comparator extracted, int1 loaded by the int2 schematic | ota_gain |
-| int2_ota_gain | >= 30 dB | 32.45 dB | 2.45 dB | ff_hot | int2 schematic | ota_gain |
-| ota_stability | >= 0 % | 0.108 % (OTA1: 0.188 %) | 0.108 % | ss_cold (OTA2) | int1 and comparator extracted | ota_gain |
-| int1_phase_margin | >= 60 deg | 90.87 deg | 30.87 deg | ss_cold | int1 and comparator extracted, loop broken at the drawn cell's otap/otan | int1_loop |
-| int2_phase_margin | >= 60 deg | 89.56 deg | 29.56 deg | tt | int2 schematic, loop broken at otap/otan, comparator extracted | int2_loop |
-| int1_offset | <= 9 mV (3 sigma) | 6.23 mV (3 sigma bounds -6.23 and +5.71 mV; signoff's figure is the upper one) | 2.77 mV | tt, 30 samples | extracted | int1_offset |
-| int1_offset_stretch | <= 5 mV (3 sigma) | 6.23 mV, missed (stretch) | -1.23 mV | tt, 30 samples | extracted | int1_offset |
-| sndr | >= 72 dB | 77.71 dB (78.16 dB at tt) | 5.71 dB | ff_hot | model, drawn extracted | model |
-| sndr_stretch | >= 80 dB | 77.71 dB, missed (stretch) | -2.29 dB | ff_hot | model, drawn extracted | model |
-| model_mean_agreement | <= 0.015 FS | 0.01 FS | 0.005 FS | ss_hot (0.01 FS at ff_cold too) | model and drawn extracted | model |
-| decim_failures | 0 | 0 | | once | RTL, Icarus | decim_sim |
-| decim_checked | >= 1000 | 1093 words | 93 | once | RTL, Icarus | decim_sim |
-| decim_setup_slack | >= 0 ns | 24.595 ns | 24.595 ns | ss_100C_1v60 | routed, sky130hd | decim_flow |
-| decim_hold_slack | >= 0 ns | 0.211 ns | 0.211 ns | ff_n40C_1v95 | routed, sky130hd | decim_flow |
-| decim_drc | 0 | 0 | | once | routed GDS, KLayout | decim_flow |
-
-The project's own rows:
-
-| row | limit | worst | at | view | bench |
-|---|---|---|---|---|---|
-| int1_noise_in_band | <= 40 uV | 39.22 uV, 0.78 uV margin (36.14 uV at tt) | ss_hot | extracted, .noise | int1_noise |
-| overload_recovery | <= 100 clocks | 5 clocks (0 to 5) | ss_cold | drawn extracted | overload |
-| overload_recovery_mismatch | <= 100 clocks, every sample | 7 clocks (0 to 7) | ss_cold, 30 samples | drawn extracted | overload |
-| startup_mismatch | <= 50 clocks, every sample | 27 clocks (26 to 27) | ss_cold, 30 samples | drawn extracted | startup |
-| int1_supply (signoff/int1.toml) | <= 550 uA | 535.4 uA, 14.6 uA margin | tt only | extracted | int1_offset |
-| int1_area (signoff/int1.toml) | <= 11000 um2 | 9821 um2, 1179 um2 margin | | layout | |
-
-``int1_noise`` also prints each part's share, which add in power: at tt
-26.6 uV from the OTA and 24.1 uV from the input and DAC resistors, of
-36.3 uV in all.
-``overload`` reads 0 or 1 clock because the first
-400-clock window after the step already holds its mean within 0.02 FS, or
-nearly so (see doc/design_notes.rst).
-
-The project's own rows for the comparator and the DAC are met at every
-corner, both blocks extracted: no wrong decision down to 1 mV, 2.23 ns from
-clock to SR latch at 1 mV (ss_cold), 12 ps spread of the retimed output
-over input amplitude (ss_cold), DAC leg on-resistance 0.117 % of its
-resistor (ss_cold), leg skew 0.053 ns (ss_hot) and level error 0.54 mV
-(ss_cold). On the schematics these read 1.36 ns, 1 ps, 0.126 %, 0.049 ns
-and 0.58 mV.
-
-The spectrum of the tt tone run (`make sim`, drawn blocks extracted) is
-in doc/spectrum_tt.png (made by
-`make plots` from build/bitstream_tt.txt with suisigma/plot.py).
-The first integrator's loop gain and phase at tt (doc/int1_loop_gain.png)
-and the histogram of its 30 offset samples (doc/int1_offset_histogram.png)
-are made by `make plots` with suisigma/loop_gain.py and
-suisigma/offset_histogram.py, after it has run both benches at tt. The loop
-plot reads loop.txt, which benches/int1_loop.sp writes in its run folder.
-signoff's values.csv holds only the offset row's two 3-sigma bounds, so the
-histogram reads each sample's vos_mv from its run.log and must reproduce
-those bounds.
 
 ## Model
 
@@ -194,33 +251,36 @@ parameters. The noise is an estimate from .noise, added at the input as a
 line at every multiple of fs/2^16 up to 22 kHz with seeded random phases,
 and the bench says so in a note.
 
-Model figures at each corner, from the model bench rerun at commit dc73dc1 (drawn blocks extracted):
+Model figures at each corner, from the model bench in the spec check at
+commit 8f74e62 (drawn blocks extracted). The OTA columns give its DC gain
+and the zero of its integrating capacitor:
 
-| corner | OTA1 gain | OTA2 gain | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
+| corner | OTA1 gain, zero | OTA2 gain, zero | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 38.58 dB | 40.38 dB | 0.0950 | 0.368 | 0.252 | 1.02, 0.69 | 36.14 uV | 1.05, 0.064 ns | 0.82 ns | 78.16 dB | 91.50 dB | 0 FS |
-| ss_cold | 39.56 dB | 48.70 dB | 0.0779 | 0.300 | 0.252 | 0.87, 0.64 | 34.79 uV | 1.41, 0.116 ns | 1.09 ns | 78.50 dB | 91.51 dB | 0 FS |
-| ss_hot | 37.88 dB | 40.38 dB | 0.0744 | 0.287 | 0.252 | 0.89, 0.65 | 39.22 uV | 1.46, 0.095 ns | 1.03 ns | 77.84 dB | 90.99 dB | 0.01 FS |
-| ff_cold | 38.46 dB | 38.55 dB | 0.1230 | 0.480 | 0.252 | 1.16, 0.72 | 34.28 uV | 0.79, 0.046 ns | 0.68 ns | 78.32 dB | 85.13 dB | 0.01 FS |
-| ff_hot | 34.79 dB | 32.45 dB | 0.1176 | 0.460 | 0.252 | 1.14, 0.70 | 37.56 uV | 0.82, 0.049 ns | 0.66 ns | 77.71 dB | 85.23 dB | 0 FS |
+| tt | 40.74 dB, 11.7 MHz | 40.38 dB, 58.0 MHz | 0.0937 | 0.368 | 0.282 | 0.33, 0.69 | 23.43 uV | 1.05, 0.064 ns | 0.82 ns | 81.89 dB | 91.58 dB | 0 FS |
+| ss_cold | 41.34 dB, 8.2 MHz | 48.70 dB, 40.0 MHz | 0.0770 | 0.300 | 0.282 | 0.28, 0.63 | 22.45 uV | 1.41, 0.116 ns | 1.09 ns | 82.26 dB | 92.93 dB | 0.01 FS |
+| ss_hot | 40.00 dB, 8.1 MHz | 40.38 dB, 38.8 MHz | 0.0736 | 0.287 | 0.281 | 0.29, 0.64 | 25.24 uV | 1.46, 0.095 ns | 1.03 ns | 81.02 dB | 91.85 dB | 0.005 FS |
+| ff_cold | 40.75 dB, 16.8 MHz | 38.55 dB, 85.1 MHz | 0.1211 | 0.480 | 0.282 | 0.38, 0.72 | 22.43 uV | 0.79, 0.046 ns | 0.68 ns | 81.94 dB | 90.46 dB | 0.005 FS |
+| ff_hot | 37.11 dB, 14.5 MHz | 32.45 dB, 73.0 MHz | 0.1158 | 0.460 | 0.282 | 0.38, 0.69 | 24.56 uV | 0.82, 0.049 ns | 0.66 ns | 80.68 dB | 85.64 dB | 0.005 FS |
 
-The means are of 400 clocks, so they step by 0.005 FS. At ss_hot and
-ff_cold the transistors read 0.290 FS at +0.3 FS and the model 0.300 FS.
-TD0 and TAU are fitted from decisions at 100 mV down to 1 mV. With the
-comparator drawn, TD0 is 0.3 to 0.6 ns and the DAC edge 0.2 to 0.4 ns
-later than with its schematic (whose fit went down to 0.1 mV), and the
-SNDR moved by less than 0.7 dB at every corner.
+The means are of 400 clocks, so they step by 0.005 FS. TD0 and TAU are
+fitted from decisions at 100 mV down to 1 mV.
 
-The first integrator's noise sets most of the SNDR: 39.22 uV in band at
-ss_hot against a 318 mV rms signal would alone set 78.2 dB, and the
-noiseless model gives 85.1 to 91.5 dB. cp1 is larger than with the lvt
-OTA (0.41 at tt), because INV1/2 now have about five times its gate area
-on the summing nodes.
+The first integrator's noise sets most of the SNDR: 25.24 uV in band at
+ss_hot against a 318 mV rms signal would alone set 82.0 dB. The noiseless
+model reads 90.5 to 92.9 dB except at ff_hot, where it reads 85.64 dB.
+There the second OTA's gain of 32.45 dB limits it: a model run with the
+ff_hot parameters of a schematic run and that OTA made ideal gave 89.6 dB
+against 87.3 dB as run, while ten times OTA1's gain or three times either
+OTA's bandwidth moved it by less than the scatter of a single run (about
+1.5 dB). The integrating capacitor of the first integrator is 7.33 pF, so
+its right-half-plane zero gm/C lies at 8 to 17 MHz, within two octaves of
+fs, and the model carries it.
 The integrator runs hold int2's summing node at a virtual ground with
 400 kohm from each of its outputs, as the running loop does in the band,
-so OTA1's gain there is 38.6 dB at tt and 34.8 dB at ff_hot. The
+so OTA1's gain there is 40.7 dB at tt and 37.1 dB at ff_hot. The
 `ota_gain` bench closes int2 at DC with an inductor, which bootstraps R2,
-and reads 41.2 dB and 36.3 dB for the same OTA.
+and reads 44.2 dB and 39.2 dB for the same OTA.
 
 `make sweep` runs the model with the tt parameters that `make model`
 leaves at 13 input levels, with and without the noise, and writes
@@ -248,37 +308,6 @@ after routing with one Liberty corner loaded at a time, and counts the
 flow's KLayout DRC items. Its planted fault, tests/faults/decim_comb_delay.patch,
 gives the second comb a differential delay of 2, and decim_sim must count
 the wrong words.
-
-With the first integrator extracted, each run of a bench took, on one
-thread of the design machine in the CI run of commit d5f5753: modulator up
-to 102 s, modulator_tone 928 s (2^13 clocks after 512 of settling, about 9
-clocks per second at reltol 1e-4), overload up to 79 s, startup up to 19 s,
-comparator up to 34 s, dac 4 s, and about 1 s for int1_noise, ota_gain,
-int1_loop, int2_loop and each int1_offset sample. In that run the spec check
-of `signoff run signoff/suisigma.toml` took 930 s on 8 cores, because its
-runs go in parallel, its fault 90 s, and the whole .ci/run 17 minutes.
-With the model and the decimator in, a clean-clone run of .ci/run of
-commit 95c7812 on 8
-cores took 40 minutes: 1111 s in the spec check, still led by
-modulator_tone, and 1213 s in the three planted faults, of which the
-model's reruns the model bench at every corner (about 6 minutes each).
-A clean-clone run of .ci/run of commit 4cf3eb9, with the first OTA on
-nfet_01v8 nmos and int1 drawn again, under `taskset -c 0,1` (2 cores) and
-an empty HOME took 3545 s (59 minutes) and ended in SIGNOFF PASS; the same
-run of commit e565726 (boost 0.5 %) took 3650 s (61 minutes), 2489 s of
-it in the spec check and 1134 s in the three planted faults. With the
-comparator and the DAC drawn as well, the same run of commit dc73dc1 took
-4163 s (69 minutes) and ended in SIGNOFF PASS for all four configurations:
-2870 s in the spec check, 1156 s in its three planted faults, 87 s for
-signoff/comparator.toml and 21 s for signoff/dac.toml. The extracted
-comparator and DAC added 381 s to the spec check, mostly in the modulator
-benches, and the two new configurations with their drawing and
-extraction added about 2 minutes.
-
-The new benches took, in single `signoff sim` runs on the design machine:
-model about 5 minutes for one corner on its own (the transistor means about
-100 s, each 2^16-clock model run about 100 s), decim_sim 95 s and
-decim_flow 3 minutes on 3 cores.
 
 In signoff's own table (build/signoff/suisigma/spec/table.md) every met
 row of a bench that holds int2 reads "met on the schematic", because int2
@@ -430,8 +459,8 @@ One bench at one corner runs with
 
 | path | contents |
 |---|---|
-| cells/*.sch | xschem schematics of the leaf cells: the comparator's and the DAC's drawn wire by wire, the integrators' typed out by cells/int1.py and cells/int2.py |
-| cells/*.py | the integrators' scripts; cells/nauta.py builds both, whose OTA outputs are the ports otap/otan |
+| cells/*.sch | xschem schematics of the leaf cells: the first integrator's, the comparator's and the DAC's wired in signal-flow order, the second integrator's typed out by cells/int2.py |
+| cells/*.py | the second integrator's script, through cells/nauta.py and cells/schematic.py; its OTA outputs are the ports otap/otan |
 | cells/*.spice | netlists generated by xschem from the schematics |
 | cells/modulator.spice | the level above: the four leaves and their routing loads; it joins each integrator's otap/otan to its outp/outn |
 | benches/*.sp | ngspice testbenches, one for each group of rows |
@@ -449,10 +478,16 @@ The bitstream file has a header line `# suisigma bitstream fs=11264000 n=N`
 followed by N lines of 0 or 1. A file with more or fewer bits than n, or with
 any other character, is refused.
 
+## Run time
+
+The spec check of signoff/suisigma.toml
+alone took 1656 s on 8 cores (`-j 6`) at commit 8f74e62, led by the
+modulator_tone run and the model bench.
+
 ## Open items
 
 `signoff/pending`, which CI prints, lists every row not yet met with its
-reason, and it is empty: every row of the specification is met. Two
-stretch rows are missed and are not sign-off bars: the model's SNDR reads
-77.71 dB at ff_hot against 80 dB, and the first integrator's offset
-6.23 mV (its lower 3 sigma bound; the upper is 5.71 mV) against 5 mV.
+reason, and it is empty: every row of the specification is met, and so are
+both stretch rows. The second integrator is still a schematic typed out by
+its script, and the modulator has no drawn top: cells/modulator.spice joins
+the four cells with estimated routing loads.
