@@ -395,297 +395,6 @@ Offset by device
    63 % of the variance, and they were lengthened to 5.1 um at the same
    W/L.
 
-Lvt nmos in the first OTA"). The trip point of a
-   self-biased inverter of nfet_01v8 with pfet_01v8_lvt moves by +-42 to
-   48 mV between ss_cold and ff_hot at nmos lengths of 3 to 8 um and pmos
-   lengths of 1 to 3 um, against +-62 to 67 mV with lvt nmos at the same
-   lengths (doc/trip_drift.csv, ``make drift``). The first OTA now has
-   nfet_01v8 nmos 6 um long and lvt pmos 4 um long in all six inverters,
-   at a common-mode gain r of 0.30. The second OTA keeps its lvt devices.
-
-   The output common mode was read at ss_cold and ff_hot from the unloaded
-   copies of the OTA in ``ota_gain`` (schematic), which track the first
-   OTA's common mode in the ``modulator`` bench within 1 mV. The
-   trials, all with r near 0.3:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - nmos L (um)
-        - pmos L (um)
-        - ss_cold (mV)
-        - ff_hot (mV)
-        - outcome
-      * - 5
-        - 3
-        - -74.5
-        - +67.4
-        - first cut, 1 mV inside the 75 mV aim at ss_cold
-      * - 6
-        - 3
-        - -59.4
-        - +100
-        - ratio 1.83, spread 160 mV (``modulator``: -59.35 and +100.7)
-      * - 6
-        - 4
-        - -86.4
-        - +41.7
-        - ratio 1.83, spread 128 mV
-      * - 6
-        - 4
-        - -72.5
-        - +70.3
-        - ratios 2.2 (INV1/2) and 2.12 (loads): kept
-
-   Spreads between ss_cold and ff_hot from other trials of that search,
-   which were dropped:
-
-   - load pmos 2 um long: 186 mV.
-   - pmos 3.5 um long, in another model bin: 148 to 151 mV.
-   - nmos 5.5 um long: 132 mV, but 41.5 uVrms of noise at tt.
-   - INV1/2 pmos 6 to 8 um long: 147 mV.
-
-   The longer pmos narrowed the spread, but the 4 um pmos left the output
-   22 mV low on average until both P/N ratios were raised. A wider INV1/2 pmos lowers the
-   input-referred noise, since it adds gm without nmos flicker, but it widens
-   the spread, so the INV1/2 ratio was held at 2.2. About 77 % of the
-   OTA's flicker noise comes from the load nmos, and the resistors add 24
-   to 28 uVrms, so the noise row (40 uVrms) was met with 36.3 uVrms at tt
-   and 39.3 at ss_hot only after the load nmos reached 6 um. The boost was
-   first set to 0.7 %, which keeps the stability margin between 0.085 % (ss_cold)
-   and 0.413 % (ff_hot) on the schematic, and positive in all 30 samples of
-   ``int1_offset`` at tt (0.051 to 0.19 %). Start-up over the 30 samples at
-   ss_cold took 27 to 28 clocks. The next note says why it is now 0.5 %.
-
-Stability margin of the first OTA under mismatch at ss_cold
-   With the boost at 0.7 %, ``int1_offset`` run on 30 samples at ss_cold
-   with int1 extracted (``signoff sim signoff/suisigma.toml int1_offset
-   --corner ss_cold``) gave stab_pct from -0.0071 % to +0.167 % (sigma
-   0.043 %): sample 27 was negative, so its cross-coupled pair latches
-   open-loop, and sample 26 read 0.0005 %. Start-up and overload recovery
-   still passed on every sample, but the margin's spread under mismatch
-   was about half its nominal value (0.092 %). The fix: a boost of 0.5 %
-   (INV3/6 nmos 20.08 against 19.98 um, pmos 42.57 against 42.36 um). On
-   the schematic 0.6 % gave 0.074 to 0.233 % over the same samples and
-   0.5 % gave 0.123 to 0.282 %; with int1 drawn again at 0.5 % and
-   extracted the samples read 0.117 to 0.263 %, and the nominal margin
-   0.188 % at ss_cold. It costs 2.0 dB of gain at ff_hot (36.31 dB in
-   ``ota_gain``, against 38.32), 0.44 dB of the model's worst SNDR
-   (77.08 dB at ff_hot, against 77.52 dB at ss_hot) and 1.2 dB of the
-   transistor tone run (82.26 dB at tt), and the model agreement reads
-   0.015 FS at ff_cold, on its limit, where it read 0.01 FS.
-
-Larger C1 with the landed OTA
-   C1 = 4.4 pF (w1 T = 0.05, Rd2 = 3.2 Mohm for the same c / w1 T) with
-   the landed OTA gave 71.0 dB in the tone run at tt, against 74.2 dB with
-   2.2 pF, and the start-up at ss_cold took 59 clocks, because the summing
-   nodes' common mode settles with (R1 || Rd1) C1 towards an output common
-   mode only 1.4 mV inside the 80 mV window. C1 stays 2.2 pF.
-
-Output common mode over temperature
-   The trip point of an lvt inverter rises by about 0.55 mV per degree at
-   every ratio and length tried: at 0.9 V on the gate the nmos current falls
-   8 to 16 % from 0 to 85 C while the pmos current rises 25 to 43 %. The
-   ss_cold (1.71 V, 0 C) and ff_hot (1.89 V, 85 C) corners therefore sit
-   more than 100 mV apart whatever the P/N ratio is, and the common-mode gain
-   multiplies the 45 mV by which VDD/2 leaves the summing nodes' fixed 0.9 V.
-   With L = 2 um everywhere and a common-mode gain of 0.2 the first OTA read
-   82.1 mV at ss_cold in the ``modulator`` bench, against 80 mV. The sizing
-   above centres the two corners near 77 mV.
-
-Offset from the load inverters
-   INV3..6 are several times stronger than INV1/2, so their mismatch refers
-   to the summing node at that weight. With L = 2 um everywhere
-   ``int1_offset`` gave 34 mV (3 sigma of vos_mv), and with the sizing above
-   45.5 mV, against 9 mV. The 1 um load nmos (4.9 um2) carries about two
-   thirds of the variance. Reaching 9 mV needs about 25 times the gate area
-   in the load devices, which would take the int1 loop far below 34 MHz or
-   break the CM rows with lvt nmos. The resized first OTA, with 4 um pmos
-   and 6 um nmos of nfet_01v8 (about 240 um2 in each load nmos), gave
-   6.50 mV with int1 extracted (``int1_offset``, 30 samples at tt) at a
-   boost of 0.7 %, and 6.23 mV at the landed 0.5 % (bounds -6.23 and
-   +5.71 mV).
-
-Offset by device
-   The offset at the modulator's input is the sum of one term for each
-   device, its threshold mismatch times its sensitivity. The sensitivity
-   is the change of vos_mv for 1 mV of one finger's delvto, altered alone
-   in a scratch copy of ``int1_offset`` at the nominal point, or for 1 %
-   of one resistor chain, from an ideal resistor put in series with it.
-   The kit's sigma is what the benches draw, from the combined library's
-   continuous/models_global.spice: 3.356 mV um for nfet_01v8 (times a
-   width and length factor of 0.97 to 0.99 in
-   continuous/models_fet.spice), 10.89 mV um for pfet_01v8_lvt and
-   2.06 % um for the res_high_po body, with 6.3 % um^0.5 for each head
-   and 0.47 % um for cap_mim_m3_1. These transistors draw no
-   current-factor term, because the deltox and mulu0 lines of
-   models_fet.spice are commented out. The 13.89 mV um and the toxe
-   slopes of the kit's pfet_01v8_lvt mismatch corner file (libs.ref) are
-   not read by the combined library. 400 instances of the 13.2/4 um pmos
-   finger drew a delvto sigma of 1.468 mV, against 1.499 mV from
-   10.89 mV um.
-
-   A 1 mV source in series with the gate gives the nmos sensitivities
-   within 4 %, but 1.40 times the pmos ones, since the pfet_01v8_lvt
-   current moves less for 1 mV of delvto than for 1 mV at its gate.
-   With gate sources the total reads 6.65 mV, against the 5.09 mV below.
-
-   The landed cell (R1 = Rd1 = 400 k, C1 = 2.2 pF), at tt on the
-   schematic, with the share of each row in the 3 sigma offset at the
-   modulator's input:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Devices
-        - Finger (um), count
-        - Kit sigma per finger
-        - Sensitivity per finger
-        - Share of 3 sigma
-      * - INV1/2 nmos
-        - 12/6, 4
-        - 0.391 mV
-        - 0.524 mV/mV
-        - 1.23 mV
-      * - INV1/2 pmos
-        - 13.2/4, 8
-        - 1.499 mV
-        - 0.167 mV/mV
-        - 2.12 mV
-      * - INV3/6 nmos
-        - 20.08/6, 4
-        - 0.299 mV
-        - 0.858 mV/mV
-        - 1.54 mV
-      * - INV3/6 pmos
-        - 42.57/4, 4
-        - 0.835 mV
-        - 0.551 mV/mV
-        - 2.76 mV
-      * - INV4/5 nmos
-        - 19.98/6, 4
-        - 0.300 mV
-        - 0.857 mV/mV
-        - 1.54 mV
-      * - INV4/5 pmos
-        - 42.36/4, 4
-        - 0.837 mV
-        - 0.547 mV/mV
-        - 2.75 mV
-      * - R1p, R1n, Rd1p, Rd1n
-        - 0.35/99.54, 4 each
-        - 0.177 % of the chain
-        - 0.028 mV/%
-        - 0.015 mV each
-      * - Rf (bench only)
-        - 0.35/99.54, 4 each
-        - 0.177 % of the chain
-        - 0.057 mV/%
-        - 0.030 mV each
-      * - C1
-        - 16.5/16.5, 4 each
-        - 0.028 % per unit
-        - none at DC
-        - 0
-
-   The terms add in power to 5.09 mV (sigma 1.70 mV). The 30 samples of
-   ``int1_offset`` at tt on the schematic give a sigma of 1.64 mV (bounds
-   -4.76 and +5.09 mV), and 300 samples (``--samples 300``) 1.74 mV. In 100
-   seeded runs of the scratch copy the terms, applied to each sample's own
-   delvto and resistor draws, reproduced its vos_mv to 6.5 uV rms, and no
-   term is missing. Every term falls with gate area. With every OTA1
-   device's W and L scaled by 1.414 in a scratch netlist, the 30 samples
-   gave a vsum_mv sigma of 0.585 mV against 0.82 mV, and the table 0.60 mV.
-
-   Resistor mismatch turns the summing nodes' common-mode error into a
-   differential current, but that error is small. In the bench Rf pulls
-   the summing nodes 4.4 mV below vcmi, towards the output common mode,
-   and in the running modulator C1 carries no DC current, so they sit at
-   vcmi. The resistor terms stay below 0.1 mV at every R1 tried, and R1
-   can be chosen for noise alone. The load pmos carry 58 % of the
-   variance, the load nmos 18 %, the INV1/2 pmos 17 % and the INV1/2
-   nmos 6 %. The pmos terms alone give 4.43 mV, and no nmos sizing
-   reaches 4.5 mV.
-
-   The final cell (R1 = Rd1 = 120 k, C1 = 7.33 pF), at tt on the
-   schematic, with Rf following R1:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Devices
-        - Finger (um), count
-        - Kit sigma per finger
-        - Sensitivity per finger
-        - Share of 3 sigma
-      * - INV1/2 nmos
-        - 14.43/7.4, 4
-        - 0.319 mV
-        - 0.520 mV/mV
-        - 0.99 mV
-      * - INV1/2 pmos
-        - 12.87/4, 8
-        - 1.518 mV
-        - 0.164 mV/mV
-        - 2.11 mV
-      * - INV3/6 nmos
-        - 15.5/9.5, 8
-        - 0.271 mV
-        - 0.427 mV/mV
-        - 0.98 mV
-      * - INV3/6 pmos
-        - 23.75/4.4, 8
-        - 1.065 mV
-        - 0.280 mV/mV
-        - 2.53 mV
-      * - INV4/5 nmos
-        - 15.42/9.5, 8
-        - 0.271 mV
-        - 0.426 mV/mV
-        - 0.98 mV
-      * - INV4/5 pmos
-        - 23.63/4.4, 8
-        - 1.068 mV
-        - 0.278 mV/mV
-        - 2.52 mV
-      * - R1p, R1n, Rd1p, Rd1n
-        - 0.35/29.86, 4 each
-        - 0.334 % of the chain
-        - 0.024 mV/%
-        - 0.025 mV each
-      * - Rf (bench only)
-        - 0.35/29.86, 4 each
-        - 0.334 % of the chain
-        - 0.051 mV/%
-        - 0.051 mV each
-      * - C1
-        - 21.3/21.3, 8 each
-        - 0.022 % per unit
-        - none at DC
-        - 0
-
-   The terms add in power to 4.49 mV (sigma 1.50 mV). The 30 samples of
-   ``int1_offset`` at tt on the schematic give a sigma of 1.47 mV and a
-   mean of +0.30 mV, and the row reads 4.71 mV (bounds -4.11 and
-   +4.71 mV, samples from -3.16 to +2.66 mV). The nominal point has no
-   offset, and 30 samples leave the mean a standard error of 0.27 mV. In
-   100 seeded runs of the scratch copy the sigma is 1.42 mV with a mean
-   of +0.20 mV, and the terms reproduce each sample's vos_mv to 4.7 uV
-   rms.
-
-   The load pmos now carry 63 % of the variance, the INV1/2 pmos 22 %,
-   the load nmos 10 % and the INV1/2 nmos 5 %. The pmos terms alone give
-   4.15 mV and the nmos terms 1.71 mV. The table meets the 4.5 mV budget
-   with 0.01 mV to spare, and the 30-sample row meets the 5 mV stretch
-   row but reads 0.21 mV over 4.5 mV, mostly through its mean. No nmos
-   sizing takes the total below 4.15 mV, so further margin lies in the
-   pmos terms, the load pmos first, because INV1/2's gate area loads the
-   summing nodes.
-
-   A trial at R1 = Rd1 = 200 k and C1 = 4.4 pF, with the load nmos at
-   twice the gate area, gave 4.83 mV in the table and bounds of -4.56
-   and +4.94 mV in 30 samples at tt on the schematic.
-
 Noise at 200 k
    The first step, R1 = Rd1 = 200 k and C1 = 4.4 pF with the landed
    OTA, read 33.8 uV at ss_hot in ``int1_noise`` on the schematic, and
