@@ -16,10 +16,13 @@ The first integrator, the comparator and the DAC are drawn
 (layout/int1.tcl, layout/comparator.tcl, layout/dac.tcl), and every bench
 that holds one of them simulates its extracted netlist (capacitance only).
 The second integrator is a schematic with junction areas and estimated
-wire loads. Each figure below names its bench and view. The
-figures come from ``signoff sim`` runs of each bench at each corner, which
-``signoff run signoff/suisigma.toml`` repeats in CI. Where a corner is not
-named, the figure is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+wire loads. Each figure below names its bench and view. Unless another
+run is named, the figures come from the spec check (``signoff run
+signoff/suisigma.toml --only spec``) at commit 8f74e62, in which all 31
+items passed, and CI repeats that run. Where a corner is not named, the
+figure is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. With each
+corner's block parameters and the first integrator's noise estimate, the
+model gives 80.68 to 82.26 dB SNDR at -6 dBFS.
 
 Loop
 ----
@@ -40,21 +43,29 @@ units of the 0.9 V differential full scale, the loop is
      - Value
      - Set by
    * - w1 T
-     - 0.10 (0.095 from the model bench at tt)
-     - R1 = Rd1 = 400 kohm, C1 = 2.2 pF
+     - 0.10 (0.094 from the model bench at tt, extracted)
+     - R1 = Rd1 = 120 kohm, C1 = 7.33 pF
    * - c
-     - 0.25
-     - R2 = 400 kohm, Rd2 = 1.6 Mohm
+     - 0.28 (0.282 from the model bench at tt)
+     - R2 = 400 kohm, Rd2 = 1.43 Mohm
    * - w2 T
-     - 0.37
+     - 0.37 (0.368 from the model bench at tt)
      - C2 = 0.6 pF
    * - DAC
      - NRZ, switched half a clock after the decision
      - retiming latch on the falling edge
 
-Because the DAC is delayed by half a clock, c = 2.5 w1 T does not give the
-noise transfer function (1 - z^-1)^2. Its zeros stay at DC, so the in-band
-shaping is of second order. The README gives the NTF that is realised.
+Because the DAC is delayed by half a clock, no value of c gives the noise
+transfer function (1 - z^-1)^2. Its zeros stay at DC, so the in-band
+shaping is of second order, and the ratio c / (w1 T) places its poles.
+
+The DAC weight c is a ratio of resistors and holds over the corners, but
+w1 T follows the product R1 C1 and reads 0.074 (ss_hot) to 0.121
+(ff_cold) in the model bench, so the NTF moves with the corner. The model was run with each
+corner's parameters at c = 0.25, 0.28, 0.30 and 0.32. With the noise
+estimate, 0.28 gave the best worst corner. Noiseless, 0.28 to 0.32 lay
+within the scatter between runs, and 0.25 was clearly worse at the fast
+corners. Rd2 is therefore 1.43 Mohm, where c = 0.25 had 1.6 Mohm.
 
 Integrators
 -----------
@@ -71,22 +82,22 @@ the first OTA is split into fingers of equal width, as drawn.
      - First OTA
      - Second OTA
    * - INV1/2 nmos
-     - nfet_01v8, 2 x 12/6
+     - nfet_01v8, 2 x 14.43/7.4
      - nfet_01v8_lvt, 1.3/1
    * - INV1/2 pmos
-     - pfet_01v8_lvt, 4 x 13.2/4
+     - pfet_01v8_lvt, 4 x 12.87/4
      - pfet_01v8_lvt, 13.13/2.5
    * - INV4/5 nmos
-     - nfet_01v8, 2 x 19.98/6
+     - nfet_01v8, 4 x 15.42/9.5
      - nfet_01v8_lvt, 2.444/1
    * - INV4/5 pmos
-     - pfet_01v8_lvt, 2 x 42.36/4
+     - pfet_01v8_lvt, 4 x 27.72/5.1
      - pfet_01v8_lvt, 22.485/2.25
    * - INV3/6 nmos
-     - nfet_01v8, 2 x 20.08/6
+     - nfet_01v8, 4 x 15.5/9.5
      - nfet_01v8_lvt, 2.496/1
    * - INV3/6 pmos
-     - pfet_01v8_lvt, 2 x 42.57/4
+     - pfet_01v8_lvt, 4 x 27.86/5.1
      - pfet_01v8_lvt, 22.963/2.25
    * - Common-mode gain r = gm1 / (gm3 + gm4)
      - 0.30
@@ -95,8 +106,9 @@ the first OTA is split into fingers of equal width, as drawn.
      - 0.5 %
      - 2.1 %
    * - R, C
-     - 400 kohm (R1, Rd1), 2.2 pF
-     - 400 kohm (R2), 1.6 Mohm (Rd2), 0.6 pF
+     - 120 kohm (R1, Rd1) in four res_high_po of 0.35 x 29.86 each,
+       7.33 pF in eight cap_mim_m3_1 of 21.3 x 21.3
+     - 400 kohm (R2), 1.43 Mohm (Rd2), 0.6 pF
 
 The specification names lvt devices for the OTAs. The second OTA has
 them, but the first OTA's nmos are nfet_01v8. In this loop the output
@@ -114,10 +126,7 @@ must stay positive at ss_cold. The trip point of a self-biased inverter
 moves by +-62 to 67 mV between ss_cold and ff_hot with lvt nmos 3 to 8 um
 long and lvt pmos 1 to 3 um long, and by +-42 to 48 mV with nfet_01v8 nmos
 at the same lengths (doc/trip_drift.csv, operating points at the five
-corners, made by ``make drift``). The load nmos carry about three
-quarters of the OTA's flicker noise, and the noise row (40 uV) was met
-once each had 240 um2 of gate (6 um long). At 5.5 um it read 41.5 uV at
-tt on the schematic.
+corners, made by ``make drift``).
 
 Two lvt sizings of the first OTA with 6 um nmos were run on the schematic
 at the five corners (``ota_gain``, ``modulator``, ``int1_noise``). With
@@ -133,8 +142,90 @@ The lengths are set by the noise and the offset. The kit's vth0 mismatch
 slopes, read from continuous/models_global.spice of the combined library
 that the benches use, are 5.46 mV um for nfet_01v8_lvt, 3.36 for
 nfet_01v8 and 10.89 for pfet_01v8_lvt, so the lvt pmos carry much of the
-offset unless they are long. The first OTA's nmos
-are 6 um long and its pmos 4 um.
+offset unless they are long. In the first OTA the INV1/2 nmos are 7.4 um
+long and the load nmos 9.5 um, the INV1/2 pmos 4 um and the load pmos
+5.1 um.
+
+At -6 dBFS the signal is 318 mV rms, so 80 dB of SNDR allows 31.8 uV of
+noise in the band, and the int1_noise_in_band row gives the first
+integrator 26 uV of it. With R1 = Rd1 = 400 kohm and C1 = 2.2 pF the
+first integrator gave 34 to 39 uV over the corners, which held the model
+to 77.7 dB (model bench at commit dc73dc1, drawn blocks extracted). The
+resistance came down first. The resistors' noise at the input goes as
+sqrt(R), while the OTA's stays, because its noise gain 1 + R1/Rd1 is
+still 2, and C1 grew to keep w1 T at 0.1. The gate area then went where
+the flicker noise is: the load nmos have 2.5 times and the INV1/2 nmos
+1.5 times the area of the earlier sizing.
+
+In-band noise at the input of the first integrator (``int1_noise``,
+20 Hz to 22 kHz, extracted), in uV rms, with the share of each part:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Total
+     - Resistors
+     - OTA
+     - INV1/2 nmos
+     - INV1/2 pmos
+     - Load nmos
+     - Load pmos
+   * - tt
+     - 23.43
+     - 13.372
+     - 18.905
+     - 10.341
+     - 2.861
+     - 14.935
+     - 4.385
+   * - ss_cold
+     - 22.45
+     - 13.303
+     - 17.675
+     - 9.588
+     - 2.757
+     - 13.951
+     - 4.272
+   * - ss_hot
+     - 25.24
+     - 15.578
+     - 19.472
+     - 10.461
+     - 3.252
+     - 15.289
+     - 5.040
+   * - ff_cold
+     - 22.43
+     - 11.907
+     - 18.755
+     - 10.356
+     - 2.631
+     - 14.884
+     - 4.006
+   * - ff_hot
+     - 24.56
+     - 13.944
+     - 20.111
+     - 10.942
+     - 3.119
+     - 15.882
+     - 4.769
+
+The parts add in power. Their sum comes within 1.5 % of the total, which
+ngspice integrates over a sweep of its own. The OTA gives 61 to 71 % of
+the noise power, and within the OTA the load nmos give about 62 % and the
+INV1/2 nmos about 30 %.
+
+The int1_offset row reads 4.20 mV (3 sigma of 30 samples at tt,
+extracted). The table by device in the design notes ("Offset by device")
+gives 4.12 mV at tt on the schematic, with 56 % of the variance in the
+load pmos and 27 % in the INV1/2 pmos. In the first cut of this sizing
+the load pmos were 4.4 um long and carried 63 % of it, so they were
+lengthened to 5.1 um at the same W/L, which gives them 1.34 times the
+gate area. Their widths centre the output common mode between ss_cold and
+ff_hot (72.49 and 72.54 mV from VDD/2 in the ``modulator`` bench, drawn
+extracted).
 
 Ports
 -----
@@ -222,7 +313,7 @@ Operating conditions
 Performance
 -----------
 
-Every row of the specification, as ``signoff run`` judges it. "drawn
+Every row of the specification, as the spec check judges it. "drawn
 extracted" means that the first integrator, the comparator and the DAC
 are their extracted layouts and the second integrator is a schematic.
 
@@ -237,61 +328,61 @@ are their extracted layouts and the second integrator is a schematic.
      - Bench
    * - sndr (-6 dBFS, 22 kHz)
      - at least 72 dB
-     - 77.71 dB, 5.71 dB margin; 78.16 dB at tt
+     - 80.68 dB, 8.68 dB margin; 81.89 dB at tt
      - ff_hot
      - model, drawn extracted
      - model
    * - sndr_stretch
      - at least 80 dB
-     - 77.71 dB, missed by 2.29 dB (stretch)
+     - 80.68 dB, 0.68 dB margin (stretch)
      - ff_hot
      - model, drawn extracted
      - model
    * - model_mean_agreement
      - at most 0.015 FS
      - 0.01 FS, 0.005 FS margin
-     - ss_hot, ff_cold
+     - ss_cold
      - model and drawn extracted
      - model
    * - tone_sndr (-6 dBFS near 4 kHz)
      - at least 72 dB
-     - 82.28 dB, 10.28 dB margin
+     - 83.45 dB, 11.45 dB margin
      - tt only
      - drawn extracted
      - modulator_tone
    * - dc_mean_pos, dc_mean_neg
      - at most 0.02 FS
-     - 0.01 FS (dc_mean_pos), 0.01 FS margin
-     - ss_hot, ff_cold
+     - 0.005 FS in both rows, 0.015 FS margin
+     - ss_cold (ss_hot too for dc_mean_neg)
      - drawn extracted
      - modulator
    * - int1_ota_cm
      - at most 80 mV from VDD/2
-     - 72.55 mV, 7.45 mV margin
-     - ss_cold
+     - 72.54 mV, 7.46 mV margin; 72.49 mV at ss_cold
+     - ff_hot
      - drawn extracted
      - modulator
    * - int2_ota_cm
      - at most 80 mV from VDD/2
-     - 58.38 mV, 21.62 mV margin
+     - 58.40 mV, 21.60 mV margin
      - ff_hot
      - drawn extracted
      - modulator
    * - idd
      - at most 1.4 mA
-     - 0.809 mA, 0.591 mA margin
+     - 0.803 mA, 0.597 mA margin
      - tt only
      - drawn extracted
      - modulator
    * - startup
      - at most 50 clocks
-     - 26 clocks, 24 clocks margin
+     - 19 clocks, 31 clocks margin
      - ss_cold
      - drawn extracted
      - startup
    * - int1_ota_gain
      - at least 30 dB
-     - 36.31 dB, 6.31 dB margin
+     - 39.16 dB, 9.16 dB margin
      - ff_hot
      - int1 and comparator extracted, int1 loaded by the int2 schematic
      - ota_gain
@@ -303,31 +394,31 @@ are their extracted layouts and the second integrator is a schematic.
      - ota_gain
    * - int1_phase_margin
      - at least 60 deg
-     - 90.87 deg, 30.87 deg margin
-     - ss_cold
+     - 92.77 deg, 32.77 deg margin
+     - ff_cold
      - int1 and comparator extracted
      - int1_loop
    * - int2_phase_margin
      - at least 60 deg
-     - 89.56 deg, 29.56 deg margin
+     - 89.58 deg, 29.58 deg margin
      - tt
      - int2 schematic, comparator extracted
      - int2_loop
    * - ota_stability
      - above 0 %
-     - 0.108 % (OTA2); OTA1 0.188 %
+     - 0.108 % (OTA2); OTA1 0.119 %
      - ss_cold
      - int1 and comparator extracted
      - ota_gain
    * - int1_offset (3 sigma, 30 samples)
      - at most 9 mV
-     - 6.23 mV, 2.77 mV margin (bounds -6.23 and +5.71 mV)
+     - 4.20 mV, 4.80 mV margin (bounds -3.88 and +4.20 mV)
      - tt
      - extracted
      - int1_offset
    * - int1_offset_stretch
      - at most 5 mV
-     - 6.23 mV, missed by 1.23 mV (stretch)
+     - 4.20 mV, 0.80 mV margin (stretch)
      - tt
      - extracted
      - int1_offset
@@ -362,7 +453,9 @@ are their extracted layouts and the second integrator is a schematic.
      - routed GDS, KLayout
      - decim_flow
 
-The project's own rows:
+The project's own rows come from the same run, except the area rows and
+int1_supply, which come from each block's own configuration
+(signoff/comparator.toml, signoff/dac.toml and signoff/int1.toml):
 
 .. list-table::
    :header-rows: 1
@@ -374,14 +467,14 @@ The project's own rows:
      - View
      - Bench
    * - int1_noise_in_band (.noise, 20 Hz to 22 kHz)
-     - at most 40 uV
-     - 39.22 uV, 0.78 uV margin; 36.14 uV at tt
+     - at most 26 uV
+     - 25.24 uV, 0.76 uV margin; 23.43 uV at tt
      - ss_hot
      - extracted
      - int1_noise
    * - overload_recovery
      - at most 100 clocks
-     - 5 clocks (0 to 5)
+     - 2 clocks (0 to 2)
      - ss_cold
      - drawn extracted
      - overload
@@ -393,19 +486,25 @@ The project's own rows:
      - overload
    * - startup_mismatch
      - at most 50 clocks, every sample
-     - 27 clocks (26 to 27)
+     - 20 clocks (19 to 20)
      - ss_cold, 30 samples
      - drawn extracted
      - startup
-   * - comparator and DAC rows
-     - see signoff/suisigma.toml
-     - every one met
+   * - comparator_errors, comparator_measures
+     - none
+     - no wrong decision and no missed measure
      - every corner
      - extracted
-     - comparator, dac
-   * - comparator_delay_1mv, comparator_errors (signoff/comparator.toml)
-     - at most 9 ns, no error
-     - 2.23 ns, 6.77 ns margin; no error
+     - comparator
+   * - comparator_delay_1mv
+     - at most 9 ns
+     - 2.23 ns, 6.77 ns margin
+     - ss_cold
+     - extracted
+     - comparator
+   * - comparator_retime_spread
+     - at most 0.05 ns
+     - 0.012 ns, 0.038 ns margin
      - ss_cold
      - extracted
      - comparator
@@ -415,9 +514,21 @@ The project's own rows:
      -
      - layout
      -
-   * - dac_levels (signoff/dac.toml)
+   * - dac_ron (share of the resistor a leg drives)
+     - at most 0.5 %
+     - 0.390 %, 0.110 % margin
+     - ss_cold
+     - extracted
+     - dac
+   * - dac_skew
+     - at most 0.3 ns
+     - 0.053 ns, 0.247 ns margin
+     - ss_hot
+     - extracted
+     - dac
+   * - dac_levels
      - at most 5 mV
-     - 0.54 mV, 4.46 mV margin
+     - 1.785 mV, 3.215 mV margin
      - ss_cold
      - extracted
      - dac
@@ -429,22 +540,22 @@ The project's own rows:
      -
    * - int1_supply (signoff/int1.toml)
      - at most 550 uA
-     - 535.4 uA, 14.6 uA margin
+     - 534.8 uA, 15.2 uA margin
      - tt only
      - extracted
      - int1_offset
    * - int1_area (signoff/int1.toml)
      - at most 11000 um2
-     - 9821 um2, 1179 um2 margin
+     - 10643.9 um2, 356.1 um2 margin
      -
      - layout
      -
 
-The SNDR is set mostly by the first integrator's input-referred noise. At
--6 dBFS the signal is 318 mV rms, so 39.22 uV of in-band noise (ss_hot)
-alone would set 78.2 dB. The model without its noise gives 85.1 to
-91.5 dB over the corners, which is the loop's own quantisation noise with
-each corner's gains, poles and coefficients.
+The SNDR is set mostly by the first integrator's noise. Its 25.24 uV at
+ss_hot alone would set 82.0 dB at -6 dBFS. Without its noise the model
+gives 85.64 to 92.93 dB over the corners, which is the loop's own
+quantisation noise with each corner's gains, poles, zeros and
+coefficients.
 
 Model
 -----
@@ -470,7 +581,7 @@ summing node's swing onto the output. The OTA's gain is then
 with the zero wz = gm/C in the right half-plane.
 
 The comparator decides on the sign of x2 at each rising edge, with a
-decision time td = TD0 + TAU ln(1 V / |x2|). A decision not reached within
+decision time ``td = TD0 + TAU ln(1 V / |x2|)``. A decision not reached within
 half a clock is lost, and the latch holds. The DAC takes the decision
 T_RETIME after the falling edge, at the levels VD1_HIGH/LOW and
 VD2_HIGH/LOW. The input-referred noise of the first integrator is added at
@@ -513,18 +624,20 @@ In the integrator runs, 400 kohm from each int2 output back to its summing
 node holds that node at a virtual ground, as the running loop does in the
 band. R2 then loads OTA1 as in the modulator, and OTA1's gain is flat to
 past the band. The ``ota_gain`` bench closes int2 at DC with an inductor
-instead, so R2 is partly bootstrapped there and OTA1 reads 1.5 to 3.7 dB
-higher (41.2 dB against 38.6 dB at tt, 36.3 dB against 34.8 dB at ff_hot).
+instead, so R2 is partly bootstrapped there and OTA1 reads 2.0 to 4.8 dB
+higher (44.23 dB against 40.74 dB at tt, 39.16 dB against 37.11 dB at
+ff_hot).
 
-Block parameters from the model bench, rerun by ``signoff sim`` at commit
-dc73dc1 (drawn blocks extracted):
+Block parameters from the model bench in the same spec check (int1, the
+comparator and the DAC extracted, int2 a schematic). Each OTA is given by
+its gain a0, its gain-bandwidth a0 wp and its zero wz.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - OTA1 gain
-     - OTA2 gain
+     - OTA1 gain, GBW, zero
+     - OTA2 gain, GBW, zero
      - w1 T
      - w2 T
      - c
@@ -534,85 +647,87 @@ dc73dc1 (drawn blocks extracted):
      - sndr
      - noiseless
    * - tt
-     - 38.58 dB
-     - 40.38 dB
-     - 0.0950
+     - 40.74 dB, 4.58 MHz, 11.69 MHz
+     - 40.38 dB, 30.82 MHz, 58.00 MHz
+     - 0.09365
      - 0.368
-     - 0.252
-     - 36.14 uV
+     - 0.2816
+     - 23.43 uV
      - 1.05, 0.064 ns
      - 0.82 ns
-     - 78.16 dB
-     - 91.50 dB
+     - 81.89 dB
+     - 91.58 dB
    * - ss_cold
-     - 39.56 dB
-     - 48.70 dB
-     - 0.0779
+     - 41.34 dB, 3.49 MHz, 8.21 MHz
+     - 48.70 dB, 22.94 MHz, 39.99 MHz
+     - 0.07696
      - 0.300
-     - 0.252
-     - 34.79 uV
+     - 0.2816
+     - 22.45 uV
      - 1.41, 0.116 ns
      - 1.09 ns
-     - 78.50 dB
-     - 91.51 dB
+     - 82.26 dB
+     - 92.93 dB
    * - ss_hot
-     - 37.88 dB
-     - 40.38 dB
-     - 0.0744
+     - 40.00 dB, 3.41 MHz, 8.09 MHz
+     - 40.38 dB, 21.94 MHz, 38.76 MHz
+     - 0.07358
      - 0.287
-     - 0.252
-     - 39.22 uV
+     - 0.2815
+     - 25.24 uV
      - 1.46, 0.095 ns
      - 1.03 ns
-     - 77.84 dB
-     - 90.99 dB
+     - 81.02 dB
+     - 91.85 dB
    * - ff_cold
-     - 38.46 dB
-     - 38.55 dB
-     - 0.1230
+     - 40.75 dB, 6.09 MHz, 16.81 MHz
+     - 38.55 dB, 42.38 MHz, 85.12 MHz
+     - 0.12106
      - 0.480
-     - 0.252
-     - 34.28 uV
+     - 0.2817
+     - 22.43 uV
      - 0.79, 0.046 ns
      - 0.68 ns
-     - 78.32 dB
-     - 85.13 dB
+     - 81.94 dB
+     - 90.46 dB
    * - ff_hot
-     - 34.79 dB
-     - 32.45 dB
-     - 0.1176
+     - 37.11 dB, 5.25 MHz, 14.46 MHz
+     - 32.45 dB, 36.37 MHz, 73.02 MHz
+     - 0.11575
      - 0.460
-     - 0.252
-     - 37.56 uV
+     - 0.2816
+     - 24.56 uV
      - 0.82, 0.049 ns
      - 0.66 ns
-     - 77.71 dB
-     - 85.23 dB
+     - 80.68 dB
+     - 85.64 dB
+
+Noiseless, the model reads 85.64 dB at ff_hot, short of the 88.5 dB
+aimed for there. The second OTA's gain is lowest at that corner
+(32.45 dB), and it limits the loop: a model run outside CI with the
+ff_hot parameters of the schematic and that OTA ideal gave 89.6 dB.
 
 The plots below come from the model at tt. The spectrum is the tone run
 of ``make model`` (doc/model_spectrum_tt.png, made by ``make plots`` with
 suisigma/plot.py), and the SNDR against input level is ``make sweep``
 (doc/sndr_vs_level.png, made by suisigma/sweep.py from the parameters
-that ``make model`` leaves).
+that ``make model`` leaves). The sweep runs the model from -100 to
+-1 dBFS with and without the noise estimate, and its points are in
+doc/sndr_vs_level.csv.
 
 .. image:: model_spectrum_tt.png
-
-With the noise estimate, the SNDR crosses 0 dB near -84 dBFS, so the
-dynamic range at tt is about 84 dB, and it peaks at 81.4 dB at -3 dBFS.
-Noiseless, it reads 91.6 dB at -6 dBFS and 91.4 dB at -3 dBFS, and falls to
-76.1 dB at -1 dBFS, where the loop begins to overload. The points are in doc/sndr_vs_level.csv.
 
 .. image:: sndr_vs_level.png
 
 The model does not hold the OTAs' nonlinearity, their output swing, the
 comparator's offset or the distributed capacitance of the poly resistors.
-It takes one DAC edge time for both legs and both directions, so unequal
-edges are not in it. In a trial outside CI with one leg driver's nmos at
-L = 20 um, the DAC edges came up to 9.3 ns after the falling clock and the
-transistors' means moved 0.01 FS further than the model's.
 That capacitance shows at fs in the DAC path into int2, where the fitted
-integrator misses the measured response. The 400-clock means still agree
-within 0.01 FS at every corner, two counts in 400.
+integrator misses the measured response. The model takes one DAC edge
+time for both legs and both directions, so unequal edges are not in it.
+In a trial outside CI with one leg driver's nmos at L = 20 um, the DAC
+edges came up to 9.3 ns after the falling clock and the transistors'
+means moved 0.01 FS further than the model's. The 400-clock means still
+agree within 0.01 FS at every corner, two counts in 400.
 
 Decimator
 ---------
@@ -689,16 +804,16 @@ with layout/plot.py from build/layout/int1.gds.
 
 The loop gain and phase of the first integrator at tt, extracted, broken
 at otap/otan (``int1_loop`` bench, plotted by ``make plots`` with
-suisigma/loop_gain.py), cross unity at 6.48 MHz with 91.00 degrees of
-margin. The common-mode loop peaks at -16.1 dB and has no crossing.
+suisigma/loop_gain.py), cross unity at 4.71 MHz with 92.86 degrees of
+margin in the spec check.
 
 .. image:: int1_loop_gain.png
 
 The offsets of the 30 mismatch samples at tt (``int1_offset`` bench,
-extracted, plotted by suisigma/offset_histogram.py) have a mean of
--0.26 mV and a sigma of 1.99 mV, so 3 sigma about the mean reaches
--6.23 and +5.71 mV. signoff judges the row on the upper bound, 5.71 mV;
-the lower one is the larger in size.
+extracted, ``signoff sim`` at commit 7f75132, plotted by
+suisigma/offset_histogram.py) have a mean of +0.16 mV and a sigma of
+1.35 mV, so 3 sigma about the mean reaches -3.88 and +4.20 mV. The row
+reads the upper bound, 4.20 mV, against 4.26 mV on the schematic.
 
 .. image:: int1_offset_histogram.png
 
@@ -785,9 +900,11 @@ in their own n-well on vrefp, and the buffers' pmos in an n-well on vdd.
      - buffers' supply and substrate
 
 The extracted legs carry no nrd and nrs, so their on-resistance reads
-about 8 % lower than on the schematic (430 against 469 ohm at tt). The
-worst leg skew is 0.053 ns at ss_hot and the worst level error 0.54 mV at
-ss_cold.
+about 8 % lower than on the schematic (430 against 469 ohm at tt). In the
+``dac`` bench the legs drive 120 kohm and 1.43 Mohm, as in the
+integrators. The worst leg skew is 0.053 ns at ss_hot, and the worst
+level error is 1.785 mV at ss_cold, where the on-resistance is 0.390 % of
+the resistor a leg drives.
 
 Changes from the first-order design
 -----------------------------------
@@ -810,15 +927,18 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
        was measured; 72 dB needs a second-order loop
    * - Process
      - 0.18 um CMOS
-     - SKY130. First OTA: nfet_01v8 nmos 6 um long, pfet_01v8_lvt pmos
-       4 um long. Second OTA: lvt devices, nmos 1 um, pmos 2.25 to 2.5 um
+     - SKY130. First OTA: nfet_01v8 nmos 7.4 um (INV1/2) and 9.5 um
+       (loads) long, pfet_01v8_lvt pmos 4 um (INV1/2) and 5.1 um (loads)
+       long. Second OTA: lvt devices, nmos 1 um, pmos 2.25 to 2.5 um
      - gain and matching at 1.71 V and 0 C; the first OTA's noise,
        offset and common-mode drift (see Integrators)
    * - Integrator R and C
      - 100 kohm, 8 pF
-     - int1: 400 kohm, 2.2 pF; int2: 400 kohm and 1.6 Mohm, 0.6 pF
+     - int1: 120 kohm, 7.33 pF; int2: 400 kohm and 1.43 Mohm, 0.6 pF
      - w1 T = 0.1 keeps the first integrator's swing, and the Nauta OTA's
-       nonlinearity over it, small; c = 0.25 = 2.5 w1 T
+       nonlinearity over it, small. The resistors' noise goes as sqrt(R),
+       so R1 is low and C1 large. c = 0.28 is best over the corners
+       (see Loop)
    * - Input range
      - 0.6 to 1.2 V
      - 0.9 V +- 0.45 V on each input (0.9 V peak differential)
@@ -837,9 +957,10 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - unchanged
    * - SNR
      - 69 dB ideal, 60.5 dB measured
-     - 82.3 dB SNDR on transistors at tt (noiseless), 78.2 dB from the
-       model with the .noise estimate at tt
-     - the first OTA's flicker noise sets most of the model's figure
+     - 83.45 dB SNDR on transistors at tt (noiseless), 80.68 to
+       82.26 dB from the model with the .noise estimate
+     - the first integrator's noise, about two thirds of it from its OTA,
+       sets most of the model's figure
    * - Quantiser
      - comparator driving the DAC
      - StrongARM, SR latch and retiming latch
@@ -858,6 +979,11 @@ SNDR at 70.2 dB at best (doc/design_notes.rst).
 Open items
 ----------
 
-Every row of the specification is met. The two stretch rows are missed:
-the model's SNDR is 77.71 dB at ff_hot against 80 dB, and the offset is
-6.23 mV (its lower 3 sigma bound) against 5 mV.
+Every row of the specification is met, the two stretch rows included.
+The second integrator is a schematic with junction areas and estimated
+wire loads, and the modulator's top level is not drawn.
+
+The plots int1_loop_gain.png, int1_offset_histogram.png, spectrum_tt.png,
+model_spectrum_tt.png and sndr_vs_level.png (with sndr_vs_level.csv) were
+made with the first integrator at 400 kohm and 2.2 pF and c = 0.25. They
+must be made again with ``make plots`` and ``make sweep``.
