@@ -713,7 +713,9 @@ suisigma/plot.py), and the SNDR against input level is ``make sweep``
 (doc/sndr_vs_level.png, made by suisigma/sweep.py from the parameters
 that ``make model`` leaves). The sweep runs the model from -100 to
 -1 dBFS with and without the noise estimate, and its points are in
-doc/sndr_vs_level.csv.
+doc/sndr_vs_level.csv. With the tt parameters of ``make model`` (drawn
+blocks extracted) and the noise, the SNDR crosses 0 dB near -88 dBFS and
+peaks at 84.1 dB at -3 dBFS, and at -1 dBFS it falls to 76.4 dB.
 
 .. image:: model_spectrum_tt.png
 
@@ -982,8 +984,3 @@ Open items
 Every row of the specification is met, the two stretch rows included.
 The second integrator is a schematic with junction areas and estimated
 wire loads, and the modulator's top level is not drawn.
-
-The plots int1_loop_gain.png, int1_offset_histogram.png, spectrum_tt.png,
-model_spectrum_tt.png and sndr_vs_level.png (with sndr_vs_level.csv) were
-made with the first integrator at 400 kohm and 2.2 pF and c = 0.25. They
-must be made again with ``make plots`` and ``make sweep``.

@@ -285,10 +285,11 @@ and reads 44.2 dB and 39.2 dB for the same OTA.
 `make sweep` runs the model with the tt parameters that `make model`
 leaves at 13 input levels, with and without the noise, and writes
 doc/sndr_vs_level.csv and doc/sndr_vs_level.png (suisigma/sweep.py).
-With the tt parameters of the model bench at commit dc73dc1 (drawn blocks
-extracted) and the noise, the SNDR
-crosses 0 dB near -84 dBFS and peaks at 81.4 dB at -3 dBFS. Noiseless, it
-reads 91.6 dB at -6 dBFS and 91.4 dB at -3 dBFS.
+With the tt parameters of `make model` at commit d8841b7 (drawn blocks
+extracted, the same as the spec check's) and the noise, the SNDR crosses
+0 dB near -88 dBFS, reads 26.9 dB at -60 dBFS and peaks at 84.1 dB at
+-3 dBFS. At -1 dBFS it falls to 76.4 dB. Noiseless, it reads 92.1 dB at
+-6 dBFS and 89.2 dB at -3 dBFS.
 
 ## Decimator
 
