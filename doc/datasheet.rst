@@ -934,6 +934,14 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
        long. Second OTA: lvt devices, nmos 1 um, pmos 2.25 to 2.5 um
      - gain and matching at 1.71 V and 0 C; the first OTA's noise,
        offset and common-mode drift (see Integrators)
+   * - First OTA sizes (finger W/L in um)
+     - not given in table 5.1
+     - INV1/2 nmos 2 x 14.43/7.4 and pmos 4 x 12.87/4; INV3/6 nmos
+       4 x 15.5/9.5 and pmos 4 x 27.86/5.1; INV4/5 nmos 4 x 15.42/9.5 and
+       pmos 4 x 27.72/5.1
+     - gate area where the flicker noise is (load and INV1/2 nmos) and
+       where the offset is (load pmos): 22.4 to 25.2 uV in band and
+       4.20 mV offset (3 sigma), extracted
    * - Integrator R and C
      - 100 kohm, 8 pF
      - int1: 120 kohm, 7.33 pF; int2: 400 kohm and 1.43 Mohm, 0.6 pF
