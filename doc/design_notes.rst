@@ -682,8 +682,12 @@ Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of
 the specification's ranges with ``make crossings`` (benches/crossings.toml,
-schematic, nominal samples). No block stopped working and no row was
-missed, so no crossing became a row of its own. Worst figures:
+schematic, nominal samples), with the first integrator at 120 kohm and
+7.33 pF and c = 0.28. The first pass found the DAC's legs at 0.560 % of
+Rd1 with ss transistors and low resistors, against the 0.5 % of the dac_ron
+row, and the legs were widened (see "DAC on-resistance at the crossing").
+After that no block stopped working and no row was missed, so no crossing
+became a row of its own. Worst figures:
 
 .. list-table::
    :header-rows: 1
@@ -694,30 +698,30 @@ missed, so no crossing became a row of its own. Worst figures:
      - ss, 1.71 V, 0 C, passives low
      - ff, 1.89 V, 85 C, passives high
    * - ``ota_gain``: int1 and int2 gain, stability margin
-     - met
-     - met
-     - met, margin 0.108 %
-     - met, int1 31.1 dB, int2 32.4 dB
+     - 45.7 dB, 45.0 dB, 0.130 %
+     - 39.4 dB, 33.1 dB, 0.288 %
+     - 45.5 dB, 48.7 dB, 0.108 %
+     - 39.3 dB, 32.4 dB, 0.380 %
    * - ``int1_loop``, ``int2_loop``: phase margin
-     - 87.8 deg, 88.9 deg
-     - met
-     - met
-     - met
+     - 91.7 deg, 88.9 deg
+     - 94.6 deg, 91.0 deg
+     - 95.9 deg, 91.0 deg
+     - 91.7 deg, 90.0 deg
    * - ``comparator``, ``dac``
      - met
      - met
-     - met, 1.36 ns at 1 mV, ron 0.169 %
+     - met, 1.03 ns at 1 mV, ron 0.420 %
      - met
    * - ``startup``
      - 10 clocks
-     - 2 clocks
-     - 21 clocks
+     - 4 clocks
+     - 15 clocks
      - 4 clocks
    * - ``modulator``: worst mean error, int1 and int2 CM
-     - 0, 54.3 mV, 43.6 mV
-     - 0.01 FS, 44.9 mV, 52.3 mV
-     - 0.01 FS, 77.4 mV, 44.5 mV
-     - 0.005 FS, 74.0 mV, 56.5 mV
+     - 0, 50.8 mV, 44.4 mV
+     - 0.005 FS, 44.9 mV, 51.9 mV
+     - 0, 72.6 mV, 47.5 mV
+     - 0.01 FS, 72.0 mV, 57.4 mV
 
 Layout
 ------
@@ -825,6 +829,16 @@ DAC layout
 
 Comparator and DAC
 ------------------
+
+DAC on-resistance at the crossing
+   With Rd1 at 120 kohm the d1 legs' on-resistance is a larger share of
+   their resistor than at 400 kohm. The 12/4 um legs read 0.390 % at
+   ss_cold, extracted, but 0.560 % on the schematic at the crossing of ss
+   transistors, 1.71 V and 0 C with low resistors, against the dac_ron
+   row's 0.5 %. All four legs were widened alike to 16/5.4 um, so their
+   edges stay equal, and the gate buffers that drive gp and gn to
+   6.7/2.7 um for the larger load. The crossing then read 0.420 % and
+   ss_cold 0.314 % (schematic).
 
 SR latch hysteresis
    With NAND gates fed straight from the StrongARM outputs, the latch's
