@@ -61,20 +61,22 @@ proc tree {sources tip split join root} {
 # floorplan: buffers on the left, the legs in one row to their right. Gate joins,
 # drain wires and the gp and gn buses run in the channel between nmos and pmos.
 set l 0.15
-set n_top 8.0
-set p_bot 11.0
-set out_level 8.9
-set bus_level(gn) 9.6
-set bus_level(gp) 10.2
-set link_level 9.6
-set vss_rail 3.0
-set vdd_rail 17.0
-set tap_rail 24.0
-set pin_bottom 2.3
+set leg_wp 16
+set leg_wn 5.4
+set vss_rail 0.6
+set n_top 7.0
+set p_bot 10.0
+set out_level 7.9
+set bus_level(gn) 8.6
+set bus_level(gp) 9.2
+set link_level 8.6
+set vdd_rail 17.7
+set tap_rail 27.0
+set pin_bottom 1.7
 set pitch 2.0
-set centre 16.0
-set right 22.0
-set top 27.0
+set centre 16.2
+set right 22.5
+set top 28.4
 
 # pmos over nmos with the gates joined across the channel. The drains step right
 # to clear the gate pads, and one wire joins them.
@@ -108,7 +110,7 @@ proc tap_rail {kind x1 x2 y} {
 
 # buffers: q to qi to gp, qb to qbi to gn
 set buffers {
-    {MBQ1 1.5 1.2 0.5} {MBQ2 3.5 5 2} {MBQB1 5.5 1.2 0.5} {MBQB2 7.5 5 2}
+    {MBQ1 1.5 1.2 0.5} {MBQ2 3.5 6.7 2.7} {MBQB1 5.5 1.2 0.5} {MBQB2 7.5 6.7 2.7}
 }
 foreach buffer $buffers {
     lassign $buffer name x wp wn
@@ -133,6 +135,7 @@ foreach {net name} {q MBQ1 qb MBQB1} {
 }
 
 # gate buses across the whole leg row
+set dummy_left [expr {$centre - 2.5 * $pitch}]
 set dummy_right [expr {$centre + 2.5 * $pitch}]
 foreach {net name} {gp MBQ2 gn MBQB2} {
     set x [drain_x $gate_x($name)]
@@ -145,9 +148,9 @@ set legs {d1p d1n d2p d2n}
 set index 0
 foreach leg $legs {
     set x [expr {$centre + ($index - 1.5) * $pitch}]
-    column $leg $x 12 4
-    via1 [source_x $x] [expr {$p_bot + 12 - 0.2}]
-    via1 [source_x $x] [expr {$n_top - 4 + 0.2}]
+    column $leg $x $leg_wp $leg_wn
+    via1 [source_x $x] [expr {$p_bot + $leg_wp - 0.2}]
+    via1 [source_x $x] [expr {$n_top - $leg_wn + 0.2}]
     lappend sources [source_x $x]
     via1 [drain_x $x] $out_level
     via2 [drain_x $x] $out_level
@@ -166,28 +169,36 @@ via1 $gate_x(d2p) $bus_level(gn)
 via1 $gate_x(d2n) $bus_level(gp)
 
 # row-end dummies on the vrefp tap rail and the vss rail
-foreach x [list [expr {$centre - 2.5 * $pitch}] $dummy_right] side {left right} {
-    mos xdummy${side}P pfet 12 $l $x $p_bot -1
-    mos xdummy${side}N nfet 4 $l $x $n_top 1
+foreach x [list $dummy_left $dummy_right] side {left right} {
+    mos xdummy${side}P pfet $leg_wp $l $x $p_bot -1
+    mos xdummy${side}N nfet $leg_wn $l $x $n_top 1
     foreach strip [list [source_x $x] [expr {$x + 0.22}]] {
-        vwire m1 $strip [expr {$p_bot + 12}] [expr {$tap_rail - 0.4}] 0.23
-        vwire m1 $strip [expr {$vss_rail + 0.4}] [expr {$n_top - 4}] 0.23
+        vwire m1 $strip [expr {$p_bot + $leg_wp}] [expr {$tap_rail - 0.4}] 0.23
+        vwire m1 $strip [expr {$vss_rail + 0.4}] [expr {$n_top - $leg_wn}] 0.23
     }
     rect m1 [expr {$x - 0.335}] [expr {$p_bot - 0.435}] [expr {$x + 0.335}] [expr {$p_bot + 0.3}]
     rect m1 [expr {$x - 0.335}] [expr {$n_top - 0.3}] [expr {$x + 0.335}] [expr {$n_top + 0.39}]
 }
 
 # reference trees
-set tree_x [tree $sources [expr {$p_bot + 12 - 0.2}] 25.2 26.2 $top]
-tree $sources [expr {$n_top - 4 + 0.2}] 1.8 0.8 0
+set tree_x [tree $sources [expr {$p_bot + $leg_wp - 0.2}] $tap_rail 27.8 $top]
+tree $sources [expr {$n_top - $leg_wn + 0.2}] 1.4 0.6 0
 
-# legs' well on vrefp, tapped at the root of its tree, and the buffers' well on vdd
-set leg_well_left [expr {$centre - 2.5 * $pitch - 0.7}]
-set leg_well_right [expr {$dummy_right + 0.7}]
+# legs' well on vrefp, tapped at the root of its tree, and the buffers' well on vdd.
+# The legs' pmos reach further than the 15 um that latch-up allows from the top tap,
+# so the well is tapped down both sides too, outside the dummies to keep the legs alike.
+set leg_well_left [expr {$dummy_left - 1.265}]
+set leg_well_right [expr {$dummy_right + 1.265}]
 rect nwell $leg_well_left [expr {$p_bot - 0.5}] $leg_well_right [expr {$tap_rail + 0.8}]
 tap_rail n [expr {$leg_well_left + 0.4}] [expr {$leg_well_right - 0.4}] $tap_rail
+foreach edge [list [expr {$leg_well_left + 0.2}] [expr {$leg_well_right - 0.6}]] {
+    rect nsd $edge $p_bot [expr {$edge + 0.4}] $tap_rail
+    # the contact stops short of the rail's, whose cuts it would crowd
+    rect nsc [expr {$edge + 0.1}] [expr {$p_bot + 0.1}] [expr {$edge + 0.3}] [expr {$tap_rail - 0.5}]
+    rect li $edge $p_bot [expr {$edge + 0.4}] $tap_rail
+}
 via1 $tree_x $tap_rail
-vwire m2 $tree_x $tap_rail 26.2
+vwire m2 $tree_x $tap_rail 27.8
 
 rect nwell 0.6 [expr {$p_bot - 0.5}] 8.6 [expr {$vdd_rail + 0.8}]
 tap_rail n 1.0 8.2 $vdd_rail
