@@ -872,9 +872,9 @@ a limit of 9 ns.
 DAC layout
 ----------
 
-The DAC is one drawn cell of 22.0 x 27.0 um (594 um2), clean in KLayout's
+The DAC is one drawn cell of 22.5 x 28.4 um (639 um2), clean in KLayout's
 and Magic's DRC and matched device for device by LVS. The four legs stand
-in one row (d1p, d1n, d2p, d2n), each a 12 um pmos over a 4 um nmos,
+in one row (d1p, d1n, d2p, d2n), each a 16 um pmos over a 5.4 um nmos,
 drawn and wired alike, with a dummy pair at each end. vrefp above the row
 and vrefn below it reach the four leg sources through trees of two levels,
 so every leg's path has the same length and width. The legs' pmos stand
@@ -889,13 +889,13 @@ in their own n-well on vrefp, and the buffers' pmos in an n-well on vdd.
      - Layer
      - Description
    * - q, qb
-     - metal 3, 2.3 um above the bottom edge
+     - metal 3, 1.7 um above the bottom edge
      - retimed decision from the comparator
    * - vrefp, vrefn
      - metal 2, top and bottom edges, at the roots of their trees
      - references, 1.35 V and 0.45 V
    * - d1p, d1n, d2p, d2n
-     - metal 3, 2.3 um above the bottom edge
+     - metal 3, 1.7 um above the bottom edge
      - legs into Rd1 and Rd2
    * - vdd, vss
      - metal 1 rails

@@ -336,7 +336,7 @@ layout/plot.py from the GDS files.
 |---|---|---|---|
 | int1 | 108.1 x 98.5 um | 10644 um2 | 1981.0 fF |
 | comparator | 42.4 x 15.0 um | 637 um2 | 122.5 fF |
-| dac | 22.0 x 27.0 um | 594 um2 | 69.0 fF |
+| dac | 22.5 x 28.4 um | 639 um2 | 84.6 fF |
 
 ### First integrator
 
@@ -401,7 +401,7 @@ finger on inp, and LVS must find it.
 
 | part | how it is drawn |
 |---|---|
-| legs | one row of four (d1p, d1n, d2p, d2n), each a 12 um pmos over a 4 um nmos as single fingers, drawn and wired alike, with a dummy pair tied to the rails at each end |
+| legs | one row of four (d1p, d1n, d2p, d2n), each a 16 um pmos over a 5.4 um nmos as single fingers, drawn and wired alike, with a dummy pair tied to the rails at each end |
 | references | vrefp above the row and vrefn below it, each reaching the four leg sources through a tree of two levels on metal 2, so every leg's path has the same length and width |
 | wells | the legs' pmos in their own n-well on vrefp, tapped at the root of its tree; the buffers' pmos in an n-well on vdd; the substrate taps on vss |
 | buffers | the q chain and the qb chain left of the legs; gp and gn run as metal 2 buses across the leg row, between the nmos and the pmos |
