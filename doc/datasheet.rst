@@ -18,11 +18,11 @@ that holds one of them simulates its extracted netlist (capacitance only).
 The second integrator is a schematic with junction areas and estimated
 wire loads. Each figure below names its bench and view. Unless another
 run is named, the figures come from the spec check (``signoff run
-signoff/suisigma.toml --only spec``) at commit 8f74e62, in which all 31
+signoff/suisigma.toml --only spec``) at commit e9c4605, in which all 31
 items passed, and CI repeats that run. Where a corner is not named, the
 figure is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. With each
 corner's block parameters and the first integrator's noise estimate, the
-model gives 80.68 to 82.26 dB SNDR at -6 dBFS.
+model gives 80.41 to 82.12 dB SNDR at -6 dBFS.
 
 Loop
 ----
@@ -328,13 +328,13 @@ are their extracted layouts and the second integrator is a schematic.
      - Bench
    * - sndr (-6 dBFS, 22 kHz)
      - at least 72 dB
-     - 80.68 dB, 8.68 dB margin; 81.89 dB at tt
+     - 80.41 dB, 8.41 dB margin; 82.12 dB at tt
      - ff_hot
      - model, drawn extracted
      - model
    * - sndr_stretch
      - at least 80 dB
-     - 80.68 dB, 0.68 dB margin (stretch)
+     - 80.41 dB, 0.41 dB margin (stretch)
      - ff_hot
      - model, drawn extracted
      - model
@@ -346,25 +346,25 @@ are their extracted layouts and the second integrator is a schematic.
      - model
    * - tone_sndr (-6 dBFS near 4 kHz)
      - at least 72 dB
-     - 83.45 dB, 11.45 dB margin
+     - 83.21 dB, 11.21 dB margin
      - tt only
      - drawn extracted
      - modulator_tone
    * - dc_mean_pos, dc_mean_neg
      - at most 0.02 FS
      - 0.005 FS in both rows, 0.015 FS margin
-     - ss_cold (ss_hot too for dc_mean_neg)
+     - ss_cold, ff_cold and ff_hot (dc_mean_pos); tt, ff_cold and ff_hot (dc_mean_neg)
      - drawn extracted
      - modulator
    * - int1_ota_cm
      - at most 80 mV from VDD/2
-     - 72.54 mV, 7.46 mV margin; 72.49 mV at ss_cold
+     - 72.52 mV, 7.48 mV margin; 72.49 mV at ss_cold
      - ff_hot
      - drawn extracted
      - modulator
    * - int2_ota_cm
      - at most 80 mV from VDD/2
-     - 58.40 mV, 21.60 mV margin
+     - 58.41 mV, 21.59 mV margin
      - ff_hot
      - drawn extracted
      - modulator
@@ -376,7 +376,7 @@ are their extracted layouts and the second integrator is a schematic.
      - modulator
    * - startup
      - at most 50 clocks
-     - 19 clocks, 31 clocks margin
+     - 20 clocks, 30 clocks margin
      - ss_cold
      - drawn extracted
      - startup
@@ -474,7 +474,7 @@ int1_supply, which come from each block's own configuration
      - int1_noise
    * - overload_recovery
      - at most 100 clocks
-     - 2 clocks (0 to 2)
+     - 5 clocks (0 to 5)
      - ss_cold
      - drawn extracted
      - overload
@@ -516,25 +516,25 @@ int1_supply, which come from each block's own configuration
      -
    * - dac_ron (share of the resistor a leg drives)
      - at most 0.5 %
-     - 0.390 %, 0.110 % margin
+     - 0.293 %, 0.207 % margin
      - ss_cold
      - extracted
      - dac
    * - dac_skew
      - at most 0.3 ns
-     - 0.053 ns, 0.247 ns margin
+     - 0.047 ns, 0.253 ns margin
      - ss_hot
      - extracted
      - dac
    * - dac_levels
      - at most 5 mV
-     - 1.785 mV, 3.215 mV margin
+     - 1.35 mV, 3.65 mV margin
      - ss_cold
      - extracted
      - dac
    * - dac_area (signoff/dac.toml)
      - at most 650 um2
-     - 594 um2, 56 um2 margin
+     - 639 um2, 11 um2 margin
      -
      - layout
      -
@@ -553,7 +553,7 @@ int1_supply, which come from each block's own configuration
 
 The SNDR is set mostly by the first integrator's noise. Its 25.24 uV at
 ss_hot alone would set 82.0 dB at -6 dBFS. Without its noise the model
-gives 85.64 to 92.93 dB over the corners, which is the loop's own
+gives 86.12 to 91.95 dB over the corners, which is the loop's own
 quantisation noise with each corner's gains, poles, zeros and
 coefficients.
 
@@ -654,9 +654,9 @@ its gain a0, its gain-bandwidth a0 wp and its zero wz.
      - 0.2816
      - 23.43 uV
      - 1.05, 0.064 ns
-     - 0.82 ns
-     - 81.89 dB
-     - 91.58 dB
+     - 0.84 ns
+     - 82.12 dB
+     - 90.80 dB
    * - ss_cold
      - 41.34 dB, 3.49 MHz, 8.21 MHz
      - 48.70 dB, 22.94 MHz, 39.99 MHz
@@ -665,9 +665,9 @@ its gain a0, its gain-bandwidth a0 wp and its zero wz.
      - 0.2816
      - 22.45 uV
      - 1.41, 0.116 ns
-     - 1.09 ns
-     - 82.26 dB
-     - 92.93 dB
+     - 1.11 ns
+     - 81.90 dB
+     - 91.95 dB
    * - ss_hot
      - 40.00 dB, 3.41 MHz, 8.09 MHz
      - 40.38 dB, 21.94 MHz, 38.76 MHz
@@ -676,9 +676,9 @@ its gain a0, its gain-bandwidth a0 wp and its zero wz.
      - 0.2815
      - 25.24 uV
      - 1.46, 0.095 ns
-     - 1.03 ns
-     - 81.02 dB
-     - 91.85 dB
+     - 1.05 ns
+     - 81.36 dB
+     - 90.54 dB
    * - ff_cold
      - 40.75 dB, 6.09 MHz, 16.81 MHz
      - 38.55 dB, 42.38 MHz, 85.12 MHz
@@ -687,9 +687,9 @@ its gain a0, its gain-bandwidth a0 wp and its zero wz.
      - 0.2817
      - 22.43 uV
      - 0.79, 0.046 ns
-     - 0.68 ns
-     - 81.94 dB
-     - 90.46 dB
+     - 0.69 ns
+     - 81.59 dB
+     - 89.37 dB
    * - ff_hot
      - 37.11 dB, 5.25 MHz, 14.46 MHz
      - 32.45 dB, 36.37 MHz, 73.02 MHz
@@ -698,11 +698,11 @@ its gain a0, its gain-bandwidth a0 wp and its zero wz.
      - 0.2816
      - 24.56 uV
      - 0.82, 0.049 ns
-     - 0.66 ns
-     - 80.68 dB
-     - 85.64 dB
+     - 0.68 ns
+     - 80.41 dB
+     - 86.12 dB
 
-Noiseless, the model reads 85.64 dB at ff_hot, short of the 88.5 dB
+Noiseless, the model reads 86.12 dB at ff_hot, short of the 88.5 dB
 aimed for there. The second OTA's gain is lowest at that corner
 (32.45 dB), and it limits the loop: a model run outside CI with the
 ff_hot parameters of the schematic and that OTA ideal gave 89.6 dB.
@@ -902,11 +902,13 @@ in their own n-well on vrefp, and the buffers' pmos in an n-well on vdd.
      - buffers' supply and substrate
 
 The extracted legs carry no nrd and nrs, so their on-resistance reads
-about 8 % lower than on the schematic (430 against 469 ohm at tt). In the
+about 8 % lower than on the schematic (323 against 351 ohm at tt). In the
 ``dac`` bench the legs drive 120 kohm and 1.43 Mohm, as in the
-integrators. The worst leg skew is 0.053 ns at ss_hot, and the worst
-level error is 1.785 mV at ss_cold, where the on-resistance is 0.390 % of
-the resistor a leg drives.
+integrators. The worst leg skew is 0.047 ns at ss_hot, and the worst
+level error is 1.35 mV at ss_cold, where the on-resistance is 0.293 % of
+the resistor a leg drives. The legs are 16/5.4 um, a third wider than
+before, because with 12/4 um legs the crossing of ss transistors and low
+resistors read 0.560 % on the schematic (doc/design_notes.rst).
 
 Changes from the first-order design
 -----------------------------------
@@ -967,8 +969,8 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - unchanged
    * - SNR
      - 69 dB ideal, 60.5 dB measured
-     - 83.45 dB SNDR on transistors at tt (noiseless), 80.68 to
-       82.26 dB from the model with the .noise estimate
+     - 83.21 dB SNDR on transistors at tt (noiseless), 80.41 to
+       82.12 dB from the model with the .noise estimate
      - the first integrator's noise, about two thirds of it from its OTA,
        sets most of the model's figure
    * - Quantiser

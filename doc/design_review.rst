@@ -549,7 +549,7 @@ characterisation, which are not built yet, and say so.
        parameters of the resized cell at c = 0.25, 0.28, 0.30 and 0.32:
        0.28 gave the best worst corner with the noise estimate (81.0 dB
        at ff_hot, schematic). With int1 extracted the noiseless model
-       reads 85.64 to 92.93 dB.
+       reads 86.12 to 91.95 dB.
      - ``model`` at all five corners (sndr, sndr_stretch)
    * - 47
      - With the resized OTA the model's two-pole fit missed the integrator
@@ -620,11 +620,11 @@ characterisation, which are not built yet, and say so.
        crossing near 2.1 MHz.
      - medium
      - Resistance first, then area in the load devices: the crossing
-       reads 3.76 (ss_hot) MHz at its lowest, extracted, and the noise
+       reads 3.76 MHz at its lowest (ss_hot), extracted, and the noise
        25.24 uVrms. The noiseless model misses its 88.5 dB budget at
-       the fast corners (85.64 dB at ff_hot, 90.46 dB at ff_cold), where the second OTA's 32.5 dB
-       sets it (89.6 dB at ff_hot with that OTA ideal, model on the
-       schematic), and sndr_stretch reads 80.68 dB at its worst.
+       ff_hot only (86.12 dB), where the second OTA's 32.5 dB sets it
+       (89.6 dB with that OTA ideal, model on the schematic), and
+       sndr_stretch reads 80.41 dB at its worst.
      - ``int1_noise``, ``int1_loop`` and ``model`` at all five corners
    * - 56
      - The characterisation as first written would add about 104 minutes

@@ -22,7 +22,7 @@ runs. doc/datasheet.rst is the reference manual.
 ## Results
 
 Figures from the spec check `signoff run signoff/suisigma.toml --only spec`
-at commit 8f74e62, which met 31 of 31 items. It runs each bench at the five
+at commit e9c4605, which met 31 of 31 items. It runs each bench at the five
 corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 85 C),
 ff_cold (1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names fewer.
 Every bench that includes the first integrator, the comparator or the DAC
@@ -33,13 +33,13 @@ corner, and the margin is the distance from the limit there.
 
 | row | limit | worst | margin | at | view | bench |
 |---|---|---|---|---|---|---|
-| dc_mean_pos | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_cold | drawn extracted | modulator |
-| dc_mean_neg | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_cold, ss_hot | drawn extracted | modulator |
-| int1_ota_cm | <= 80 mV | 72.54 mV (72.49 mV at ss_cold) | 7.46 mV | ff_hot | drawn extracted | modulator |
-| int2_ota_cm | <= 80 mV | 58.40 mV | 21.60 mV | ff_hot | drawn extracted | modulator |
+| dc_mean_pos | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_cold, ff_cold, ff_hot | drawn extracted | modulator |
+| dc_mean_neg | <= 0.02 FS | 0.005 FS | 0.015 FS | tt, ff_cold, ff_hot | drawn extracted | modulator |
+| int1_ota_cm | <= 80 mV | 72.52 mV (72.49 mV at ss_cold) | 7.48 mV | ff_hot | drawn extracted | modulator |
+| int2_ota_cm | <= 80 mV | 58.41 mV | 21.59 mV | ff_hot | drawn extracted | modulator |
 | idd | <= 1.4 mA | 0.803 mA | 0.597 mA | tt only | drawn extracted | modulator |
-| tone_sndr | >= 72 dB | 83.45 dB | 11.45 dB | tt only | drawn extracted | modulator_tone |
-| startup | <= 50 clocks | 19 clocks | 31 clocks | ss_cold | drawn extracted | startup |
+| tone_sndr | >= 72 dB | 83.21 dB | 11.21 dB | tt only | drawn extracted | modulator_tone |
+| startup | <= 50 clocks | 20 clocks | 30 clocks | ss_cold | drawn extracted | startup |
 | int1_ota_gain | >= 30 dB | 39.16 dB | 9.16 dB | ff_hot | int1 and comparator extracted, int1 loaded by the int2 schematic | ota_gain |
 | int2_ota_gain | >= 30 dB | 32.45 dB | 2.45 dB | ff_hot | int2 schematic | ota_gain |
 | ota_stability | > 0 % | 0.108 % (OTA1: 0.119 %) | 0.108 % | ss_cold (OTA2) | int1 and comparator extracted | ota_gain |
@@ -47,8 +47,8 @@ corner, and the margin is the distance from the limit there.
 | int2_phase_margin | >= 60 deg | 89.58 deg | 29.58 deg | tt | int2 schematic, loop broken at otap/otan, comparator extracted | int2_loop |
 | int1_offset | <= 9 mV (3 sigma) | 4.20 mV (3 sigma bounds -3.88 and +4.20 mV; signoff's figure is the upper one) | 4.80 mV | tt, 30 samples | extracted | int1_offset |
 | int1_offset_stretch | <= 5 mV (3 sigma) | 4.20 mV (stretch, met) | 0.80 mV | tt, 30 samples | extracted | int1_offset |
-| sndr | >= 72 dB | 80.68 dB (81.89 dB at tt) | 8.68 dB | ff_hot | model, drawn extracted | model |
-| sndr_stretch | >= 80 dB | 80.68 dB (stretch, met) | 0.68 dB | ff_hot | model, drawn extracted | model |
+| sndr | >= 72 dB | 80.41 dB (82.12 dB at tt) | 8.41 dB | ff_hot | model, drawn extracted | model |
+| sndr_stretch | >= 80 dB | 80.41 dB (stretch, met) | 0.41 dB | ff_hot | model, drawn extracted | model |
 | model_mean_agreement | <= 0.015 FS | 0.01 FS | 0.005 FS | ss_cold | model and drawn extracted | model |
 | decim_failures | 0 | 0 | | once | RTL, Icarus | decim_sim |
 | decim_checked | >= 1000 | 1093 words | 93 | once | RTL, Icarus | decim_sim |
@@ -62,24 +62,25 @@ signoff/int1.toml` at commit 7f75132:
 | row | limit | worst | at | view | bench |
 |---|---|---|---|---|---|
 | int1_noise_in_band | <= 26 uV | 25.24 uV, 0.76 uV margin (23.43 uV at tt) | ss_hot | extracted, .noise | int1_noise |
-| overload_recovery | <= 100 clocks | 2 clocks (0 to 2) | ss_cold | drawn extracted | overload |
+| overload_recovery | <= 100 clocks | 5 clocks (0 to 5) | ss_cold | drawn extracted | overload |
 | overload_recovery_mismatch | <= 100 clocks, every sample | 7 clocks (0 to 7) | ss_cold, 30 samples | drawn extracted | overload |
 | startup_mismatch | <= 50 clocks, every sample | 20 clocks (19 to 20) | ss_cold, 30 samples | drawn extracted | startup |
 | comparator_delay_1mv | <= 9 ns | 2.23 ns | ss_cold | extracted | comparator |
 | comparator_retime_spread | <= 0.05 ns | 0.012 ns | ss_cold | extracted | comparator |
 | comparator_errors, comparator_measures | 0 | 0 | every corner | extracted | comparator |
-| dac_ron | <= 0.5 % | 0.390 % of 120 kohm | ss_cold | extracted | dac |
-| dac_skew | <= 0.3 ns | 0.053 ns | ss_hot | extracted | dac |
-| dac_levels | <= 5 mV | 1.79 mV | ss_cold | extracted | dac |
+| dac_ron | <= 0.5 % | 0.293 % of 120 kohm | ss_cold | extracted | dac |
+| dac_skew | <= 0.3 ns | 0.047 ns | ss_hot | extracted | dac |
+| dac_levels | <= 5 mV | 1.35 mV | ss_cold | extracted | dac |
 | int1_supply (signoff/int1.toml) | <= 550 uA | 534.8 uA, 15.2 uA margin | tt only | extracted | int1_offset |
 | int1_area (signoff/int1.toml) | <= 11000 um2 | 10644 um2, 356 um2 margin | | layout | |
 
-Both stretch rows are met: the model's SNDR reads 80.68 to 82.26 dB over
-the five corners and the offset 4.20 mV. The noiseless model reads 85.64 dB
+Both stretch rows are met: the model's SNDR reads 80.41 to 82.12 dB over
+the five corners and the offset 4.20 mV. The noiseless model reads 86.12 dB
 at ff_hot, under the 88.5 dB that the noise budget assumed, so the margin
-of sndr_stretch there is 0.68 dB (see Model). The DAC's legs now drive
+of sndr_stretch there is 0.41 dB (see Model). The DAC's legs now drive
 120 kohm, so their on-resistance is a larger share than with 400 kohm
-(0.117 % before).
+(0.117 % before), and they were widened for it (doc/design_notes.rst,
+"DAC on-resistance at the crossing").
 
 The spectrum of the tt tone run (`make sim`, drawn blocks extracted) is in
 doc/spectrum_tt.png, made by `make plots` from build/bitstream_tt.txt with
@@ -183,10 +184,11 @@ and its resistors and capacitors are sized for noise and offset:
 Lowering R1 and Rd1 with C1 raised by the same factor keeps w1 T, and the
 OTA's noise referred to the input does not change, because its noise gain
 1 + R1/Rd1 stays 2. 120 kohm is the floor that the DAC's on-resistance
-allows (0.390 % of it at ss_cold against 0.5 %). The OTA's noise is
+allows with the widened legs (0.293 % of it at ss_cold against 0.5 %,
+0.420 % on the schematic with ss transistors and low resistors). The OTA's noise is
 flicker, and the load nmos carry most of it. The first integrator's
 in-band noise, input-referred (``int1_noise``, extracted, spec check at
-commit 8f74e62), with each part's share in uVrms, which add in power:
+commit e9c4605), with each part's share in uVrms, which add in power:
 
 | corner | in all | resistors | OTA | INV1/2 nmos | INV1/2 pmos | load nmos | load pmos |
 |---|---|---|---|---|---|---|---|
@@ -252,23 +254,23 @@ line at every multiple of fs/2^16 up to 22 kHz with seeded random phases,
 and the bench says so in a note.
 
 Model figures at each corner, from the model bench in the spec check at
-commit 8f74e62 (drawn blocks extracted). The OTA columns give its DC gain
+commit e9c4605 (drawn blocks extracted). The OTA columns give its DC gain
 and the zero of its integrating capacitor:
 
 | corner | OTA1 gain, zero | OTA2 gain, zero | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 40.74 dB, 11.7 MHz | 40.38 dB, 58.0 MHz | 0.0937 | 0.368 | 0.282 | 0.33, 0.69 | 23.43 uV | 1.05, 0.064 ns | 0.82 ns | 81.89 dB | 91.58 dB | 0 FS |
-| ss_cold | 41.34 dB, 8.2 MHz | 48.70 dB, 40.0 MHz | 0.0770 | 0.300 | 0.282 | 0.28, 0.63 | 22.45 uV | 1.41, 0.116 ns | 1.09 ns | 82.26 dB | 92.93 dB | 0.01 FS |
-| ss_hot | 40.00 dB, 8.1 MHz | 40.38 dB, 38.8 MHz | 0.0736 | 0.287 | 0.281 | 0.29, 0.64 | 25.24 uV | 1.46, 0.095 ns | 1.03 ns | 81.02 dB | 91.85 dB | 0.005 FS |
-| ff_cold | 40.75 dB, 16.8 MHz | 38.55 dB, 85.1 MHz | 0.1211 | 0.480 | 0.282 | 0.38, 0.72 | 22.43 uV | 0.79, 0.046 ns | 0.68 ns | 81.94 dB | 90.46 dB | 0.005 FS |
-| ff_hot | 37.11 dB, 14.5 MHz | 32.45 dB, 73.0 MHz | 0.1158 | 0.460 | 0.282 | 0.38, 0.69 | 24.56 uV | 0.82, 0.049 ns | 0.66 ns | 80.68 dB | 85.64 dB | 0.005 FS |
+| tt | 40.74 dB, 11.7 MHz | 40.38 dB, 58.0 MHz | 0.0937 | 0.368 | 0.282 | 0.33, 0.69 | 23.43 uV | 1.05, 0.064 ns | 0.84 ns | 82.12 dB | 90.80 dB | 0.005 FS |
+| ss_cold | 41.34 dB, 8.2 MHz | 48.70 dB, 40.0 MHz | 0.0770 | 0.300 | 0.282 | 0.28, 0.63 | 22.45 uV | 1.41, 0.116 ns | 1.11 ns | 81.90 dB | 91.95 dB | 0.01 FS |
+| ss_hot | 40.00 dB, 8.1 MHz | 40.38 dB, 38.8 MHz | 0.0736 | 0.287 | 0.281 | 0.29, 0.64 | 25.24 uV | 1.46, 0.095 ns | 1.05 ns | 81.36 dB | 90.54 dB | 0.005 FS |
+| ff_cold | 40.75 dB, 16.8 MHz | 38.55 dB, 85.1 MHz | 0.1211 | 0.480 | 0.282 | 0.38, 0.72 | 22.43 uV | 0.79, 0.046 ns | 0.69 ns | 81.59 dB | 89.37 dB | 0.005 FS |
+| ff_hot | 37.11 dB, 14.5 MHz | 32.45 dB, 73.0 MHz | 0.1158 | 0.460 | 0.282 | 0.38, 0.69 | 24.56 uV | 0.82, 0.049 ns | 0.68 ns | 80.41 dB | 86.12 dB | 0.005 FS |
 
 The means are of 400 clocks, so they step by 0.005 FS. TD0 and TAU are
 fitted from decisions at 100 mV down to 1 mV.
 
 The first integrator's noise sets most of the SNDR: 25.24 uV in band at
 ss_hot against a 318 mV rms signal would alone set 82.0 dB. The noiseless
-model reads 90.5 to 92.9 dB except at ff_hot, where it reads 85.64 dB.
+model reads 89.4 to 92.0 dB except at ff_hot, where it reads 86.12 dB.
 There the second OTA's gain of 32.45 dB limits it: a model run with the
 ff_hot parameters of a schematic run and that OTA made ideal gave 89.6 dB
 against 87.3 dB as run, while ten times OTA1's gain or three times either
@@ -286,7 +288,7 @@ and reads 44.2 dB and 39.2 dB for the same OTA.
 leaves at 13 input levels, with and without the noise, and writes
 doc/sndr_vs_level.csv and doc/sndr_vs_level.png (suisigma/sweep.py).
 With the tt parameters of `make model` at commit d8841b7 (drawn blocks
-extracted, the same as the spec check's) and the noise, the SNDR crosses
+extracted, before the DAC's legs were widened) and the noise, the SNDR crosses
 0 dB near -88 dBFS, reads 26.9 dB at -60 dBFS and peaks at 84.1 dB at
 -3 dBFS. At -1 dBFS it falls to 76.4 dB. Noiseless, it reads 92.1 dB at
 -6 dBFS and 89.2 dB at -3 dBFS.
@@ -403,13 +405,13 @@ finger on inp, and LVS must find it.
 |---|---|
 | legs | one row of four (d1p, d1n, d2p, d2n), each a 16 um pmos over a 5.4 um nmos as single fingers, drawn and wired alike, with a dummy pair tied to the rails at each end |
 | references | vrefp above the row and vrefn below it, each reaching the four leg sources through a tree of two levels on metal 2, so every leg's path has the same length and width |
-| wells | the legs' pmos in their own n-well on vrefp, tapped at the root of its tree; the buffers' pmos in an n-well on vdd; the substrate taps on vss |
+| wells | the legs' pmos in their own n-well on vrefp, tapped at the root of its tree and down both sides, outside the dummies; the buffers' pmos in an n-well on vdd; the substrate taps on vss |
 | buffers | the q chain and the qb chain left of the legs; gp and gn run as metal 2 buses across the leg row, between the nmos and the pmos |
 | outputs | d1p, d1n, d2p and d2n leave their legs alike on metal 3 |
 | ports | labelled on metal in the schematic's order |
 
 The extracted legs carry no nrd and nrs, so their on-resistance reads
-about 8 % lower than on the schematic (430 against 469 ohm at tt in the
+about 8 % lower than on the schematic (323 against 351 ohm at tt in the
 `dac` bench). The planted fault of signoff/dac.toml,
 tests/faults/dac_d1n_gate.patch, puts the gate of the d1n leg on gp, and
 LVS must find it.
@@ -482,7 +484,7 @@ any other character, is refused.
 ## Run time
 
 The spec check of signoff/suisigma.toml
-alone took 1656 s on 8 cores (`-j 6`) at commit 8f74e62, led by the
+alone took 1505 s on 8 cores (`-j 6`) at commit e9c4605, led by the
 modulator_tone run and the model bench.
 
 ## Open items
