@@ -713,9 +713,10 @@ suisigma/plot.py), and the SNDR against input level is ``make sweep``
 (doc/sndr_vs_level.png, made by suisigma/sweep.py from the parameters
 that ``make model`` leaves). The sweep runs the model from -100 to
 -1 dBFS with and without the noise estimate, and its points are in
-doc/sndr_vs_level.csv. With the tt parameters of ``make model`` (drawn
-blocks extracted) and the noise, the SNDR crosses 0 dB near -88 dBFS and
-peaks at 84.1 dB at -3 dBFS, and at -1 dBFS it falls to 76.4 dB.
+doc/sndr_vs_level.csv. With the tt parameters of ``make model`` at
+commit fb10191 (drawn blocks extracted) and the noise, the SNDR crosses
+0 dB near -87 dBFS and peaks at 84.1 dB at -3 dBFS, and at -1 dBFS it
+falls to 75.7 dB.
 
 .. image:: model_spectrum_tt.png
 
@@ -819,8 +820,8 @@ reads the upper bound, 4.20 mV, against 4.26 mV on the schematic.
 
 .. image:: int1_offset_histogram.png
 
-The spectrum of the transistor tone run at tt (``make sim``, drawn blocks
-extracted) is spectrum_tt.png. Devices are silent in transient, so its
+The spectrum of the transistor tone run at tt (``make sim`` at commit
+fb10191, drawn blocks extracted, 83.21 dB) is spectrum_tt.png. Devices are silent in transient, so its
 floor holds the circuit's distortion and the simulator's own error, not
 its noise.
 

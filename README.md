@@ -82,7 +82,8 @@ of sndr_stretch there is 0.41 dB (see Model). The DAC's legs now drive
 (0.117 % before), and they were widened for it (doc/design_notes.rst,
 "DAC on-resistance at the crossing").
 
-The spectrum of the tt tone run (`make sim`, drawn blocks extracted) is in
+The spectrum of the tt tone run (`make sim` at commit fb10191, drawn blocks
+extracted, 83.21 dB) is in
 doc/spectrum_tt.png, made by `make plots` from build/bitstream_tt.txt with
 suisigma/plot.py. The first integrator's loop gain and phase at tt
 (doc/int1_loop_gain.png) and the histogram of its 30 offset samples
@@ -287,11 +288,11 @@ and reads 44.2 dB and 39.2 dB for the same OTA.
 `make sweep` runs the model with the tt parameters that `make model`
 leaves at 13 input levels, with and without the noise, and writes
 doc/sndr_vs_level.csv and doc/sndr_vs_level.png (suisigma/sweep.py).
-With the tt parameters of `make model` at commit d8841b7 (drawn blocks
-extracted, before the DAC's legs were widened) and the noise, the SNDR crosses
-0 dB near -88 dBFS, reads 26.9 dB at -60 dBFS and peaks at 84.1 dB at
--3 dBFS. At -1 dBFS it falls to 76.4 dB. Noiseless, it reads 92.1 dB at
--6 dBFS and 89.2 dB at -3 dBFS.
+With the tt parameters of `make model` at commit fb10191 (drawn blocks
+extracted) and the noise, the SNDR crosses 0 dB near -87 dBFS, reads
+26.9 dB at -60 dBFS and peaks at 84.1 dB at -3 dBFS. At -1 dBFS it falls
+to 75.7 dB. Noiseless, it reads 91.2 dB at -6 dBFS and 89.5 dB at
+-3 dBFS.
 
 ## Decimator
 
