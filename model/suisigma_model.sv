@@ -67,7 +67,6 @@ module suisigma_model #(
   real k1 [0:3];
   real k2 [0:3];
   real k3 [0:3];
-  real k4 [0:3];
   real vd1, vd2;
   real u_last, t_last, t_switch;
   real noise_now, noise_amplitude;
@@ -89,7 +88,7 @@ module suisigma_model #(
       noise_phase[line] = 2.0 * PI * ($unsigned($random(seed)) % 1000000) / 1.0e6;
   end
 
-  function automatic real noise_at(input integer clock);
+  function real noise_at(input integer clock);
     integer line;
     real sum;
     sum = 0.0;
@@ -100,54 +99,84 @@ module suisigma_model #(
     return noise_amplitude * sum;
   endfunction
 
-  function automatic real level1(input logic b);
+  function real level1(input logic b);
     return b ? VD1_HIGH : VD1_LOW;
   endfunction
 
-  function automatic real level2(input logic b);
+  function real level2(input logic b);
     return b ? VD2_HIGH : VD2_LOW;
   endfunction
 
-  // both nodes of one integrator, solved together, from the resistors' current into the summing node
-  task automatic integrator_slopes(input real vsum, input real x, input real current, input real a0,
-                                   input real wz, input real cp, input real co, output real dvsum, output real dx);
-    real ota, determinant;
-    ota = -wz * (vsum + x / a0);
-    determinant = (1.0 + cp) * (1.0 + co) - 1.0;
-    dvsum = ((1.0 + co) * current + ota) / determinant;
-    dx = (current + (1.0 + cp) * ota) / determinant;
+  // both nodes of one integrator are solved together, from the resistors'
+  // current into its summing node
+  localparam real DET1 = (1.0 + CP1) * (1.0 + CO1) - 1.0;
+  localparam real DET2 = (1.0 + CP2) * (1.0 + CO2) - 1.0;
+
+  // loop equations at probe[], into rate[]
+  task slopes(input real u);
+    real current, ota;
+
+    // first integrator
+    current = G1 * (u - probe[0]) + GD1 * (vd1 - probe[0]);
+    ota = -WZ1 * (probe[0] + probe[1] / A1);
+    rate[0] = ((1.0 + CO1) * current + ota) / DET1;
+    rate[1] = (current + (1.0 + CP1) * ota) / DET1;
+
+    // second integrator, driven by x1
+    current = G2 * (probe[1] + VOS2 - probe[2]) + GD2 * (vd2 - probe[2]);
+    ota = -WZ2 * (probe[2] + probe[3] / A2);
+    rate[2] = ((1.0 + CO2) * current + ota) / DET2;
+    rate[3] = (current + (1.0 + CP2) * ota) / DET2;
   endtask
 
-  // loop equations, at probe[]
-  task automatic slopes(input real u);
-    real dvsum, dx;
-    integrator_slopes(probe[0], probe[1], G1 * (u - probe[0]) + GD1 * (vd1 - probe[0]), A1, WZ1, CP1, CO1, dvsum, dx);
-    rate[0] = dvsum;
-    rate[1] = dx;
-    integrator_slopes(probe[2], probe[3], G2 * (probe[1] + VOS2 - probe[2]) + GD2 * (vd2 - probe[2]), A2, WZ2, CP2, CO2, dvsum, dx);
-    rate[2] = dvsum;
-    rate[3] = dx;
-  endtask
-
-  // fourth-order Runge-Kutta over one step, input linear across it
-  task automatic step(input real h, input real ua, input real ub);
-    integer i;
-    for (i = 0; i < 4; i = i + 1) probe[i] = state[i];
+  // Fourth-order Runge-Kutta over one step, the input linear across it. The
+  // four states are written out by index, because Icarus runs this about
+  // twice as fast as loops over the arrays.
+  task step(input real h, input real ua, input real ub);
+    probe[0] = state[0];
+    probe[1] = state[1];
+    probe[2] = state[2];
+    probe[3] = state[3];
     slopes(ua);
-    for (i = 0; i < 4; i = i + 1) begin k1[i] = rate[i]; probe[i] = state[i] + 0.5 * h * k1[i]; end
+
+    k1[0] = rate[0];
+    k1[1] = rate[1];
+    k1[2] = rate[2];
+    k1[3] = rate[3];
+    probe[0] = state[0] + 0.5 * h * k1[0];
+    probe[1] = state[1] + 0.5 * h * k1[1];
+    probe[2] = state[2] + 0.5 * h * k1[2];
+    probe[3] = state[3] + 0.5 * h * k1[3];
     slopes(0.5 * (ua + ub));
-    for (i = 0; i < 4; i = i + 1) begin k2[i] = rate[i]; probe[i] = state[i] + 0.5 * h * k2[i]; end
+
+    k2[0] = rate[0];
+    k2[1] = rate[1];
+    k2[2] = rate[2];
+    k2[3] = rate[3];
+    probe[0] = state[0] + 0.5 * h * k2[0];
+    probe[1] = state[1] + 0.5 * h * k2[1];
+    probe[2] = state[2] + 0.5 * h * k2[2];
+    probe[3] = state[3] + 0.5 * h * k2[3];
     slopes(0.5 * (ua + ub));
-    for (i = 0; i < 4; i = i + 1) begin k3[i] = rate[i]; probe[i] = state[i] + h * k3[i]; end
+
+    k3[0] = rate[0];
+    k3[1] = rate[1];
+    k3[2] = rate[2];
+    k3[3] = rate[3];
+    probe[0] = state[0] + h * k3[0];
+    probe[1] = state[1] + h * k3[1];
+    probe[2] = state[2] + h * k3[2];
+    probe[3] = state[3] + h * k3[3];
     slopes(ub);
-    for (i = 0; i < 4; i = i + 1) begin
-      k4[i] = rate[i];
-      state[i] = state[i] + h / 6.0 * (k1[i] + 2.0 * k2[i] + 2.0 * k3[i] + k4[i]);
-    end
+
+    state[0] = state[0] + h / 6.0 * (k1[0] + 2.0 * k2[0] + 2.0 * k3[0] + rate[0]);
+    state[1] = state[1] + h / 6.0 * (k1[1] + 2.0 * k2[1] + 2.0 * k3[1] + rate[1]);
+    state[2] = state[2] + h / 6.0 * (k1[2] + 2.0 * k2[2] + 2.0 * k3[2] + rate[2]);
+    state[3] = state[3] + h / 6.0 * (k1[3] + 2.0 * k2[3] + 2.0 * k3[3] + rate[3]);
   endtask
 
   // integrate from ta to tb with the dac held, the input going from ua to ub
-  task automatic advance(input real ta, input real tb, input real ua, input real ub);
+  task advance(input real ta, input real tb, input real ua, input real ub);
     integer n, i;
     real h;
     if (tb <= ta)
@@ -158,7 +187,7 @@ module suisigma_model #(
       step(h, ua + (ub - ua) * i / n, ua + (ub - ua) * (i + 1) / n);
   endtask
 
-  function automatic real comparator_delay(input real v);
+  function real comparator_delay(input real v);
     real magnitude;
     magnitude = (v < 0.0) ? -v : v;
     if (magnitude < 1.0e-30)
@@ -167,7 +196,7 @@ module suisigma_model #(
   endfunction
 
   // input seen by the first integrator at this instant
-  function automatic real input_now();
+  function real input_now();
     return inp - inn + (VOS1 + noise_now);
   endfunction
 

@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -325,22 +326,28 @@ def transistor_means(folder, header, netlist):
 
 def bench(folder, header, netlist):
     folder = Path(folder)
-    blocks = folder / "blocks"
-    blocks.mkdir(parents=True, exist_ok=True)
-    for name in ("integrators.sp", "comparator.sp", "noise.sp"):
-        simulate(render(DECKS / name, blocks, header, netlist), blocks)
-    parameters = block_parameters(blocks)
-    (folder / "parameters.json").write_text(json.dumps(asdict(parameters), indent=2) + "\n")
 
-    # agreement on the mean, both from reset and noiseless, as the transistors are in transient
-    transistors = transistor_means(folder / "transistors", header, netlist)
-    models = []
-    for name, level in (("pos", DC_LEVEL), ("neg", -DC_LEVEL)):
-        bits = run_model(parameters, folder / f"model_{name}", level=level, clocks=DC_SETTLE + DC_COUNT, noise=False)
-        models.append(mean(bits[DC_SETTLE:]))
+    # The transistor run needs no block parameters, so it runs beside the
+    # block runs and the model: two single-threaded processes at a time.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_run = pool.submit(transistor_means, folder / "transistors", header, netlist)
 
-    tone = tone_sndr(parameters, folder / "tone")
-    quiet = tone_sndr(parameters, folder / "tone_noiseless", noise=False)
+        blocks = folder / "blocks"
+        blocks.mkdir(parents=True, exist_ok=True)
+        for name in ("integrators.sp", "comparator.sp", "noise.sp"):
+            simulate(render(DECKS / name, blocks, header, netlist), blocks)
+        parameters = block_parameters(blocks)
+        (folder / "parameters.json").write_text(json.dumps(asdict(parameters), indent=2) + "\n")
+
+        # agreement on the mean, both from reset and noiseless, as the transistors are in transient
+        models = []
+        for name, level in (("pos", DC_LEVEL), ("neg", -DC_LEVEL)):
+            bits = run_model(parameters, folder / f"model_{name}", level=level, clocks=DC_SETTLE + DC_COUNT, noise=False)
+            models.append(mean(bits[DC_SETTLE:]))
+
+        tone = tone_sndr(parameters, folder / "tone")
+        quiet = tone_sndr(parameters, folder / "tone_noiseless", noise=False)
+        transistors = transistor_run.result()
 
     notes = [f"the model's noise is an estimate from .noise: the first integrator's {1e6 * parameters.noise_rms:.1f} uV "
              "rms in the band, input-referred, as a seeded white sequence; transient devices are silent"]
