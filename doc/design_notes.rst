@@ -1020,6 +1020,26 @@ Simulation speed
    truncation-error control, gives the same bitstreams and means at about
    three times the speed.
 
+CI time on two cores
+   With the resized first integrator, ``.ci/run`` on a clean clone took
+   1:47:26 under ``taskset -c 0,1`` at commit fb10191, against the 90
+   minutes allowed. The spec check took 4459 s and its faults 1809 s. Each
+   fault reruns its row at every corner with one core, and
+   ``dac_d2_gates`` ran the model bench five times in a row at 6 minutes
+   each: 132 s for the transistor means, 38 s for the block runs and 182 s
+   for the model's two tone runs in Icarus. The model's Runge-Kutta
+   stages looped over its four states by a variable index and called a
+   task for each integrator's slopes, and Icarus spent most of its time
+   there. Written out by index, with the slopes inline, the model runs the
+   tone in 35 s and the noiseless tone in 23 s, with bit for bit the same
+   bitstreams at tt (tone, noiseless tone and the +0.3 FS run compared with
+   ``cmp``). The model bench now starts the transistor means beside the
+   block runs, and took 143 s at tt on two cores. The overload bench
+   searched 200 clocks past the step for a 100-clock limit and now
+   searches 120, so a recovery past the limit still reads 121 clocks and
+   fails. At commit 60c1df2 the same run took 1:24:52, the spec check
+   4016 s and the faults 898 s, with every row's figure unchanged.
+
 ngspice control language
    A two-argument user function named ``max`` and string comparisons in
    ``if`` did not work in the version here. The benches use ``vecmax``, the

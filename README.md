@@ -450,7 +450,7 @@ prints the open items.
 | `make gds` | layout/int1.tcl, layout/comparator.tcl and layout/dac.tcl in Magic, writing build/layout/CELL.gds |
 | `make layout` | `make gds`, then `signoff extract` for each drawn block, which matches it to its schematic and writes build/extracted/CELL.spice |
 | `make model` | the model bench at tt: block runs, the transistor means and the model's tone; the tone's bitstream is copied to build/model_tt.txt and measured, and the parameters to build/model_tt.json |
-| `make sweep` | SNDR against input level from the model with build/model_tt.json, into doc/sndr_vs_level.csv and .png (about 15 minutes on 4 cores) |
+| `make sweep` | SNDR against input level from the model with build/model_tt.json, into doc/sndr_vs_level.csv and .png (about 3.5 minutes on 4 cores) |
 | `make decim` | the decim_sim bench (Icarus) and the decim_flow bench (OpenROAD, sky130hd) |
 | `make plots` | doc/spectrum_tt.png from build/bitstream_tt.txt, doc/model_spectrum_tt.png from build/model_tt.txt, doc/int1_layout.png, doc/comparator_layout.png and doc/dac_layout.png from the GDS files, and doc/int1_loop_gain.png and doc/int1_offset_histogram.png from the int1_loop and int1_offset benches, which it runs at tt |
 | `make drift` | operating points of self-biased inverters at the five corners over device flavour, lengths and P/N ratio, into doc/trip_drift.csv (outside CI, about 7 minutes on 2 cores) |
@@ -484,9 +484,14 @@ any other character, is refused.
 
 ## Run time
 
-The spec check of signoff/suisigma.toml
-alone took 1505 s on 8 cores (`-j 6`) at commit e9c4605, led by the
-modulator_tone run and the model bench.
+A clean-clone run of `.ci/run` at commit 60c1df2, with an empty HOME and
+under `taskset -c 0,1`, took 5092 s (85 minutes) and ended in SIGNOFF PASS
+for int1, comparator, dac and suisigma. Its spec check took 4016 s and the
+three planted faults 898 s, and every row read as in the results table.
+The overload benches (35 runs of 622 clocks) are the largest share, and
+the modulator_tone run takes about 22 minutes of one core. On 8 cores
+(`-j 6`) the spec check alone took 1505 s at commit e9c4605, before the
+model was made faster (doc/design_notes.rst, "CI time on two cores").
 
 ## Open items
 
