@@ -8,6 +8,9 @@ suisigma modulator: -6 dBFS coherent tone on transistors, bitstream for the sndr
 .param amplitude = 0.5
 .param fullscale = 0.9
 .param tone = {tone_bin/(count*period)}
+.csparam settle = {settle}
+.csparam count = {count}
+.csparam tone_bin = {tone_bin}
 
 * supply, references and clock from the outside world
 vsup vdd_src 0 {vdd}
@@ -46,9 +49,6 @@ save v(bitp) v(bitn)
 
 let period = 1/11.264e6
 let tfirst = 20e-9
-let settle = 512
-let count = 8192
-let tone_bin = 3
 let tstop = tfirst + (settle + count + 1.5)*period
 let tstep = period/8
 echo "t_first $&tfirst" > params.txt
