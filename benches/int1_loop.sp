@@ -19,7 +19,7 @@ vclk clk 0 0
 .include cells/comparator.spice
 
 xdut cm cm cm cm outp outn otap otan vdd 0 int1
-xnext outp outn cm cm x2p x2n x2p x2n vdd 0 int2
+xnext outp outn cm cm cm cm x2p x2n x2p x2n vdd 0 int2
 xcmp x2p x2n clk q qb vdd 0 comparator
 
 vxp outp otap dc 0 ac 0

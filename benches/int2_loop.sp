@@ -17,7 +17,7 @@ vclk clk 0 0
 .include cells/int2.spice
 .include cells/comparator.spice
 
-xdut cm cm cm cm outp outn otap otan vdd 0 int2
+xdut cm cm cm cm cm cm outp outn otap otan vdd 0 int2
 xnext outp outn clk q qb vdd 0 comparator
 
 vxp outp otap dc 0 ac 0

@@ -17,9 +17,9 @@ vclk clk 0 0
 .include cells/int2.spice
 .include cells/comparator.spice
 
-* gain chain, dac inputs held at their mid level
+* gain chain, dac and forward inputs held at their mid level
 xa1 inp inn cm cm a1p a1n a1p a1n vdd 0 int1
-xa2 a1p a1n cm cm a2p a2n a2p a2n vdd 0 int2
+xa2 a1p a1n cm cm cm cm a2p a2n a2p a2n vdd 0 int2
 xac a2p a2n clk q qb vdd 0 comparator
 la1p a1p xa1.sump 1e9
 la1n a1n xa1.sumn 1e9
@@ -33,10 +33,10 @@ id1n 0 d1n dc 0 ac -0.5
 xc1 cm cm cm cm c1p c1n c1p c1n vdd 0 int1
 ic1p 0 c1p dc 0 ac 0.5
 ic1n 0 c1n dc 0 ac 0.5
-xd2 cm cm cm cm d2p d2n d2p d2n vdd 0 int2
+xd2 cm cm cm cm cm cm d2p d2n d2p d2n vdd 0 int2
 id2p 0 d2p dc 0 ac 0.5
 id2n 0 d2n dc 0 ac -0.5
-xc2 cm cm cm cm c2p c2n c2p c2n vdd 0 int2
+xc2 cm cm cm cm cm cm c2p c2n c2p c2n vdd 0 int2
 ic2p 0 c2p dc 0 ac 0.5
 ic2n 0 c2n dc 0 ac 0.5
 

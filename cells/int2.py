@@ -27,8 +27,11 @@ ota = Ota(
     diode=Inverter(*lvt(w4, LOAD_LENGTHS, LOAD_RATIO), f"{LOAD_RATIO} x nmos, for a centred trip point"),
 )
 
+# The modulator's input reaches the summing nodes reversed through r_forward = r_dac,
+# so the integrators carry only the loop's error and not the signal, and C is
+# twice the first cut's to halve x2's swing; both keep the OTAs in their linear range at ff_hot.
 integrator(
-    "int2", r_in=400e3, r_dac=1.43e6, c_int=0.6e-12, ota=ota,
+    "int2", r_in=400e3, r_dac=1.43e6, r_forward=1.43e6, c_int=1.2e-12, ota=ota,
     notes={"input": "half of INV1 in int1: only the comparator loads it",
            "cross": f"cross-coupled: {BOOST * 100:g} % wider than INV4, gain boost",
            "diode": f"diode: with INV3 sets common-mode gain {1 / LOAD:.2g}"},

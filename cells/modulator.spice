@@ -4,7 +4,7 @@
 .subckt modulator inp inn clk vrefp vrefn bit bitb vdd vss
 
 xint1 inp inn d1p d1n x1p x1n x1p x1n vdd vss int1
-xint2 x1p x1n d2p d2n x2p x2n x2p x2n vdd vss int2
+xint2 x1p x1n d2p d2n inn inp x2p x2n x2p x2n vdd vss int2
 xcmp x2p x2n clk bit bitb vdd vss comparator
 xdac bit bitb vrefp vrefn d1p d1n d2p d2n vdd vss dac
 

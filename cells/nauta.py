@@ -52,16 +52,18 @@ def resistor(sch, name, a, b, ohms, note):
                 f"{ohms / 1e3:g} k in {SEGMENTS} pieces of {length} um")
 
 
-def integrator(name, r_in, r_dac, c_int, ota, notes, wire_sum, wire_out):
+def integrator(name, r_in, r_dac, r_forward, c_int, ota, notes, wire_sum, wire_out):
     """Inverting differential active-RC integrator:
-    (outp - outn) = -(1/(s C)) ((inp - inn)/r_in + (dacp - dacn)/r_dac)
-    inp and dacp meet at sump, whose inverter INV1 drives otap; the level
+    (outp - outn) = -(1/(s C)) ((inp - inn)/r_in + (dacp - dacn)/r_dac + (fwdp - fwdn)/r_forward)
+    inp, dacp and fwdp meet at sump, whose inverter INV1 drives otap; the level
     above joins otap to outp, where C sits, and a loop bench breaks it there."""
-    sch = Schematic(name, ["inp", "inn", "dacp", "dacn", "outp", "outn", "otap", "otan", "vdd", "vss"])
+    sch = Schematic(name, ["inp", "inn", "dacp", "dacn", "fwdp", "fwdn", "outp", "outn", "otap", "otan", "vdd", "vss"])
     resistor(sch, "RINP", "inp", "sump", r_in, "input resistor")
     resistor(sch, "RINN", "inn", "sumn", r_in, "input resistor")
     resistor(sch, "RDACP", "dacp", "sump", r_dac, "dac resistor")
     resistor(sch, "RDACN", "dacn", "sumn", r_dac, "dac resistor")
+    resistor(sch, "RFWDP", "fwdp", "sump", r_forward, "forward resistor, equal to the dac's")
+    resistor(sch, "RFWDN", "fwdn", "sumn", r_forward, "forward resistor, equal to the dac's")
     side = round((c_int * 1e15 / MIM_FF_PER_UM2) ** 0.5, 2)
     sch.mim("CINTP", "sump", "outp", side, side, f"{c_int * 1e12:g} pF; bottom plate on the driven output")
     sch.mim("CINTN", "sumn", "outn", side, side, f"{c_int * 1e12:g} pF; bottom plate on the driven output")

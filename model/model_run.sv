@@ -6,12 +6,15 @@
 module model_run;
 
   parameter real G1 = 1.136e6, GD1 = 1.136e6, A1 = 65.0, WP1 = 2.3e6, WZ1 = 2.2e8, CP1 = 0.0, VOS1 = 0.0;
+  parameter real H1_2 = 0.0, H1_3 = 0.0, H1_4 = 0.0, H1_5 = 0.0, H1_6 = 0.0, H1_7 = 0.0, X1_FIT = 0.45;
   parameter real G2 = 4.17e6, GD2 = 1.04e6, A2 = 104.0, WP2 = 1.9e6, WZ2 = 3.6e8, CP2 = 0.0, VOS2 = 0.0;
+  parameter real GF2 = 0.0;
+  parameter real H2_2 = 0.0, H2_3 = 0.0, H2_4 = 0.0, H2_5 = 0.0, H2_6 = 0.0, H2_7 = 0.0, X2_FIT = 0.45;
   parameter real VD1_HIGH = -0.9, VD1_LOW = 0.9, VD2_HIGH = 0.9, VD2_LOW = -0.9;
   parameter real TD0 = 0.35e-9, TAU = 0.1e-9, T_RETIME = 0.3e-9;
   parameter real NOISE_RMS = 0.0;
   parameter integer SEED = 1;
-  parameter real MAX_STEP = 4.0e-9;
+  parameter real MAX_STEP = 8.0e-9;
 
   // input, in units of the 0.9 V differential full scale
   parameter real LEVEL = 0.0;
@@ -36,7 +39,9 @@ module model_run;
 
   suisigma_model #(
     .G1(G1), .GD1(GD1), .A1(A1), .WP1(WP1), .WZ1(WZ1), .CP1(CP1), .VOS1(VOS1),
-    .G2(G2), .GD2(GD2), .A2(A2), .WP2(WP2), .WZ2(WZ2), .CP2(CP2), .VOS2(VOS2),
+    .H1_2(H1_2), .H1_3(H1_3), .H1_4(H1_4), .H1_5(H1_5), .H1_6(H1_6), .H1_7(H1_7), .X1_FIT(X1_FIT),
+    .G2(G2), .GD2(GD2), .A2(A2), .WP2(WP2), .WZ2(WZ2), .CP2(CP2), .VOS2(VOS2), .GF2(GF2),
+    .H2_2(H2_2), .H2_3(H2_3), .H2_4(H2_4), .H2_5(H2_5), .H2_6(H2_6), .H2_7(H2_7), .X2_FIT(X2_FIT),
     .VD1_HIGH(VD1_HIGH), .VD1_LOW(VD1_LOW), .VD2_HIGH(VD2_HIGH), .VD2_LOW(VD2_LOW),
     .TD0(TD0), .TAU(TAU), .T_RETIME(T_RETIME),
     .NOISE_RMS(NOISE_RMS), .FS(FS), .SEED(SEED), .MAX_STEP(MAX_STEP)

@@ -2,15 +2,19 @@
 
 // Voltages are differential, in volts, and times in seconds. Both integrators
 // invert. With each node's own capacitance as a share of C (cp at the summing
-// node, co at the OTA's output), and the OTA a transconductor of gm = wz C and
-// output conductance gm/a0:
-//   d(vsum - x)/dt + cp dvsum/dt = g (u - vsum) + gd (vdac - vsum)
+// node, co at the OTA's output), and the OTA a transconductor of gm = wz C
+// whose output conductance grows with its swing:
+//   d(vsum - x)/dt + cp dvsum/dt = g (u - vsum) + gd (vdac - vsum) + gf (uf - vsum)
 //                                    summing node: currents into C and cp
-//   co dx/dt + wz (vsum + x/a0) = d(vsum - x)/dt
+//   co dx/dt + wz (vsum + hold(x)) = d(vsum - x)/dt
 //                                    output node: C's current meets the OTA's
-// so that -x/vsum = a0 (1 - s/wz)/(1 + s/wp), with wp = wz/(a0 (1 + co)).
-// The comparator decides on the sign of x2 at each rising edge, and the
-// retimed DAC follows half a clock later.
+// hold(x) is the summing-node voltage, sign reversed, that keeps the output
+// at x in the steady state: x/a0 plus a polynomial in x from the OTA's static
+// transfer, and straight beyond the swing it was fitted over. For small
+// signals -x/vsum = a0 (1 - s/wz)/(1 + s/wp), with wp = wz/(a0 (1 + co)).
+// The second integrator's forward input uf is the modulator's input with its
+// sign reversed. The comparator decides on the sign of x2 at each rising
+// edge, and the retimed DAC follows half a clock later.
 module suisigma_model #(
   // first integrator
   parameter real G1 = 1.136e6,
@@ -20,6 +24,13 @@ module suisigma_model #(
   parameter real WZ1 = 2.2e8,
   parameter real CP1 = 0.0,
   parameter real VOS1 = 0.0,
+  parameter real H1_2 = 0.0,
+  parameter real H1_3 = 0.0,
+  parameter real H1_4 = 0.0,
+  parameter real H1_5 = 0.0,
+  parameter real H1_6 = 0.0,
+  parameter real H1_7 = 0.0,
+  parameter real X1_FIT = 0.45,
 
   // second integrator
   parameter real G2 = 4.17e6,
@@ -29,6 +40,14 @@ module suisigma_model #(
   parameter real WZ2 = 3.6e8,
   parameter real CP2 = 0.0,
   parameter real VOS2 = 0.0,
+  parameter real GF2 = 0.0,
+  parameter real H2_2 = 0.0,
+  parameter real H2_3 = 0.0,
+  parameter real H2_4 = 0.0,
+  parameter real H2_5 = 0.0,
+  parameter real H2_6 = 0.0,
+  parameter real H2_7 = 0.0,
+  parameter real X2_FIT = 0.45,
 
   // dac legs, differential, with the bit high and low
   parameter real VD1_HIGH = -0.9,
@@ -48,7 +67,7 @@ module suisigma_model #(
   parameter integer NOISE_PERIOD = 65536,
   parameter integer SEED = 1,
 
-  parameter real MAX_STEP = 4.0e-9
+  parameter real MAX_STEP = 8.0e-9
 ) (
   input logic clk,
   input logic rst_n,
@@ -69,7 +88,7 @@ module suisigma_model #(
   real k3 [0:3];
   real vd1, vd2;
   real u_last, t_last, t_switch;
-  real noise_now, noise_amplitude;
+  real input_error, noise_amplitude;
   localparam integer NOISE_LINES = $rtoi(BAND * NOISE_PERIOD / FS);
   real noise_phase [1:NOISE_LINES];
   logic decision, pending;
@@ -112,19 +131,54 @@ module suisigma_model #(
   localparam real DET1 = (1.0 + CP1) * (1.0 + CO1) - 1.0;
   localparam real DET2 = (1.0 + CP2) * (1.0 + CO2) - 1.0;
 
-  // loop equations at probe[], into rate[]
-  task slopes(input real u);
-    real current, ota;
+  // Each OTA's static transfer, the summing-node voltage (sign reversed) that
+  // holds its output at x: the fitted polynomial up to xfit, straight beyond
+  // it with the slope at its ends. The polynomial is written out in slopes(),
+  // because Icarus runs a function call there at half the speed.
+  localparam real H1_1 = 1.0 / A1;
+  localparam real H2_1 = 1.0 / A2;
+  localparam real SLOPE1_TOP = 1.0 / A1 + X1_FIT * (2.0 * H1_2 + X1_FIT * (3.0 * H1_3 + X1_FIT * (4.0 * H1_4
+                               + X1_FIT * (5.0 * H1_5 + X1_FIT * (6.0 * H1_6 + X1_FIT * 7.0 * H1_7)))));
+  localparam real SLOPE1_BOTTOM = 1.0 / A1 - X1_FIT * (2.0 * H1_2 - X1_FIT * (3.0 * H1_3 - X1_FIT * (4.0 * H1_4
+                                  - X1_FIT * (5.0 * H1_5 - X1_FIT * (6.0 * H1_6 - X1_FIT * 7.0 * H1_7)))));
+  localparam real SLOPE2_TOP = 1.0 / A2 + X2_FIT * (2.0 * H2_2 + X2_FIT * (3.0 * H2_3 + X2_FIT * (4.0 * H2_4
+                               + X2_FIT * (5.0 * H2_5 + X2_FIT * (6.0 * H2_6 + X2_FIT * 7.0 * H2_7)))));
+  localparam real SLOPE2_BOTTOM = 1.0 / A2 - X2_FIT * (2.0 * H2_2 - X2_FIT * (3.0 * H2_3 - X2_FIT * (4.0 * H2_4
+                                  - X2_FIT * (5.0 * H2_5 - X2_FIT * (6.0 * H2_6 - X2_FIT * 7.0 * H2_7)))));
 
-    // first integrator
-    current = G1 * (u - probe[0]) + GD1 * (vd1 - probe[0]);
-    ota = -WZ1 * (probe[0] + probe[1] / A1);
+  // loop equations at probe[], into rate[]; u is the modulator's input
+  task slopes(input real u);
+    real current, ota, x, beyond, held;
+
+    // first integrator, with its own offset and noise at the input
+    current = G1 * (u + input_error - probe[0]) + GD1 * (vd1 - probe[0]);
+    x = probe[1];
+    beyond = 0.0;
+    if (x > X1_FIT) begin
+      beyond = SLOPE1_TOP * (x - X1_FIT);
+      x = X1_FIT;
+    end else if (x < -X1_FIT) begin
+      beyond = SLOPE1_BOTTOM * (x + X1_FIT);
+      x = -X1_FIT;
+    end
+    held = x * (H1_1 + x * (H1_2 + x * (H1_3 + x * (H1_4 + x * (H1_5 + x * (H1_6 + x * H1_7)))))) + beyond;
+    ota = -WZ1 * (probe[0] + held);
     rate[0] = ((1.0 + CO1) * current + ota) / DET1;
     rate[1] = (current + (1.0 + CP1) * ota) / DET1;
 
-    // second integrator, driven by x1
-    current = G2 * (probe[1] + VOS2 - probe[2]) + GD2 * (vd2 - probe[2]);
-    ota = -WZ2 * (probe[2] + probe[3] / A2);
+    // second integrator, driven by x1 and, reversed, by the input
+    current = G2 * (probe[1] + VOS2 - probe[2]) + GD2 * (vd2 - probe[2]) - GF2 * (u + probe[2]);
+    x = probe[3];
+    beyond = 0.0;
+    if (x > X2_FIT) begin
+      beyond = SLOPE2_TOP * (x - X2_FIT);
+      x = X2_FIT;
+    end else if (x < -X2_FIT) begin
+      beyond = SLOPE2_BOTTOM * (x + X2_FIT);
+      x = -X2_FIT;
+    end
+    held = x * (H2_1 + x * (H2_2 + x * (H2_3 + x * (H2_4 + x * (H2_5 + x * (H2_6 + x * H2_7)))))) + beyond;
+    ota = -WZ2 * (probe[2] + held);
     rate[2] = ((1.0 + CO2) * current + ota) / DET2;
     rate[3] = (current + (1.0 + CP2) * ota) / DET2;
   endtask
@@ -195,9 +249,8 @@ module suisigma_model #(
     return TD0 + TAU * $ln(1.0 / magnitude);
   endfunction
 
-  // input seen by the first integrator at this instant
   function real input_now();
-    return inp - inn + (VOS1 + noise_now);
+    return inp - inn;
   endfunction
 
   always @(posedge clk) begin
@@ -211,7 +264,7 @@ module suisigma_model #(
       vd1 = level1(1'b0);
       vd2 = level2(1'b0);
       clocks = 0;
-      noise_now = 0.0;
+      input_error = VOS1;
       u_last = input_now();
       t_last = now;
     end else begin
@@ -234,7 +287,7 @@ module suisigma_model #(
         decision = state[3] > 0.0;
 
       clocks = clocks + 1;
-      noise_now = noise_at(clocks);
+      input_error = VOS1 + noise_at(clocks);
       u_last = input_now();
       t_last = now;
     end

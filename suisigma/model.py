@@ -6,13 +6,13 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from .bitstream import FS, levels, mean, read_bitstream
-from .post import PostError, modulator, read_params, report
+from .post import PostError, modulator, read_params, read_wrdata, report
 from .spectrum import MODEL, sndr
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,7 +30,23 @@ CURRENT_FIT_TOP = 500e3
 GAIN_TOLERANCE = 0.10
 
 # outputs and summing nodes of the integrator runs
-RESPONSES = ("x1u", "s1u", "x1a", "s1a", "x2b", "s2b", "x2c", "s2c")
+RESPONSES = ("x1u", "s1u", "x1a", "s1a", "x2b", "s2b", "x2c", "s2c", "x2f", "s2f")
+
+# Each OTA's static transfer, the summing-node voltage that holds its output
+# at x, is fitted as x/a0 plus a polynomial in these powers of x, up to
+# SWING_FIT or 95 % of the swing that the OTA reaches, whichever is less.
+HOLD_POWERS = (2, 3, 4, 5, 6, 7)
+SWING_FIT = 0.45
+SWING_SHARE = 0.95
+# largest miss of the fitted static transfer, in volts at the summing node
+HOLD_TOLERANCE = 20e-6
+# swing at which the bench reports each OTA's static gain
+SWING_REPORTED = 0.3
+# The ac runs close each integrator at dc through an inductor, which lifts its
+# summing nodes to the OTA's output common mode, so their a0 is not quite that
+# of the running loop, whose summing nodes sit at vcmi as in the sweep. The
+# sweep's gain at zero swing is taken, and may differ from a0 by this share.
+SLOPE_TOLERANCE = 0.25
 
 # comparator runs: 100 mV down to 1 mV, each of either sign
 AMPLITUDES = (0.1, 0.01, 3e-3, 1e-3)
@@ -57,6 +73,9 @@ class Integrator:
     wz: float = math.inf
     cp: float = 0.0
     vos: float = 0.0
+    gf: float = 0.0
+    hold: tuple = (0.0,) * len(HOLD_POWERS)
+    x_fit: float = SWING_FIT
 
     @property
     def gain_db(self):
@@ -76,6 +95,17 @@ class Integrator:
         s = 2j * math.pi * frequency
         return self.a0 * (1.0 - s / self.wz) / (1.0 + s / self.wp)
 
+    def hold_voltage(self, x):
+        """The summing-node voltage, sign reversed, that holds the output at x, as the model has it."""
+        bound = min(max(x, -self.x_fit), self.x_fit)
+        value = bound / self.a0 + sum(c * bound**k for c, k in zip(self.hold, HOLD_POWERS))
+        slope = 1.0 / self.a0 + sum(k * c * bound**(k - 1) for c, k in zip(self.hold, HOLD_POWERS))
+        return value + slope * (x - bound)
+
+    def static_gain(self, x):
+        """x over the summing-node voltage that holds it."""
+        return x / self.hold_voltage(x)
+
 
 @dataclass(frozen=True)
 class Parameters:
@@ -93,13 +123,15 @@ class Parameters:
     def defines(self, noise=True):
         values = {
             "G1": self.int1.g, "GD1": self.int1.gd, "A1": self.int1.a0, "WP1": self.int1.wp, "WZ1": self.int1.wz,
-            "CP1": self.int1.cp, "VOS1": self.int1.vos,
+            "CP1": self.int1.cp, "VOS1": self.int1.vos, "X1_FIT": self.int1.x_fit,
             "G2": self.int2.g, "GD2": self.int2.gd, "A2": self.int2.a0, "WP2": self.int2.wp, "WZ2": self.int2.wz,
-            "CP2": self.int2.cp, "VOS2": self.int2.vos,
+            "CP2": self.int2.cp, "VOS2": self.int2.vos, "GF2": self.int2.gf, "X2_FIT": self.int2.x_fit,
             "VD1_HIGH": self.vd1_high, "VD1_LOW": self.vd1_low, "VD2_HIGH": self.vd2_high, "VD2_LOW": self.vd2_low,
             "TD0": self.td0, "TAU": self.tau, "T_RETIME": self.t_retime,
             "NOISE_RMS": self.noise_rms if noise else 0.0,
         }
+        for stage, integrator in ((1, self.int1), (2, self.int2)):
+            values |= {f"H{stage}_{power}": c for c, power in zip(integrator.hold, HOLD_POWERS)}
         # an absent zero goes to the model as a very high one
         values = {name: min(value, 1e15) for name, value in values.items()}
         return {name: f"{value:.9e}" for name, value in values.items()}
@@ -113,6 +145,7 @@ class Drive:
     dac: complex
     vsum: complex
     output: complex
+    forward: complex = 0j
 
 
 def load_parameters(path):
@@ -120,27 +153,29 @@ def load_parameters(path):
     path = Path(path)
     try:
         data = json.loads(path.read_text())
-        return Parameters(**(data | {"int1": Integrator(**data["int1"]), "int2": Integrator(**data["int2"])}))
+        stages = {name: Integrator(**(data[name] | {"hold": tuple(data[name]["hold"])})) for name in ("int1", "int2")}
+        return Parameters(**(data | stages))
     except (OSError, ValueError, TypeError, KeyError) as error:
         raise ModelError(f"{path}: cannot read the model's parameters: {error}") from None
 
 
-def integrator_drive(parameters, frequency, input=0.0, dac=0.0):
+def integrator_drive(parameters, frequency, input=0.0, dac=0.0, forward=0.0):
     """The nodes of the model's integrator under a given drive, for the extraction's tests."""
     s = 2j * math.pi * frequency
     p = parameters
     gain = p.gain(frequency)
-    # s (vsum - x) + s cp vsum = g (u - vsum) + gd (d - vsum), with x = -gain vsum
-    vsum = (p.g * input + p.gd * dac) / (s * (1.0 + gain + p.cp) + p.g + p.gd)
-    return Drive(frequency, complex(input), complex(dac), vsum, -gain * vsum)
+    # s (vsum - x) + s cp vsum = g (u - vsum) + gd (d - vsum) + gf (f - vsum), with x = -gain vsum
+    vsum = (p.g * input + p.gd * dac + p.gf * forward) / (s * (1.0 + gain + p.cp) + p.g + p.gd + p.gf)
+    return Drive(frequency, complex(input), complex(dac), vsum, -gain * vsum, complex(forward))
 
 
 def extract_integrator(runs, vsum_dc=0.0):
-    """g, gd, cp, a0, wp and wz of an integrator from its ac runs.
+    """g, gd, gf, cp, a0, wp and wz of an integrator from its ac runs.
 
-    The capacitor's current gives g, gd and the summing node's own
-    capacitance cp (as a share of C) by least squares over the runs above the
-    lowest frequency and up to CURRENT_FIT_TOP. The OTA's gain A = -x/vsum at
+    The capacitor's current gives g, gd, gf (where a run drives the forward
+    input) and the summing node's own capacitance cp (as a share of C) by
+    least squares over the runs above the lowest frequency and up to
+    CURRENT_FIT_TOP. The OTA's gain A = -x/vsum at
     the lowest frequency gives a0, and its gain at every other frequency gives
     the pole wp and the zero wz of A = a0 (1 - s/wz)/(1 + s/wp). The zero lies
     in the right half-plane, because C carries the summing node's swing
@@ -150,7 +185,7 @@ def extract_integrator(runs, vsum_dc=0.0):
     if len(runs) < 3:
         raise ModelError(f"an integrator needs at least three ac runs, not {len(runs)}")
     for run in runs:
-        values = (run.input, run.dac, run.vsum, run.output)
+        values = (run.input, run.dac, run.forward, run.vsum, run.output)
         if not all(cmath.isfinite(complex(value)) for value in values) or run.vsum == 0 or run.frequency <= 0:
             raise ModelError(f"an integrator's ac run at {run.frequency:g} Hz is not usable: {values}")
 
@@ -158,18 +193,23 @@ def extract_integrator(runs, vsum_dc=0.0):
     band = [run for run in runs if low < run.frequency <= CURRENT_FIT_TOP]
     if not band:
         raise ModelError(f"an integrator needs an ac run above its lowest frequency and up to {CURRENT_FIT_TOP:g} Hz")
+    forward = any(run.forward != 0 for run in band)
 
-    # capacitor current: s (vsum - x) = g (u - vsum) + gd (d - vsum) - s cp vsum
+    # capacitor current: s (vsum - x) = g (u - vsum) + gd (d - vsum) + gf (f - vsum) - s cp vsum
     rows, right = [], []
     for run in band:
         s = 2j * math.pi * run.frequency
-        coefficients = (run.input - run.vsum, run.dac - run.vsum, -s * run.vsum)
+        coefficients = [run.input - run.vsum, run.dac - run.vsum] + ([run.forward - run.vsum] if forward else []) + [-s * run.vsum]
         current = s * (run.vsum - run.output)
         rows += [[c.real for c in coefficients], [c.imag for c in coefficients]]
         right += [current.real, current.imag]
-    (g, gd, cp), *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
+    g, gd, *gf, cp = solution
+    gf = gf[0] if forward else 0.0
     if not (g > 0 and gd > 0 and cp > -0.01):
         raise ModelError(f"the integrator does not invert from both its input and its dac port (g = {g:.4g}, gd = {gd:.4g} rad/s, cp = {cp:.4g})")
+    if forward and not gf > 0:
+        raise ModelError(f"the integrator does not invert from its forward input (gf = {gf:.4g} rad/s)")
 
     # OTA gain: a0 at the lowest frequency, then a0/A - 1 = s/wp + s (a0/A)/wz, linear in 1/wp
     # and 1/wz, by least squares over the other runs, each weighted by 1/|a0/A| so that the
@@ -193,8 +233,8 @@ def extract_integrator(runs, vsum_dc=0.0):
         raise ModelError(f"the OTA's gain has no pole in the left half-plane: 1/wp = {pole:.4g} s")
 
     wz = 1.0 / zero if zero > 0 else math.inf
-    found = Integrator(g=float(g), gd=float(gd), a0=a0, cp=max(float(cp), 0.0), wp=float(1.0 / pole), wz=float(wz),
-                       vos=-vsum_dc * (1.0 + gd / g))
+    found = Integrator(g=float(g), gd=float(gd), gf=float(gf), a0=a0, cp=max(float(cp), 0.0), wp=float(1.0 / pole), wz=float(wz),
+                       vos=-vsum_dc * (g + gd + gf) / g)
 
     # a zero below the unity-gain frequency would need a negative capacitance on the output
     if not found.co > 0:
@@ -205,6 +245,51 @@ def extract_integrator(runs, vsum_dc=0.0):
         if abs(model - measured) > GAIN_TOLERANCE * abs(measured):
             raise ModelError(f"the fitted OTA gives {model:.4g} at {run.frequency:g} Hz against {measured:.4g} from the runs")
     return found
+
+
+def fit_hold(vsum, x, a0):
+    """An OTA's gain at zero swing, the polynomial of its static transfer, and the swing it holds over.
+
+    vsum and x are the summing nodes and the output of a dc sweep. With the
+    offset taken out, the summing-node voltage that holds the output at x is
+    fitted by least squares as x over the gain plus HOLD_POWERS of x, up to
+    SWING_FIT or SWING_SHARE of the smaller swing the OTA reaches. The gain
+    must lie within SLOPE_TOLERANCE of a0 from the ac runs.
+    """
+    vsum, x = np.asarray(vsum, float), np.asarray(x, float)
+    if vsum.size != x.size or vsum.size < 20 or not (np.isfinite(vsum).all() and np.isfinite(x).all()):
+        raise ModelError(f"an OTA's static transfer needs at least 20 finite points, not {vsum.size} and {x.size}")
+    order = np.argsort(vsum)
+    vsum, x = vsum[order], x[order]
+    if not (x[0] > 0 > x[-1]):
+        raise ModelError(f"the OTA's output runs from {x[0]:.4g} to {x[-1]:.4g} V over the sweep, so it does not invert through zero")
+
+    x_fit = min(SWING_FIT, SWING_SHARE * min(x[0], -x[-1]))
+    inside = np.abs(x) <= x_fit
+    if not np.all(np.diff(x[inside]) < 0):
+        raise ModelError(f"the OTA's static transfer folds within +-{x_fit:.3g} V of swing")
+    if inside.sum() < 20:
+        raise ModelError(f"the OTA's static transfer has {inside.sum()} points within +-{x_fit:.3g} V of swing; sweep finer")
+
+    # the sweep is ordered by vsum, and x falls through it
+    offset = float(np.interp(0.0, x[::-1], vsum[::-1]))
+    held, swing = offset - vsum[inside], x[inside]
+    powers = (1,) + HOLD_POWERS
+    terms = np.array([swing**k for k in powers]).T
+    coefficients, *_ = np.linalg.lstsq(terms, held, rcond=None)
+    miss = float(np.max(np.abs(terms @ coefficients - held)))
+    if miss > HOLD_TOLERANCE:
+        raise ModelError(f"the static transfer's polynomial misses the sweep by {1e6 * miss:.1f} uV")
+    gain = 1.0 / coefficients[0]
+    if not abs(gain / a0 - 1.0) <= SLOPE_TOLERANCE:
+        raise ModelError(f"the static transfer's gain at zero swing, {gain:.4g}, is not near the ac runs' {a0:.4g}")
+
+    # a hold voltage that fell with x would latch the model's OTA
+    grid = np.linspace(-x_fit, x_fit, 401)
+    slope = sum(k * c * grid**(k - 1) for c, k in zip(coefficients, powers))
+    if not (slope > 0).all():
+        raise ModelError(f"the fitted static transfer turns back within +-{x_fit:.3g} V of swing")
+    return float(gain), tuple(float(c) for c in coefficients[1:]), float(x_fit)
 
 
 def fit_comparator(amplitudes, delays):
@@ -239,19 +324,30 @@ def block_parameters(folder):
         count = len(AMPLITUDES)
         comparator = read_params(folder / "comparator.txt", ["supply"] + [f"{name}{k}" for k in range(2 * count) for name in ("delay", "dac_delay", "sr")])
         noise = read_params(folder / "noise.txt", ["noise_rms"])
+        swing = read_wrdata(folder / "swing.txt", ("x1", "x2"), scale="v-sweep")
     except PostError as error:
         raise ModelError(str(error)) from None
 
-    # each integrator driven at its input (u, b) and at its dac port (a, c)
+    # each integrator driven at its input (u, b), at its dac port (a, c) and, the second, at its forward input (f)
     int1_runs, int2_runs = [], []
     for k, frequency in enumerate(FREQUENCIES):
         if not math.isclose(blocks[f"frequency{k}"], frequency, rel_tol=1e-4):
             raise ModelError(f"integrators.txt: run {k} is at {blocks[f'frequency{k}']:g} Hz, not {frequency:g} Hz")
         point = {name: complex_point(blocks, name, k) for name in RESPONSES}
         int1_runs += [Drive(frequency, 1.0, 0.0, point["s1u"], point["x1u"]), Drive(frequency, 0.0, 1.0, point["s1a"], point["x1a"])]
-        int2_runs += [Drive(frequency, 1.0, 0.0, point["s2b"], point["x2b"]), Drive(frequency, 0.0, 1.0, point["s2c"], point["x2c"])]
+        int2_runs += [Drive(frequency, 1.0, 0.0, point["s2b"], point["x2b"]), Drive(frequency, 0.0, 1.0, point["s2c"], point["x2c"]),
+                      Drive(frequency, 0.0, 0.0, point["s2f"], point["x2f"], forward=1.0)]
     int1 = extract_integrator(int1_runs, blocks["vsum1"])
     int2 = extract_integrator(int2_runs, blocks["vsum2"])
+
+    # Each OTA's static transfer over its swing, from one sweep of both summing
+    # nodes. Its gain at zero swing replaces a0, and the pole moves with it, so
+    # the gain-bandwidth and the zero stay those of the ac runs.
+    stages = []
+    for stage, name in ((int1, "x1"), (int2, "x2")):
+        gain, hold, x_fit = fit_hold(swing["v-sweep"], swing[name], stage.a0)
+        stages.append(replace(stage, a0=gain, wp=stage.wp * stage.a0 / gain, hold=hold, x_fit=x_fit))
+    int1, int2 = stages
 
     # decisions alternate from positive; a wrong one voids the run
     delays = []
@@ -334,7 +430,7 @@ def bench(folder, header, netlist):
 
         blocks = folder / "blocks"
         blocks.mkdir(parents=True, exist_ok=True)
-        for name in ("integrators.sp", "comparator.sp", "noise.sp"):
+        for name in ("integrators.sp", "swing.sp", "comparator.sp", "noise.sp"):
             simulate(render(DECKS / name, blocks, header, netlist), blocks)
         parameters = block_parameters(blocks)
         (folder / "parameters.json").write_text(json.dumps(asdict(parameters), indent=2) + "\n")
@@ -361,11 +457,14 @@ def bench(folder, header, netlist):
         "mean_neg_transistors": f"{transistors[1]:.6f}",
         "gain1_db": f"{parameters.int1.gain_db:.2f}",
         "gain2_db": f"{parameters.int2.gain_db:.2f}",
+        "static_gain1_300mv_db": f"{20.0 * math.log10(parameters.int1.static_gain(SWING_REPORTED)):.2f}",
+        "static_gain2_300mv_db": f"{20.0 * math.log10(parameters.int2.static_gain(SWING_REPORTED)):.2f}",
         "gbw1_mhz": f"{parameters.int1.gbw_hz / 1e6:.2f}",
         "gbw2_mhz": f"{parameters.int2.gbw_hz / 1e6:.2f}",
         "w1t": f"{parameters.int1.g / FS:.5f}",
         "w2t": f"{parameters.int2.g / FS:.5f}",
         "c_ratio": f"{parameters.int2.gd / parameters.int2.g:.5f}",
+        "forward_ratio": f"{parameters.int2.gf / parameters.int2.g:.5f}",
         "cp1": f"{parameters.int1.cp:.4f}",
         "cp2": f"{parameters.int2.cp:.4f}",
         "zero1_mhz": f"{min(parameters.int1.wz, 1e15) / (2e6 * math.pi):.2f}",

@@ -45,7 +45,7 @@ vrefn vrefn_src 0 {vrefn}
 rrefn vrefn_src vrefn 10
 xdac q qb vrefp vrefn d1p d1n d2p d2n vdd 0 dac
 xint1 cm cm d1p d1n x1p x1n x1p x1n vdd 0 int1
-xint2 x1p x1n d2p d2n x2p x2n x2p x2n vdd 0 int2
+xint2 x1p x1n d2p d2n cm cm x2p x2n x2p x2n vdd 0 int2
 cw_q q 0 5f
 cw_qb qb 0 5f
 

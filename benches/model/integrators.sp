@@ -4,7 +4,7 @@ suisigma model blocks: each integrator's response from its input and its dac por
 * port, with int2 after it; 400 kohm from each int2 output back to its summing
 * node holds that node at a virtual ground, as the running loop does in the
 * band, so R2 loads OTA1 as in the modulator. The second integrator is driven
-* from a source at its input and at its dac port. Inductors from each output
+* from a source at its input, at its dac port and at its forward input. Inductors from each output
 * back to its summing node close the integrators' own loops at dc only, so the
 * summing nodes hold each OTA's own offset; from 1 Hz up they are open.
 
@@ -13,7 +13,7 @@ vcm cm 0 {vcmi}
 
 .subckt front inp inn d1p d1n x1p x1n cm vdd vss
 xint1 inp inn d1p d1n x1p x1n x1p x1n vdd vss int1
-xint2 x1p x1n cm cm x2p x2n x2p x2n vdd vss int2
+xint2 x1p x1n cm cm cm cm x2p x2n x2p x2n vdd vss int2
 xcmp x2p x2n vss q qb vdd vss comparator
 l1p x1p xint1.sump 1e12
 l1n x1n xint1.sumn 1e12
@@ -25,8 +25,8 @@ cw_x2p x2p vss 5f
 cw_x2n x2n vss 5f
 .ends front
 
-.subckt back inp inn d2p d2n x2p x2n vdd vss
-xint2 inp inn d2p d2n x2p x2n x2p x2n vdd vss int2
+.subckt back inp inn d2p d2n fwdp fwdn x2p x2n vdd vss
+xint2 inp inn d2p d2n fwdp fwdn x2p x2n x2p x2n vdd vss int2
 xcmp x2p x2n vss q qb vdd vss comparator
 l2p x2p xint2.sump 1e12
 l2n x2n xint2.sumn 1e12
@@ -44,11 +44,15 @@ xa cm cm ap an x1ap x1an cm vdd 0 front
 
 vbp bp 0 dc {vcmi} ac 0.5
 vbn bn 0 dc {vcmi} ac -0.5
-xb bp bn cm cm x2bp x2bn vdd 0 back
+xb bp bn cm cm cm cm x2bp x2bn vdd 0 back
 
 vcp cp 0 dc {vcmi} ac 0.5
 vcn cn 0 dc {vcmi} ac -0.5
-xc cm cm cp cn x2cp x2cn vdd 0 back
+xc cm cm cp cn cm cm x2cp x2cn vdd 0 back
+
+vfp fp 0 dc {vcmi} ac 0.5
+vfn fn 0 dc {vcmi} ac -0.5
+xf cm cm cm cm fp fn x2fp x2fn vdd 0 back
 
 * dac legs with the bit forced, into a chain of their own
 vrefp vrefp_src 0 {vrefp}
@@ -59,7 +63,7 @@ vq q 0 {vdd}
 vqb qb 0 0
 xdac q qb vrefp vrefn d1p d1n d2p d2n vdd 0 dac
 xd1 cm cm d1p d1n dx1p dx1n cm vdd 0 front
-xd2 cm cm d2p d2n dx2p dx2n vdd 0 back
+xd2 cm cm d2p d2n cm cm dx2p dx2n vdd 0 back
 
 .control
 set num_threads=1
@@ -97,6 +101,8 @@ foreach point 0 1 2 3 4 5 6
   let s2b = v(xb.xint2.sump) - v(xb.xint2.sumn)
   let x2c = v(x2cp) - v(x2cn)
   let s2c = v(xc.xint2.sump) - v(xc.xint2.sumn)
+  let x2f = v(x2fp) - v(x2fn)
+  let s2f = v(xf.xint2.sump) - v(xf.xint2.sumn)
   let x1u_re = real(x1u)
   let x1u_im = imag(x1u)
   let s1u_re = real(s1u)
@@ -113,6 +119,10 @@ foreach point 0 1 2 3 4 5 6
   let x2c_im = imag(x2c)
   let s2c_re = real(s2c)
   let s2c_im = imag(s2c)
+  let x2f_re = real(x2f)
+  let x2f_im = imag(x2f)
+  let s2f_re = real(s2f)
+  let s2f_im = imag(s2f)
   echo "x1u_re$point $&x1u_re" >> integrators.txt
   echo "x1u_im$point $&x1u_im" >> integrators.txt
   echo "s1u_re$point $&s1u_re" >> integrators.txt
@@ -129,6 +139,10 @@ foreach point 0 1 2 3 4 5 6
   echo "x2c_im$point $&x2c_im" >> integrators.txt
   echo "s2c_re$point $&s2c_re" >> integrators.txt
   echo "s2c_im$point $&s2c_im" >> integrators.txt
+  echo "x2f_re$point $&x2f_re" >> integrators.txt
+  echo "x2f_im$point $&x2f_im" >> integrators.txt
+  echo "s2f_re$point $&s2f_re" >> integrators.txt
+  echo "s2f_im$point $&s2f_im" >> integrators.txt
 end
 .endc
 .end
