@@ -61,7 +61,7 @@ set num_threads=1
 save v(clk) v(q) v(qb) v(xdut.sr_q) v(xdut.sr_qb) v(d1p) v(d1n) v(vdd) v(vrefp_src) v(vrefn_src)
 let tper = 1/11.264e6
 let tstop = 8.6*tper
-tran 20p $&tstop
+tran 50p $&tstop
 
 let half = v(vdd)[0]/2
 let supply = v(vdd)[0]
