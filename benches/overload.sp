@@ -50,7 +50,7 @@ save v(bitp) v(bitn)
 let period = 1/11.264e6
 let tfirst = 20e-9
 let step = 100
-let search = 120
+let search = 100
 let window = 400
 let level = 0.3
 let tstop = tfirst + (step + search + window + 2)*period

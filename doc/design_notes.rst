@@ -662,6 +662,66 @@ Third harmonic at w1 T = 0.2
    the noise transfer function. The second integrator's scale is free,
    because the comparator takes only the sign of x2.
 
+Third harmonic at ff_hot
+   The ``modulator_tone`` deck run at ff_hot (int1, the comparator and the
+   DAC extracted) gave 70.59 dB SNDR over 8192 clocks, and 70.16 dB over
+   the 5120 clocks of the own row tone_sndr_ff_hot with the third harmonic
+   at -71.4 dBc, while the model read 80.41 dB there and the tone at tt
+   83.21 dB. The integrator outputs x1 and x2 reached 0.36 and 0.38 V
+   differential (a 1536-clock record of the same deck). In a Nauta OTA the cross-coupled inverters INV3/6
+   take their input from the output that moves against their own, so one
+   of their devices leaves saturation once the differential swing nears
+   its threshold voltage, and at ff_hot the lvt pmos threshold is 0.25 V
+   (operating point of the schematic). The model bench's dc sweep of each
+   OTA in its integrator gives OTA1 a static gain of 41.6 at 0.3 V of
+   swing against 63.5 at zero at ff_hot, and 87.4 against 109.6 at tt,
+   and OTA2 22.3 against 38.8 at ff_hot. In the loop as built (input into
+   int1 only) x1 carries -c u, and the first integrator's error is not
+   noise-shaped, so its third-order part fell in the band. The model took
+   each OTA's gain at zero swing and could not show it.
+
+   A higher threshold was not to be had: pfet_01v8 reads 0.96 to 1.11 V at
+   5.1 um over the corners, so with nfet_01v8 the inverters would run in
+   weak inversion at 1.71 V. A larger C1 lowers the swing in proportion,
+   but C1 already covers the drawn cell and the int1_area row has 356 um2
+   left.
+
+   The model, once it held each OTA's static transfer (see "OTAs taken at
+   zero swing" under Model), read 70.26 dB at ff_hot for the loop as
+   built. It then weighed the other fixes, run noiseless with the ff_hot
+   parameters of that model bench and int2's terms changed as each fix
+   would change them (-6 dBFS at 1031 Hz, 2^16 clocks):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Loop
+        - SNDR
+      * - as built
+        - 70.26 dB
+      * - as built, both OTAs linear
+        - 85.96 dB
+      * - C2 doubled
+        - 69.88 dB
+      * - input fed forward into int2
+        - 81.58 dB
+      * - input fed forward, C2 doubled
+        - 86.41 dB
+      * - input fed forward, C2 doubled, both OTAs linear
+        - 88.86 dB
+
+   The modulator's input now reaches int2's summing nodes, reversed,
+   through 1.43 Mohm, equal to Rd2. Then x2 = -(w2/s)(x1 + c (v - u)), the
+   loop filter from v is unchanged and so is the NTF, and x1 carries only
+   the loop's error. C2 is doubled to 1.2 pF, which halves x2's swing.
+   At ff_hot x1 and x2 now reach 0.27 and 0.23 V on the same 1536-clock
+   record, and x1 no longer follows the input. On transistors at ff_hot the 8192-clock tone reads 84.09 dB
+   and the 5120-clock record of the own row tone_sndr_ff_hot 82.33 dB with
+   the third harmonic at -86.3 dBc, and at tt the 8192-clock tone reads
+   85.98 dB. At ff, 85 C and 1.71 V the 8192-clock tone reads 83.77 dB
+   (the crossing of benches/crossings.toml, run once outside CI with the
+   drawn blocks extracted).
+
 Noise floor from the integration method
    At the default reltol, trapezoidal steps of up to 5 ns left an in-band
    floor near -75 dB and 72.0 dB SNDR in a 4096-clock tone run. The same run
@@ -687,7 +747,11 @@ schematic, nominal samples), with the first integrator at 120 kohm and
 Rd1 with ss transistors and low resistors, against the 0.5 % of the dac_ron
 row, and the legs were widened (see "DAC on-resistance at the crossing").
 After that no block stopped working and no row was missed, so no crossing
-became a row of its own. Worst figures:
+became a row of its own. The benches that hold the second integrator
+(``ota_gain``, ``int1_loop``, ``int2_loop``, ``startup`` and ``modulator``)
+were run again with its forward input and C2 = 1.2 pF, and again met every
+row. Worst figures, the comparator and the DAC from the first pass and the
+rest from the second:
 
 .. list-table::
    :header-rows: 1
@@ -698,15 +762,15 @@ became a row of its own. Worst figures:
      - ss, 1.71 V, 0 C, passives low
      - ff, 1.89 V, 85 C, passives high
    * - ``ota_gain``: int1 and int2 gain, stability margin
-     - 45.7 dB, 45.0 dB, 0.130 %
-     - 39.4 dB, 33.1 dB, 0.288 %
-     - 45.5 dB, 48.7 dB, 0.108 %
-     - 39.3 dB, 32.4 dB, 0.380 %
+     - 45.0 dB, 45.0 dB, 0.130 %
+     - 38.9 dB, 33.1 dB, 0.288 %
+     - 44.2 dB, 48.7 dB, 0.108 %
+     - 39.0 dB, 32.5 dB, 0.380 %
    * - ``int1_loop``, ``int2_loop``: phase margin
-     - 91.7 deg, 88.9 deg
-     - 94.6 deg, 91.0 deg
-     - 95.9 deg, 91.0 deg
-     - 91.7 deg, 90.0 deg
+     - 91.7 deg, 88.8 deg
+     - 94.6 deg, 90.3 deg
+     - 95.9 deg, 90.7 deg
+     - 91.7 deg, 89.6 deg
    * - ``comparator``, ``dac``
      - met
      - met
@@ -716,12 +780,17 @@ became a row of its own. Worst figures:
      - 10 clocks
      - 4 clocks
      - 15 clocks
-     - 4 clocks
+     - 3 clocks
    * - ``modulator``: worst mean error, int1 and int2 CM
-     - 0, 50.8 mV, 44.4 mV
-     - 0.005 FS, 44.9 mV, 51.9 mV
-     - 0, 72.6 mV, 47.5 mV
-     - 0.01 FS, 72.0 mV, 57.4 mV
+     - 0.005 FS, 51.0 mV, 45.0 mV
+     - 0.005 FS, 44.7 mV, 51.0 mV
+     - 0.005 FS, 72.6 mV, 52.8 mV
+     - 0.005 FS, 71.7 mV, 61.5 mV
+   * - ``modulator_tone``, 8192 clocks, drawn blocks extracted
+     -
+     - 83.77 dB
+     -
+     -
 
 Layout
 ------
@@ -916,6 +985,41 @@ Summing node capacitance
    first integrator's response at fs is met within 5 %. The DAC path into
    int2 still misses its response at fs, because Rd2's distributed
    capacitance is not in the model.
+
+OTAs taken at zero swing
+   The model read 80.41 dB at ff_hot while the transistors' tone read
+   70.59 dB there, because it took each OTA's gain, bandwidth and zero at
+   zero swing (see "Third harmonic at ff_hot"). A new block deck,
+   benches/model/swing.sp, sweeps both integrators' summing nodes from
+   -40 to +40 mV with their input, dac and forward ports driven alike, so
+   no dc current flows in the resistors, and each OTA loaded as in the
+   modulator. The summing-node voltage that holds the output at x, less the
+   offset, is fitted by least squares as x/a0 plus powers 2 to 7 of x up to
+   95 % of the smaller swing the OTA reaches, at most 0.45 V, and it runs
+   straight beyond with the slope at its end. The fit must meet the sweep
+   within 20 uV, and powers up to 5 missed it by up to 80 uV. With the loop
+   as built, the model then read 70.26 dB at ff_hot, noise included.
+
+   The sweep's gain at zero swing was 63.6 at ff_hot against 71.7 from the
+   ac runs at 1 Hz. Those runs close each integrator at dc through an
+   inductor from its output to its summing node, which lifts the summing
+   nodes to the OTA's output common mode (about 1.02 V at ff_hot), while in
+   the running loop they sit at vcmi, as in the sweep. The sweep's gain
+   replaces a0, and the pole moves with it, so the gain-bandwidth and the
+   zero stay those of the ac runs. The two gains must agree within 25 %.
+
+   Icarus ran the loop equations at half the speed with the static
+   transfer as a function call, and at two thirds with it written out. The
+   Runge-Kutta step is now at most 8 ns instead of 4 ns: the tone's
+   bitstreams at all five corners were bit for bit those of 4 ns, while
+   12 ns changed them at ff_cold and ff_hot. The tone takes about 37 s and
+   the noiseless tone 25 s at tt. At 8 ns the decimator's testbench, which
+   runs the model at its default parameters (an OTA2 of 57 MHz gm/C with no
+   capacitance on its summing node), went unstable and its words ran from
+   0 to full scale. The step is now also held below 2 over the fastest
+   node's rate, inside the Runge-Kutta limit of 2.8: 4.5 ns for the
+   defaults, and 8 ns at every corner of the design, where that product is
+   1.0 to 1.8.
 
 White noise held per clock
    The first noise source drew a Gaussian sample each clock. With seed 1 the

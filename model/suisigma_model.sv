@@ -131,6 +131,15 @@ module suisigma_model #(
   localparam real DET1 = (1.0 + CP1) * (1.0 + CO1) - 1.0;
   localparam real DET2 = (1.0 + CP2) * (1.0 + CO2) - 1.0;
 
+  // The fastest node of each integrator decays at about this rate. The step
+  // stays short of 2 over it, inside the Runge-Kutta stability limit of 2.8,
+  // because a fast OTA with little capacitance on its nodes needs less than
+  // MAX_STEP.
+  localparam real RATE1 = ((1.0 + CO1) * (G1 + GD1) + WZ1 * (1.0 + (1.0 + CP1) / A1)) / DET1;
+  localparam real RATE2 = ((1.0 + CO2) * (G2 + GD2 + GF2) + WZ2 * (1.0 + (1.0 + CP2) / A2)) / DET2;
+  localparam real FASTEST = (RATE1 > RATE2) ? RATE1 : RATE2;
+  localparam real STEP = (MAX_STEP * FASTEST < 2.0) ? MAX_STEP : 2.0 / FASTEST;
+
   // Each OTA's static transfer, the summing-node voltage (sign reversed) that
   // holds its output at x: the fitted polynomial up to xfit, straight beyond
   // it with the slope at its ends. The polynomial is written out in slopes(),
@@ -235,7 +244,7 @@ module suisigma_model #(
     real h;
     if (tb <= ta)
       return;
-    n = $rtoi((tb - ta) / MAX_STEP) + 1;
+    n = $rtoi((tb - ta) / STEP) + 1;
     h = (tb - ta) / n;
     for (i = 0; i < n; i = i + 1)
       step(h, ua + (ub - ua) * i / n, ua + (ub - ua) * (i + 1) / n);
