@@ -7,7 +7,9 @@ clocked at 11.264 MHz and converts a 22 kHz band (OSR 256). Both
 integrators are active-RC on Nauta's inverter-only OTA. A StrongARM
 comparator with an SR latch and a retiming latch takes the sign of the
 second integrator, and a resistor-switched NRZ DAC feeds the bit back to
-both integrators half a clock after each decision. A sinc3 decimate-by-64
+both integrators half a clock after each decision. The input also reaches
+the second integrator, reversed, so neither integrator carries the signal.
+A sinc3 decimate-by-64
 filter (``sinc3_decim``) turns the bitstream into 20-bit words at 176 kHz,
 and a real-number SystemVerilog model (``suisigma_model``) carries each
 corner's block parameters into long runs.
@@ -17,12 +19,14 @@ The first integrator, the comparator and the DAC are drawn
 that holds one of them simulates its extracted netlist (capacitance only).
 The second integrator is a schematic with junction areas and estimated
 wire loads. Each figure below names its bench and view. Unless another
-run is named, the figures come from the spec check (``signoff run
-signoff/suisigma.toml --only spec``) at commit e9c4605, in which all 31
+run is named, the figures come from the spec check of ``.ci/run`` at
+commit 9c4d893 (``signoff run signoff/suisigma.toml``), in which all 32
 items passed, and CI repeats that run. Where a corner is not named, the
 figure is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. With each
-corner's block parameters and the first integrator's noise estimate, the
-model gives 80.41 to 82.12 dB SNDR at -6 dBFS.
+corner's block parameters, each OTA's static transfer over its swing and
+the first integrator's noise estimate, the model gives 80.98 to 82.18 dB
+SNDR at -6 dBFS. On transistors the -6 dBFS tone reads 85.98 dB at tt and
+82.33 dB at ff_hot.
 
 Loop
 ----
@@ -33,7 +37,7 @@ units of the 0.9 V differential full scale, the loop is
 ::
 
    x1 = -(w1/s) (u - v)
-   x2 = -(w2/s) (x1 + c v)
+   x2 = -(w2/s) (x1 + c (v - u))
    bit = 1 while x2 > 0 at the rising clock edge
 
 .. list-table::
@@ -48,9 +52,13 @@ units of the 0.9 V differential full scale, the loop is
    * - c
      - 0.28 (0.282 from the model bench at tt)
      - R2 = 400 kohm, Rd2 = 1.43 Mohm
+   * - forward weight
+     - c, reversed (0.282 from the model bench at tt)
+     - Rf = Rd2 = 1.43 Mohm from each input to the opposite summing node
+       of int2
    * - w2 T
-     - 0.37 (0.368 from the model bench at tt)
-     - C2 = 0.6 pF
+     - 0.185 (0.185 from the model bench at tt)
+     - C2 = 1.2 pF
    * - DAC
      - NRZ, switched half a clock after the decision
      - retiming latch on the falling edge
@@ -58,6 +66,10 @@ units of the 0.9 V differential full scale, the loop is
 Because the DAC is delayed by half a clock, no value of c gives the noise
 transfer function (1 - z^-1)^2. Its zeros stay at DC, so the in-band
 shaping is of second order, and the ratio c / (w1 T) places its poles.
+
+The forward input makes both integrators carry only the loop's error, not
+the signal, which keeps both OTAs in their linear range at ff_hot, and it
+leaves the noise transfer function unchanged.
 
 The DAC weight c is a ratio of resistors and holds over the corners, but
 w1 T follows the product R1 C1 and reads 0.074 (ss_hot) to 0.121
@@ -108,7 +120,7 @@ the first OTA is split into fingers of equal width, as drawn.
    * - R, C
      - 120 kohm (R1, Rd1) in four res_high_po of 0.35 x 29.86 each,
        7.33 pF in eight cap_mim_m3_1 of 21.3 x 21.3
-     - 400 kohm (R2), 1.43 Mohm (Rd2), 0.6 pF
+     - 400 kohm (R2), 1.43 Mohm (Rd2 and Rf), 1.2 pF
 
 The specification names lvt devices for the OTAs. The second OTA has
 them, but the first OTA's nmos are nfet_01v8. In this loop the output
@@ -328,49 +340,56 @@ are their extracted layouts and the second integrator is a schematic.
      - Bench
    * - sndr (-6 dBFS, 22 kHz)
      - at least 72 dB
-     - 80.41 dB, 8.41 dB margin; 82.12 dB at tt
-     - ff_hot
-     - model, drawn extracted
+     - 80.98 dB, 8.98 dB margin; 81.95 dB at tt, 81.25 dB at ff_hot
+     - ss_hot
+     - model with each OTA's static transfer, drawn extracted
      - model
    * - sndr_stretch
      - at least 80 dB
-     - 80.41 dB, 0.41 dB margin (stretch)
-     - ff_hot
-     - model, drawn extracted
+     - 80.98 dB, 0.98 dB margin (stretch)
+     - ss_hot
+     - model with each OTA's static transfer, drawn extracted
      - model
    * - model_mean_agreement
      - at most 0.015 FS
-     - 0.01 FS, 0.005 FS margin
-     - ss_cold
+     - 0.005 FS, 0.01 FS margin
+     - tt, ss_cold, ss_hot and ff_cold
      - model and drawn extracted
      - model
    * - tone_sndr (-6 dBFS near 4 kHz)
      - at least 72 dB
-     - 83.21 dB, 11.21 dB margin
+     - 85.98 dB, 13.98 dB margin
      - tt only
      - drawn extracted
      - modulator_tone
+   * - tone_sndr_ff_hot, own row (-6 dBFS at 6.6 kHz, 5120 clocks)
+     - at least 72 dB
+     - 82.33 dB, 10.33 dB margin; third harmonic at -86.3 dBc; the
+       model's sndr at ff_hot is 81.25 dB
+     - ff_hot only
+     - drawn extracted
+     - modulator_tone_short
    * - dc_mean_pos, dc_mean_neg
      - at most 0.02 FS
      - 0.005 FS in both rows, 0.015 FS margin
-     - ss_cold, ff_cold and ff_hot (dc_mean_pos); tt, ff_cold and ff_hot (dc_mean_neg)
+     - ss_cold and ff_hot (dc_mean_pos); ss_cold and ff_cold (dc_mean_neg)
      - drawn extracted
      - modulator
    * - int1_ota_cm
      - at most 80 mV from VDD/2
-     - 72.52 mV, 7.48 mV margin; 72.49 mV at ss_cold
-     - ff_hot
+     - 72.44 mV, 7.56 mV margin; 72.27 mV at ff_hot
+     - ss_cold
      - drawn extracted
      - modulator
    * - int2_ota_cm
      - at most 80 mV from VDD/2
-     - 58.41 mV, 21.59 mV margin
+     - 61.73 mV, 18.27 mV margin
      - ff_hot
      - drawn extracted
      - modulator
    * - idd
      - at most 1.4 mA
-     - 0.803 mA, 0.597 mA margin
+     - 0.798 mA, 0.602 mA margin
      - tt only
      - drawn extracted
      - modulator
@@ -382,7 +401,7 @@ are their extracted layouts and the second integrator is a schematic.
      - startup
    * - int1_ota_gain
      - at least 30 dB
-     - 39.16 dB, 9.16 dB margin
+     - 38.74 dB, 8.74 dB margin
      - ff_hot
      - int1 and comparator extracted, int1 loaded by the int2 schematic
      - ota_gain
@@ -400,8 +419,8 @@ are their extracted layouts and the second integrator is a schematic.
      - int1_loop
    * - int2_phase_margin
      - at least 60 deg
-     - 89.58 deg, 29.58 deg margin
-     - tt
+     - 89.09 deg, 29.09 deg margin
+     - ff_cold
      - int2 schematic, comparator extracted
      - int2_loop
    * - ota_stability
@@ -474,13 +493,13 @@ int1_supply, which come from each block's own configuration
      - int1_noise
    * - overload_recovery
      - at most 100 clocks
-     - 5 clocks (0 to 5)
-     - ss_cold
+     - 7 clocks (0 to 7)
+     - ss_hot
      - drawn extracted
      - overload
    * - overload_recovery_mismatch
      - at most 100 clocks, every sample
-     - 7 clocks (0 to 7)
+     - 10 clocks (2 to 10)
      - ss_cold, 30 samples
      - drawn extracted
      - overload
@@ -551,28 +570,42 @@ int1_supply, which come from each block's own configuration
      - layout
      -
 
-The SNDR is set mostly by the first integrator's noise. Its 25.24 uV at
-ss_hot alone would set 82.0 dB at -6 dBFS. Without its noise the model
-gives 86.12 to 91.95 dB over the corners, which is the loop's own
-quantisation noise with each corner's gains, poles, zeros and
-coefficients.
+The SNDR is set mostly by the first integrator's noise at every corner.
+Its 25.24 uV at ss_hot alone would set 82.0 dB at -6 dBFS. Without its
+noise the model gives 85.60 to 91.84 dB over the corners, which is the
+loop's own quantisation noise and the OTAs' distortion with each corner's
+gains, static transfers, poles, zeros and coefficients. On transistors,
+where devices are silent, the -6 dBFS tone reads 85.98 dB at tt and
+82.33 dB at ff_hot.
 
 Model
 -----
 
 ``suisigma_model`` integrates the loop equations with a fourth-order
-Runge-Kutta step of at most 4 ns, split at each DAC edge. Voltages are
-differential. Each integrator obeys
+Runge-Kutta step of at most 8 ns (MAX_STEP), split at each DAC edge. The
+step is also held below 2 over the decay rate of the fastest integrator
+node, inside the Runge-Kutta stability limit of 2.8; at every corner of the
+model bench that leaves it at 8 ns. Voltages are differential. Each integrator obeys
 
 ::
 
-   d(vsum - x)/dt + cp dvsum/dt = g (u - vsum) + gd (vdac - vsum)
-   co dx/dt + wz (vsum + x/a0) = d(vsum - x)/dt
+   d(vsum - x)/dt + cp dvsum/dt = g (u - vsum) + gd (vdac - vsum) + gf (uf - vsum)
+   co dx/dt + wz (vsum + hold(x)) = d(vsum - x)/dt
 
-with every capacitance as a share of C. The second line is the OTA's
-output node: a transconductance gm = wz C with output conductance gm/a0,
-the node's own capacitance co C, and the current of C, which carries the
-summing node's swing onto the output. The OTA's gain is then
+with every capacitance as a share of C. The first line is the summing
+node, and gf (zero in the first integrator) takes the second integrator's
+forward input uf, the modulator's input reversed. The second line is the
+OTA's output node: a transconductance gm = wz C, the node's own
+capacitance co C, and the current of C, which carries the summing node's
+swing onto the output. hold(x) is the summing-node voltage, sign reversed,
+that holds the output at x in the steady state:
+
+::
+
+   hold(x) = x/a0 + h2 x^2 + h3 x^3 + ... + h7 x^7,   |x| <= xfit
+
+and beyond xfit it runs straight on with the slope at xfit. For small
+signals the OTA's gain is then
 
 ::
 
@@ -602,11 +635,18 @@ run folder:
    * - Run
      - Gives
    * - integrators.sp (op, and AC at 1 Hz, 22 kHz, 100 kHz, 500 kHz, 2 MHz, fs/2 and fs)
-     - g, gd and cp by least squares on the capacitor current up to
-       500 kHz; a0 from the OTA's gain -x/vsum at 1 Hz; wp and wz by least
+     - g, gd, gf and cp by least squares on the capacitor current up to
+       500 kHz; the OTA's gain -x/vsum at 1 Hz; wp and wz by least
        squares on its gain at the other six frequencies, which it must meet
        within 10 %; the offsets from the summing nodes; the DAC levels with
        the bit forced
+   * - swing.sp (dc sweep of both integrators' summing nodes, -30 to +30 mV
+       in steps of 0.1 mV)
+     - a0, h2 to h7 and xfit: the summing-node voltage that holds each
+       OTA's output, less the offset, fitted up to 95 % of the smaller
+       swing the OTA reaches (at most 0.45 V) within 20 uV; a0 must lie
+       within 25 % of the gain at 1 Hz, and wp moves with it so that the
+       gain-bandwidth stays
    * - comparator.sp (8 decisions, 100 mV to 1 mV)
      - TD0 and TAU by least squares; T_RETIME, the DAC edge after the
        falling clock
@@ -620,24 +660,30 @@ run folder:
      - sndr_db (Blackman-Harris, 22 kHz) with the noise, and
        sndr_noiseless_db
 
-In the integrator runs, 400 kohm from each int2 output back to its summing
-node holds that node at a virtual ground, as the running loop does in the
-band. R2 then loads OTA1 as in the modulator, and OTA1's gain is flat to
-past the band. The ``ota_gain`` bench closes int2 at DC with an inductor
-instead, so R2 is partly bootstrapped there and OTA1 reads 2.0 to 4.8 dB
-higher (44.23 dB against 40.74 dB at tt, 39.16 dB against 37.11 dB at
-ff_hot).
+In the integrator runs and the sweep, 400 kohm from each int2 output back
+to its summing node holds that node at a virtual ground, as the running
+loop does in the band. R2 then loads OTA1 as in the modulator, and OTA1's
+gain is flat to past the band. The integrator runs close each integrator
+at DC through an inductor from its output to its summing node, which lifts
+the summing nodes to the OTA's output common mode, while in the running
+loop and in the sweep they sit at vcmi. The model therefore takes a0 from
+the sweep: OTA1 reads 36.06 dB at ff_hot in the sweep against
+37.11 dB in the runs at 1 Hz. The ``ota_gain`` bench closes int2 at DC
+with an inductor instead, so R2 is partly bootstrapped there and OTA1
+reads higher (43.47 dB against 40.79 dB at tt, 38.74 dB
+against 36.06 dB at ff_hot).
 
 Block parameters from the model bench in the same spec check (int1, the
 comparator and the DAC extracted, int2 a schematic). Each OTA is given by
-its gain a0, its gain-bandwidth a0 wp and its zero wz.
+its gain a0 at zero swing, its static gain at 0.3 V of differential swing,
+its gain-bandwidth a0 wp and its zero wz.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - OTA1 gain, GBW, zero
-     - OTA2 gain, GBW, zero
+     - OTA1 gain, at 0.3 V, GBW, zero
+     - OTA2 gain, at 0.3 V, GBW, zero
      - w1 T
      - w2 T
      - c
@@ -647,65 +693,64 @@ its gain a0, its gain-bandwidth a0 wp and its zero wz.
      - sndr
      - noiseless
    * - tt
-     - 40.74 dB, 4.58 MHz, 11.69 MHz
-     - 40.38 dB, 30.82 MHz, 58.00 MHz
+     - 40.79 dB, 38.82 dB, 4.58 MHz, 11.69 MHz
+     - 40.38 dB, 35.38 dB, 20.89 MHz, 30.61 MHz
      - 0.09365
-     - 0.368
+     - 0.185
      - 0.2816
      - 23.43 uV
-     - 1.05, 0.064 ns
+     - 1.06, 0.063 ns
      - 0.84 ns
-     - 82.12 dB
-     - 90.80 dB
+     - 81.95 dB
+     - 90.84 dB
    * - ss_cold
-     - 41.34 dB, 3.49 MHz, 8.21 MHz
-     - 48.70 dB, 22.94 MHz, 39.99 MHz
+     - 41.35 dB, 39.83 dB, 3.49 MHz, 8.21 MHz
+     - 46.71 dB, 39.25 dB, 15.09 MHz, 20.97 MHz
      - 0.07696
-     - 0.300
+     - 0.151
      - 0.2816
      - 22.45 uV
-     - 1.41, 0.116 ns
+     - 1.41, 0.115 ns
      - 1.11 ns
-     - 81.90 dB
-     - 91.95 dB
+     - 82.03 dB
+     - 91.84 dB
    * - ss_hot
-     - 40.00 dB, 3.41 MHz, 8.09 MHz
-     - 40.38 dB, 21.94 MHz, 38.76 MHz
+     - 40.02 dB, 37.57 dB, 3.41 MHz, 8.09 MHz
+     - 40.13 dB, 34.09 dB, 14.52 MHz, 20.36 MHz
      - 0.07358
-     - 0.287
+     - 0.145
      - 0.2815
      - 25.24 uV
-     - 1.46, 0.095 ns
+     - 1.47, 0.094 ns
      - 1.05 ns
-     - 81.36 dB
-     - 90.54 dB
+     - 80.98 dB
+     - 90.39 dB
    * - ff_cold
-     - 40.75 dB, 6.09 MHz, 16.81 MHz
-     - 38.55 dB, 42.38 MHz, 85.12 MHz
+     - 40.66 dB, 38.62 dB, 6.09 MHz, 16.81 MHz
+     - 38.64 dB, 34.47 dB, 29.42 MHz, 45.15 MHz
      - 0.12106
-     - 0.480
+     - 0.241
      - 0.2817
      - 22.43 uV
-     - 0.79, 0.046 ns
+     - 0.80, 0.044 ns
      - 0.69 ns
-     - 81.59 dB
-     - 89.37 dB
+     - 82.18 dB
+     - 89.12 dB
    * - ff_hot
-     - 37.11 dB, 5.25 MHz, 14.46 MHz
-     - 32.45 dB, 36.37 MHz, 73.02 MHz
+     - 36.06 dB, 32.38 dB, 5.25 MHz, 14.46 MHz
+     - 31.80 dB, 26.96 dB, 25.24 MHz, 38.73 MHz
      - 0.11575
-     - 0.460
+     - 0.231
      - 0.2816
      - 24.56 uV
-     - 0.82, 0.049 ns
+     - 0.83, 0.047 ns
      - 0.68 ns
-     - 80.41 dB
-     - 86.12 dB
+     - 81.25 dB
+     - 85.60 dB
 
-Noiseless, the model reads 86.12 dB at ff_hot, short of the 88.5 dB
-aimed for there. The second OTA's gain is lowest at that corner
-(32.45 dB), and it limits the loop: a model run outside CI with the
-ff_hot parameters of the schematic and that OTA ideal gave 89.6 dB.
+Noiseless, the model reads 85.60 dB at ff_hot, where both OTAs have their
+least gain and lose the most with swing, and 89.12 to 91.84 dB at the
+other corners.
 
 The plots below come from the model at tt. The spectrum is the tone run
 of ``make model`` (doc/model_spectrum_tt.png, made by ``make plots`` with
@@ -714,16 +759,17 @@ suisigma/plot.py), and the SNDR against input level is ``make sweep``
 that ``make model`` leaves). The sweep runs the model from -100 to
 -1 dBFS with and without the noise estimate, and its points are in
 doc/sndr_vs_level.csv. With the tt parameters of ``make model`` at
-commit fb10191 (drawn blocks extracted) and the noise, the SNDR crosses
-0 dB near -87 dBFS and peaks at 84.1 dB at -3 dBFS, and at -1 dBFS it
-falls to 75.7 dB.
+commit 1895cdf (drawn blocks extracted) and the noise, the SNDR crosses
+0 dB near -87.5 dBFS and peaks at 84.7 dB at -3 dBFS, and at -1 dBFS it
+falls to 73.2 dB.
 
 .. image:: model_spectrum_tt.png
 
 .. image:: sndr_vs_level.png
 
-The model does not hold the OTAs' nonlinearity, their output swing, the
-comparator's offset or the distributed capacitance of the poly resistors.
+The model holds each OTA's static transfer over its swing, from the swing
+sweep (swing.sp). It does not hold the comparator's offset or the
+distributed capacitance of the poly resistors.
 That capacitance shows at fs in the DAC path into int2, where the fitted
 integrator misses the measured response. The model takes one DAC edge
 time for both legs and both directions, so unequal edges are not in it.
@@ -820,10 +866,10 @@ reads the upper bound, 4.20 mV, against 4.26 mV on the schematic.
 
 .. image:: int1_offset_histogram.png
 
-The spectrum of the transistor tone run at tt (``make sim`` at commit
-fb10191, drawn blocks extracted, 83.21 dB) is spectrum_tt.png. Devices are silent in transient, so its
-floor holds the circuit's distortion and the simulator's own error, not
-its noise.
+The spectrum of the transistor tone run at tt (``make sim`` on the circuit
+of commit 1895cdf, drawn blocks extracted, 85.98 dB, as in the spec check)
+is spectrum_tt.png. Devices are silent in transient, so its floor holds
+the circuit's distortion and the simulator's own error, not its noise.
 
 .. image:: spectrum_tt.png
 
@@ -930,6 +976,13 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - 2, CIFB, NRZ DAC half a clock after the decision
      - the first-order loop's ideal SNR at OSR 256 is 69 dB, and 60.5 dB
        was measured; 72 dB needs a second-order loop
+   * - Forward input
+     - none
+     - the input, reversed, into the second integrator's summing nodes
+       through Rf = Rd2 = 1.43 Mohm
+     - both integrators then carry only the loop's error, which keeps both
+       Nauta OTAs in their linear range at ff_hot; the noise transfer
+       function does not change
    * - Process
      - 0.18 um CMOS
      - SKY130. First OTA: nfet_01v8 nmos 7.4 um (INV1/2) and 9.5 um
@@ -947,11 +1000,12 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
        4.20 mV offset (3 sigma), extracted
    * - Integrator R and C
      - 100 kohm, 8 pF
-     - int1: 120 kohm, 7.33 pF; int2: 400 kohm and 1.43 Mohm, 0.6 pF
+     - int1: 120 kohm, 7.33 pF; int2: 400 kohm, 1.43 Mohm (DAC and
+       forward input), 1.2 pF
      - w1 T = 0.1 keeps the first integrator's swing, and the Nauta OTA's
        nonlinearity over it, small. The resistors' noise goes as sqrt(R),
        so R1 is low and C1 large. c = 0.28 is best over the corners
-       (see Loop)
+       (see Loop). C2 halves x2's swing for the second OTA
    * - Input range
      - 0.6 to 1.2 V
      - 0.9 V +- 0.45 V on each input (0.9 V peak differential)
@@ -970,8 +1024,9 @@ delta-sigma modulation circuit", section 5.2, table 5.1.
      - unchanged
    * - SNR
      - 69 dB ideal, 60.5 dB measured
-     - 83.21 dB SNDR on transistors at tt (noiseless), 80.41 to
-       82.12 dB from the model with the .noise estimate
+     - 85.98 dB SNDR on transistors at tt and 82.33 dB at ff_hot
+       (noiseless), 80.98 to 82.18 dB from the model with the .noise
+       estimate
      - the first integrator's noise, about two thirds of it from its OTA,
        sets most of the model's figure
    * - Quantiser

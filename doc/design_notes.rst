@@ -668,14 +668,14 @@ Third harmonic at ff_hot
    the 5120 clocks of the own row tone_sndr_ff_hot with the third harmonic
    at -71.4 dBc, while the model read 80.41 dB there and the tone at tt
    83.21 dB. The integrator outputs x1 and x2 reached 0.36 and 0.38 V
-   differential (a 1536-clock record of the same deck). In a Nauta OTA the cross-coupled inverters INV3/6
-   take their input from the output that moves against their own, so one
-   of their devices leaves saturation once the differential swing nears
-   its threshold voltage, and at ff_hot the lvt pmos threshold is 0.25 V
-   (operating point of the schematic). The model bench's dc sweep of each
+   differential (a 1536-clock record of the same deck). In a Nauta OTA the
+   cross-coupled inverters INV3/6 take their input from the output that
+   moves against their own, so one of their devices leaves saturation once
+   the differential swing nears its threshold voltage, and at ff_hot the
+   lvt pmos threshold is 0.25 V (operating point of the schematic). The model bench's dc sweep of each
    OTA in its integrator gives OTA1 a static gain of 41.6 at 0.3 V of
    swing against 63.5 at zero at ff_hot, and 87.4 against 109.6 at tt,
-   and OTA2 22.3 against 38.8 at ff_hot. In the loop as built (input into
+   and OTA2 22.3 against 38.9 at ff_hot. In the loop as built (input into
    int1 only) x1 carries -c u, and the first integrator's error is not
    noise-shaped, so its third-order part fell in the band. The model took
    each OTA's gain at zero swing and could not show it.
@@ -713,12 +713,12 @@ Third harmonic at ff_hot
    The modulator's input now reaches int2's summing nodes, reversed,
    through 1.43 Mohm, equal to Rd2. Then x2 = -(w2/s)(x1 + c (v - u)), the
    loop filter from v is unchanged and so is the NTF, and x1 carries only
-   the loop's error. C2 is doubled to 1.2 pF, which halves x2's swing.
-   At ff_hot x1 and x2 now reach 0.27 and 0.23 V on the same 1536-clock
-   record, and x1 no longer follows the input. On transistors at ff_hot the 8192-clock tone reads 84.09 dB
-   and the 5120-clock record of the own row tone_sndr_ff_hot 82.33 dB with
-   the third harmonic at -86.3 dBc, and at tt the 8192-clock tone reads
-   85.98 dB. At ff, 85 C and 1.71 V the 8192-clock tone reads 83.77 dB
+   the loop's error. C2 is doubled to 1.2 pF, which halves x2's swing. At
+   ff_hot x1 and x2 now reach 0.27 and 0.23 V on the same 1536-clock
+   record. On transistors at ff_hot
+   the 8192-clock tone reads 84.09 dB and the 5120-clock record of the own
+   row tone_sndr_ff_hot 82.33 dB with the third harmonic at -86.3 dBc, and
+   at tt the 8192-clock tone reads 85.98 dB. At ff, 85 C and 1.71 V the 8192-clock tone reads 83.77 dB
    (the crossing of benches/crossings.toml, run once outside CI with the
    drawn blocks extracted).
 
@@ -991,14 +991,17 @@ OTAs taken at zero swing
    70.59 dB there, because it took each OTA's gain, bandwidth and zero at
    zero swing (see "Third harmonic at ff_hot"). A new block deck,
    benches/model/swing.sp, sweeps both integrators' summing nodes from
-   -40 to +40 mV with their input, dac and forward ports driven alike, so
-   no dc current flows in the resistors, and each OTA loaded as in the
-   modulator. The summing-node voltage that holds the output at x, less the
-   offset, is fitted by least squares as x/a0 plus powers 2 to 7 of x up to
-   95 % of the smaller swing the OTA reaches, at most 0.45 V, and it runs
-   straight beyond with the slope at its end. The fit must meet the sweep
-   within 20 uV, and powers up to 5 missed it by up to 80 uV. With the loop
-   as built, the model then read 70.26 dB at ff_hot, noise included.
+   -30 to +30 mV in steps of 0.1 mV with their input, dac and forward
+   ports driven alike, so no dc current flows in the resistors, and each
+   OTA loaded as in the modulator at dc. The sweep first carried the
+   comparators as loads, although their inputs are gates, and took 50 s at
+   ff_hot instead of 2 s. The summing-node voltage that holds the output
+   at x, less the offset, is fitted by least squares as x/a0 plus powers 2
+   to 7 of x up to 95 % of the smaller swing the OTA reaches, at most
+   0.45 V, and it runs straight beyond with the slope at its end. The fit
+   must meet the sweep within 20 uV, and powers up to 5 missed it by up to
+   80 uV. With the loop as built, the model then read 70.26 dB at ff_hot,
+   noise included.
 
    The sweep's gain at zero swing was 63.6 at ff_hot against 71.7 from the
    ac runs at 1 Hz. Those runs close each integrator at dc through an
@@ -1014,12 +1017,12 @@ OTAs taken at zero swing
    bitstreams at all five corners were bit for bit those of 4 ns, while
    12 ns changed them at ff_cold and ff_hot. The tone takes about 37 s and
    the noiseless tone 25 s at tt. At 8 ns the decimator's testbench, which
-   runs the model at its default parameters (an OTA2 of 57 MHz gm/C with no
-   capacitance on its summing node), went unstable and its words ran from
-   0 to full scale. The step is now also held below 2 over the fastest
-   node's rate, inside the Runge-Kutta limit of 2.8: 4.5 ns for the
-   defaults, and 8 ns at every corner of the design, where that product is
-   1.0 to 1.8.
+   runs the model at its default parameters (OTAs of 35 and 57 MHz gm/C
+   with no capacitance on their summing nodes), went unstable and its
+   words ran from 0 to full scale. The step is now also held below 2 over
+   the fastest node's rate, inside the Runge-Kutta limit of 2.8: 4.2 ns
+   for the defaults, and 8 ns at every corner of the design, where that
+   product is 1.0 to 1.8.
 
 White noise held per clock
    The first noise source drew a Gaussian sample each clock. With seed 1 the
@@ -1143,6 +1146,17 @@ CI time on two cores
    searches 120, so a recovery past the limit still reads 121 clocks and
    fails. At commit 60c1df2 the same run took 1:24:52, the spec check
    4016 s and the faults 898 s, with every row's figure unchanged.
+
+   The forward input and the model's static transfer added the
+   swing sweep to each model bench, the 5120-clock tone at ff_hot and a
+   modulator_tone run at tt that now takes 29 minutes of one core. To stay
+   inside the 90 minutes, the two circuit faults read ``signoff sim`` of
+   one bench at ff_hot instead of every corner, the overload bench
+   searches 100 clocks past the step, the swing sweep leaves out the
+   comparators and steps 0.1 mV over +-30 mV, and the model's comparator
+   run takes steps of at most 50 ps. At commit 9c4d893 the run took
+   5181 s under ``taskset -c 0,1``, the spec check 4666 s and the faults
+   298 s, 4 minutes inside the limit.
 
 ngspice control language
    A two-argument user function named ``max`` and string comparisons in

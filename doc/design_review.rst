@@ -633,3 +633,10 @@ characterisation, which are not built yet, and say so.
      - Not built yet. The README gives this revision's CI time on two
        cores.
      - ``.ci/run`` under ``taskset -c 0,1``
+   * - 57
+     - Transistor tone at ff_hot read 70.59 dB: the OTAs lose gain with
+       swing, which the model (80.41 dB) left out.
+     - high
+     - Input fed forward to int2, C2 doubled; the model takes each OTA's
+       static transfer.
+     - tone_sndr_ff_hot, ``model``

@@ -11,45 +11,49 @@ into 20-bit words, and a real-number SystemVerilog model
 runs. doc/datasheet.rst is the reference manual.
 
 ```
-         R1         C1               R2         C2
+         R1         C1                R2         C2
  inp ──/\/\──┬──────||─────┐  x1 ──/\/\──┬──────||─────┐  x2
- inn ──/\/\──┤ OTA1 (Nauta)├────────────┤ OTA2 (Nauta)├──── StrongARM ─ SR ─ retime ─┬─ bit
-            Rd1            │           Rd2            │         clk ↑         clk ↓  │
-             └──── d1 ◄────┴───────────  └──── d2 ◄───┴──────────────── dac ◄──────┘
-                                                                  (vrefn 0.45 V, vrefp 1.35 V)
+ inn ──/\/\──┤ OTA1 (Nauta)├─────────────┤ OTA2 (Nauta)├──── StrongARM ─ SR ─ retime ─┬─ bit
+  │         Rd1            │            Rd2            │         clk ↑         clk ↓  │
+  │          └──── d1 ◄────┴──────────── ├──── d2 ◄────┴───────────────── dac ◄───────┘
+  │                                      │                  (vrefn 0.45 V, vrefp 1.35 V)
+  └── inn, inp (reversed) ──/\/\─────────┘
+                      Rf = Rd2 = 1.43 Mohm
 ```
 
 ## Results
 
-Figures from the spec check `signoff run signoff/suisigma.toml --only spec`
-at commit e9c4605, which met 31 of 31 items. It runs each bench at the five
-corners tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C), ss_hot (1.71 V, 85 C),
-ff_cold (1.89 V, 0 C) and ff_hot (1.89 V, 85 C), unless a row names fewer.
-Every bench that includes the first integrator, the comparator or the DAC
-simulates their extracted layouts (capacitance only), and the second
-integrator is a schematic with junction areas and estimated wire loads. In
-the view column, "drawn extracted" means that mix. Worst means the worst
-corner, and the margin is the distance from the limit there.
+Figures from the spec check of `.ci/run` on a clean clone at commit
+9c4d893 (`signoff run signoff/suisigma.toml`), which met 32 of 32 items. It
+runs each bench at the five corners tt (1.8 V, 27 C), ss_cold (1.71 V,
+0 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, 0 C) and ff_hot (1.89 V,
+85 C), unless a row names fewer. Every bench that includes the first
+integrator, the comparator or the DAC simulates their extracted layouts
+(capacitance only), and the second integrator is a schematic with junction
+areas and estimated wire loads. In the view column, "drawn extracted"
+means that mix. Worst means the worst corner, and the margin is the
+distance from the limit there.
 
 | row | limit | worst | margin | at | view | bench |
 |---|---|---|---|---|---|---|
-| dc_mean_pos | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_cold, ff_cold, ff_hot | drawn extracted | modulator |
-| dc_mean_neg | <= 0.02 FS | 0.005 FS | 0.015 FS | tt, ff_cold, ff_hot | drawn extracted | modulator |
-| int1_ota_cm | <= 80 mV | 72.52 mV (72.49 mV at ss_cold) | 7.48 mV | ff_hot | drawn extracted | modulator |
-| int2_ota_cm | <= 80 mV | 58.41 mV | 21.59 mV | ff_hot | drawn extracted | modulator |
-| idd | <= 1.4 mA | 0.803 mA | 0.597 mA | tt only | drawn extracted | modulator |
-| tone_sndr | >= 72 dB | 83.21 dB | 11.21 dB | tt only | drawn extracted | modulator_tone |
+| dc_mean_pos | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_cold, ff_hot | drawn extracted | modulator |
+| dc_mean_neg | <= 0.02 FS | 0.005 FS | 0.015 FS | ss_cold, ff_cold | drawn extracted | modulator |
+| int1_ota_cm | <= 80 mV | 72.44 mV (72.27 mV at ff_hot) | 7.56 mV | ss_cold | drawn extracted | modulator |
+| int2_ota_cm | <= 80 mV | 61.73 mV | 18.27 mV | ff_hot | drawn extracted | modulator |
+| idd | <= 1.4 mA | 0.798 mA | 0.602 mA | tt only | drawn extracted | modulator |
+| tone_sndr | >= 72 dB | 85.98 dB | 13.98 dB | tt only | drawn extracted | modulator_tone |
+| tone_sndr_ff_hot (own row) | >= 72 dB | 82.33 dB (5120 clocks, third harmonic at -86.3 dBc; the model's sndr at ff_hot: 81.25 dB) | 10.33 dB | ff_hot only | drawn extracted | modulator_tone_short |
 | startup | <= 50 clocks | 20 clocks | 30 clocks | ss_cold | drawn extracted | startup |
-| int1_ota_gain | >= 30 dB | 39.16 dB | 9.16 dB | ff_hot | int1 and comparator extracted, int1 loaded by the int2 schematic | ota_gain |
+| int1_ota_gain | >= 30 dB | 38.74 dB | 8.74 dB | ff_hot | int1 and comparator extracted, int1 loaded by the int2 schematic | ota_gain |
 | int2_ota_gain | >= 30 dB | 32.45 dB | 2.45 dB | ff_hot | int2 schematic | ota_gain |
 | ota_stability | > 0 % | 0.108 % (OTA1: 0.119 %) | 0.108 % | ss_cold (OTA2) | int1 and comparator extracted | ota_gain |
 | int1_phase_margin | >= 60 deg | 92.77 deg | 32.77 deg | ff_cold | int1 and comparator extracted, loop broken at the drawn cell's otap/otan | int1_loop |
-| int2_phase_margin | >= 60 deg | 89.58 deg | 29.58 deg | tt | int2 schematic, loop broken at otap/otan, comparator extracted | int2_loop |
+| int2_phase_margin | >= 60 deg | 89.09 deg | 29.09 deg | ff_cold | int2 schematic, loop broken at otap/otan, comparator extracted | int2_loop |
 | int1_offset | <= 9 mV (3 sigma) | 4.20 mV (3 sigma bounds -3.88 and +4.20 mV; signoff's figure is the upper one) | 4.80 mV | tt, 30 samples | extracted | int1_offset |
 | int1_offset_stretch | <= 5 mV (3 sigma) | 4.20 mV (stretch, met) | 0.80 mV | tt, 30 samples | extracted | int1_offset |
-| sndr | >= 72 dB | 80.41 dB (82.12 dB at tt) | 8.41 dB | ff_hot | model, drawn extracted | model |
-| sndr_stretch | >= 80 dB | 80.41 dB (stretch, met) | 0.41 dB | ff_hot | model, drawn extracted | model |
-| model_mean_agreement | <= 0.015 FS | 0.01 FS | 0.005 FS | ss_cold | model and drawn extracted | model |
+| sndr | >= 72 dB | 80.98 dB (81.95 dB at tt, 81.25 dB at ff_hot) | 8.98 dB | ss_hot | model with each OTA's static transfer, drawn extracted | model |
+| sndr_stretch | >= 80 dB | 80.98 dB (stretch, met) | 0.98 dB | ss_hot | model with each OTA's static transfer, drawn extracted | model |
+| model_mean_agreement | <= 0.015 FS | 0.005 FS | 0.01 FS | tt, ss_cold, ss_hot, ff_cold | model and drawn extracted | model |
 | decim_failures | 0 | 0 | | once | RTL, Icarus | decim_sim |
 | decim_checked | >= 1000 | 1093 words | 93 | once | RTL, Icarus | decim_sim |
 | decim_setup_slack | >= 0 ns | 24.595 ns | 24.595 ns | ss_100C_1v60 | routed, sky130hd | decim_flow |
@@ -57,13 +61,13 @@ corner, and the margin is the distance from the limit there.
 | decim_drc | 0 | 0 | | once | routed GDS, KLayout | decim_flow |
 
 The project's own rows, from the same run and from `signoff run
-signoff/int1.toml` at commit 7f75132:
+signoff/int1.toml` in the same `.ci/run`:
 
 | row | limit | worst | at | view | bench |
 |---|---|---|---|---|---|
 | int1_noise_in_band | <= 26 uV | 25.24 uV, 0.76 uV margin (23.43 uV at tt) | ss_hot | extracted, .noise | int1_noise |
-| overload_recovery | <= 100 clocks | 5 clocks (0 to 5) | ss_cold | drawn extracted | overload |
-| overload_recovery_mismatch | <= 100 clocks, every sample | 7 clocks (0 to 7) | ss_cold, 30 samples | drawn extracted | overload |
+| overload_recovery | <= 100 clocks | 7 clocks (0 to 7) | ss_hot | drawn extracted | overload |
+| overload_recovery_mismatch | <= 100 clocks, every sample | 10 clocks (2 to 10) | ss_cold, 30 samples | drawn extracted | overload |
 | startup_mismatch | <= 50 clocks, every sample | 20 clocks (19 to 20) | ss_cold, 30 samples | drawn extracted | startup |
 | comparator_delay_1mv | <= 9 ns | 2.23 ns | ss_cold | extracted | comparator |
 | comparator_retime_spread | <= 0.05 ns | 0.012 ns | ss_cold | extracted | comparator |
@@ -74,16 +78,17 @@ signoff/int1.toml` at commit 7f75132:
 | int1_supply (signoff/int1.toml) | <= 550 uA | 534.8 uA, 15.2 uA margin | tt only | extracted | int1_offset |
 | int1_area (signoff/int1.toml) | <= 11000 um2 | 10644 um2, 356 um2 margin | | layout | |
 
-Both stretch rows are met: the model's SNDR reads 80.41 to 82.12 dB over
-the five corners and the offset 4.20 mV. The noiseless model reads 86.12 dB
-at ff_hot, under the 88.5 dB that the noise budget assumed, so the margin
-of sndr_stretch there is 0.41 dB (see Model). The DAC's legs now drive
-120 kohm, so their on-resistance is a larger share than with 400 kohm
-(0.117 % before), and they were widened for it (doc/design_notes.rst,
-"DAC on-resistance at the crossing").
+Both stretch rows are met: the model's SNDR, which holds each OTA's static
+transfer over its swing, reads 80.98 to 82.18 dB over the five corners, and
+the offset 4.20 mV. On transistors, where devices are silent, the -6 dBFS
+tone reads 85.98 dB at tt and 82.33 dB at ff_hot, and the model without its
+noise estimate reads 90.84 and 85.60 dB there. The DAC's legs drive
+120 kohm, so their on-resistance is a larger share than it would be with
+400 kohm, and they are sized for it (doc/design_notes.rst, "DAC
+on-resistance at the crossing").
 
-The spectrum of the tt tone run (`make sim` at commit fb10191, drawn blocks
-extracted, 83.21 dB) is in
+The spectrum of the tt tone run (`make sim` on the circuit of commit
+1895cdf, drawn blocks extracted, 85.98 dB) is in
 doc/spectrum_tt.png, made by `make plots` from build/bitstream_tt.txt with
 suisigma/plot.py. The first integrator's loop gain and phase at tt
 (doc/int1_loop_gain.png) and the histogram of its 30 offset samples
@@ -97,18 +102,24 @@ run.log and must reproduce those bounds.
 ## Loop
 
 The loop is a second-order loop with a feedback DAC into each integrator,
-and the NRZ DAC switches half a clock after each decision. With u the differential
-input and v = +1 while bit is high, in units of the 0.9 V differential full
-scale:
+and the NRZ DAC switches half a clock after each decision. The input also
+reaches the second integrator, reversed, with the same weight as its DAC.
+With u the differential input and v = +1 while bit is high, in units of the
+0.9 V differential full scale:
 
     x1 = -(w1/s) (u - v)
-    x2 = -(w2/s) (x1 + c v)
+    x2 = -(w2/s) (x1 + c (v - u))
     bit = 1 while x2 > 0 at the rising clock edge
 
 Both integrators invert, so the second DAC path has the opposite sign to the
-first at the integrators' dacp/dacn ports. The retiming latch holds the DAC
-still while the comparator decides, so the DAC switches half a clock after
-each decision and its edges do not move with the decision time.
+first at the integrators' dacp/dacn ports, and int2's forward input fwdp/fwdn
+takes inn/inp. The retiming latch holds the DAC still while the comparator
+decides, so the DAC switches half a clock after each decision and its edges
+do not move with the decision time.
+
+The forward input makes both integrators carry only the loop's error, not
+the signal, which keeps both OTAs in their linear range at ff_hot, and it
+leaves the NTF unchanged (doc/design_notes.rst, "Third harmonic at ff_hot").
 
 The DAC weight c is 0.28, 2.8 w1 T at the nominal RC product. For the
 half-clock delay that is built, with r = c / (w1 T), the sampled loop filter
@@ -124,10 +135,10 @@ Both zeros stay at DC, so the in-band shaping is of second order, but the
 poles are not those of (1 - z^-1)^2. `python3 -m suisigma.loop` runs the
 loop equations above with ideal integrators (2^16 clocks after 4096, -6 dBFS,
 Blackman-Harris) and takes k from a least-squares fit of the bits to x2: at
-r = 2.8 it gives k = 7.13, so g = 0.264, poles of radius 0.794 at +-47.9
-degrees and a real pole at 0.534, and 90.7 dB SNDR in 22 kHz for the ideal
-loop. Because the comparator takes only the sign of x2, the second
-integrator's scale is free, and only the ratio c / (w1 T) sets the NTF.
+r = 2.8 and w2 T = 0.185 it gives k = 14.29, so g = 0.264, poles of radius
+0.794 at +-48.0 degrees and a real pole at 0.535, and 92.2 dB SNDR in 22 kHz
+for the ideal loop. Because the comparator takes only the sign of x2, the
+second integrator's scale is free, and only the ratio c / (w1 T) sets the NTF.
 
 c is a resistor ratio, R2/Rd2, while w1 T follows the product of R1 and C1,
 which moves from 0.074 (ss_hot) to 0.121 (ff_cold) in the model bench with
@@ -144,7 +155,9 @@ schematic at c = 0.25, then the model alone with int2's DAC weight scaled):
 | 0.32 | 81.66 (90.46) | 82.33 (93.52) | 81.18 (89.37) | 82.06 (89.26) | 80.71 (86.24) |
 
 Each cell is the SNDR in dB at -6 dBFS with the .noise estimate, and in
-brackets without it. c = 0.28 has the best worst corner with the noise.
+brackets without it, from the loop before the forward path, the larger C2
+and the OTAs' static transfer were added. c = 0.28 has the best worst
+corner with the noise.
 Noiseless, a single run at ff_hot moves by about 1.5 dB from one small
 parameter change to the next, so 0.28 to 0.32 are not told apart, while
 0.25 is worse at ff_cold.
@@ -159,7 +172,8 @@ band: 53.4 dB SNDR in a 4096-clock run of the ``modulator_tone`` bench at tt
 |---|---|---|
 | w1 T | 0.10 (0.094 from the model bench at tt, int1 extracted) | R1 = Rd1 = 120 kohm, C1 = 7.33 pF |
 | c | 0.28 | R2 = 400 kohm, Rd2 = 1.43 Mohm |
-| w2 T | 0.37 | C2 = 0.6 pF |
+| forward weight | c, reversed | Rf = Rd2 = 1.43 Mohm from each input to the opposite summing node of int2 |
+| w2 T | 0.185 (0.185 from the model bench at tt) | C2 = 1.2 pF |
 | full scale | 0.9 V peak differential | DAC legs at 0.45 V and 1.35 V, Rd1 = R1 |
 | input common mode | 0.9 V (vcmi) | the bench |
 
@@ -168,8 +182,9 @@ band: 53.4 dB SNDR in a 4096-clock run of the ``modulator_tone`` bench at tt
 Both OTAs are Nauta's six inverters: INV1/2 set gm, INV4/5 are
 diode-connected loads that set the common mode, and INV3/6, 0.5 % wider
 than INV4/5 in the first OTA, cross-couple the outputs for gain. The second
-OTA has lvt devices (nmos 1 um, pmos 2.25 and 2.5 um long). The first OTA
-and its resistors and capacitors are sized for noise and offset:
+OTA has lvt devices (nmos 1 um, pmos 2.25 and 2.5 um long), and its
+integrator has R2 = 400 kohm, Rd2 = Rf = 1.43 Mohm and C2 = 1.2 pF. The
+first OTA and its resistors and capacitors are sized for noise and offset:
 
 | part | size (finger W/L in um, fingers a device) | set by |
 |---|---|---|
@@ -239,9 +254,10 @@ ff_hot. Both gave 63 to 103 uV of in-band noise (doc/design_notes.rst,
 
 `suisigma_model` (model/suisigma_model.sv, Icarus -g2012) integrates the
 loop with each corner's measured blocks: both integrators with their
-resistor and capacitor ratios, the summing node's own capacitance, an OTA
-of measured DC gain with its pole and the right-half-plane zero that C
-adds, the residual offset at the summing nodes,
+resistor and capacitor ratios (the second with its forward input), the
+summing node's own capacitance, an OTA of measured DC gain with its pole
+and the right-half-plane zero that C adds, each OTA's static transfer over
+its swing, the residual offset at the summing nodes,
 the DAC levels with the bit forced, the comparator's decision time against
 x2, the retimed DAC edge and the first integrator's input-referred noise
 from .noise. The `model` bench (`python3 -m suisigma.model bench`) runs the
@@ -254,45 +270,57 @@ parameters. The noise is an estimate from .noise, added at the input as a
 line at every multiple of fs/2^16 up to 22 kHz with seeded random phases,
 and the bench says so in a note.
 
-Model figures at each corner, from the model bench in the spec check at
-commit e9c4605 (drawn blocks extracted). The OTA columns give its DC gain
-and the zero of its integrating capacitor:
+Each OTA's static transfer comes from a dc sweep of both integrators'
+summing nodes (benches/model/swing.sp), with their input, dac and forward
+ports driven alike so that no dc current flows in the resistors. The
+summing-node voltage that holds the output at x is fitted as x/a0 plus the
+powers 2 to 7 of x up to 95 % of the smaller swing the OTA reaches, at
+most 0.45 V, and it runs straight on beyond. The sweep's gain at zero
+swing is a0, with the pole moved so that the gain-bandwidth of the ac runs
+stays, because the ac runs close each integrator through an inductor that
+lifts its summing nodes to the OTA's output common mode.
 
-| corner | OTA1 gain, zero | OTA2 gain, zero | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
+Model figures at each corner, from the model bench in the same spec check
+(drawn blocks extracted). The OTA columns give its gain at zero swing, its
+static gain at 0.3 V of differential swing and the zero of its integrating
+capacitor:
+
+| corner | OTA1 gain, at 0.3 V, zero | OTA2 gain, at 0.3 V, zero | w1 T | w2 T | c | cp1, cp2 | noise | TD0, TAU | DAC edge | sndr_db | noiseless | mean_agree |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 40.74 dB, 11.7 MHz | 40.38 dB, 58.0 MHz | 0.0937 | 0.368 | 0.282 | 0.33, 0.69 | 23.43 uV | 1.05, 0.064 ns | 0.84 ns | 82.12 dB | 90.80 dB | 0.005 FS |
-| ss_cold | 41.34 dB, 8.2 MHz | 48.70 dB, 40.0 MHz | 0.0770 | 0.300 | 0.282 | 0.28, 0.63 | 22.45 uV | 1.41, 0.116 ns | 1.11 ns | 81.90 dB | 91.95 dB | 0.01 FS |
-| ss_hot | 40.00 dB, 8.1 MHz | 40.38 dB, 38.8 MHz | 0.0736 | 0.287 | 0.281 | 0.29, 0.64 | 25.24 uV | 1.46, 0.095 ns | 1.05 ns | 81.36 dB | 90.54 dB | 0.005 FS |
-| ff_cold | 40.75 dB, 16.8 MHz | 38.55 dB, 85.1 MHz | 0.1211 | 0.480 | 0.282 | 0.38, 0.72 | 22.43 uV | 0.79, 0.046 ns | 0.69 ns | 81.59 dB | 89.37 dB | 0.005 FS |
-| ff_hot | 37.11 dB, 14.5 MHz | 32.45 dB, 73.0 MHz | 0.1158 | 0.460 | 0.282 | 0.38, 0.69 | 24.56 uV | 0.82, 0.049 ns | 0.68 ns | 80.41 dB | 86.12 dB | 0.005 FS |
+| tt | 40.79 dB, 38.82 dB, 11.7 MHz | 40.38 dB, 35.38 dB, 30.6 MHz | 0.0936 | 0.185 | 0.282 | 0.33, 0.50 | 23.43 uV | 1.06, 0.063 ns | 0.84 ns | 81.95 dB | 90.84 dB | 0.005 FS |
+| ss_cold | 41.35 dB, 39.83 dB, 8.2 MHz | 46.71 dB, 39.25 dB, 21.0 MHz | 0.0770 | 0.151 | 0.282 | 0.28, 0.46 | 22.45 uV | 1.41, 0.115 ns | 1.11 ns | 82.03 dB | 91.84 dB | 0.005 FS |
+| ss_hot | 40.02 dB, 37.57 dB, 8.1 MHz | 40.13 dB, 34.09 dB, 20.4 MHz | 0.0736 | 0.145 | 0.281 | 0.29, 0.47 | 25.24 uV | 1.47, 0.094 ns | 1.05 ns | 80.98 dB | 90.39 dB | 0.005 FS |
+| ff_cold | 40.66 dB, 38.62 dB, 16.8 MHz | 38.64 dB, 34.47 dB, 45.1 MHz | 0.1211 | 0.241 | 0.282 | 0.38, 0.51 | 22.43 uV | 0.80, 0.044 ns | 0.69 ns | 82.18 dB | 89.12 dB | 0.005 FS |
+| ff_hot | 36.06 dB, 32.38 dB, 14.5 MHz | 31.80 dB, 26.96 dB, 38.7 MHz | 0.1158 | 0.231 | 0.282 | 0.38, 0.49 | 24.56 uV | 0.83, 0.047 ns | 0.68 ns | 81.25 dB | 85.60 dB | 0 FS |
 
 The means are of 400 clocks, so they step by 0.005 FS. TD0 and TAU are
 fitted from decisions at 100 mV down to 1 mV.
 
 The first integrator's noise sets most of the SNDR: 25.24 uV in band at
-ss_hot against a 318 mV rms signal would alone set 82.0 dB. The noiseless
-model reads 89.4 to 92.0 dB except at ff_hot, where it reads 86.12 dB.
-There the second OTA's gain of 32.45 dB limits it: a model run with the
-ff_hot parameters of a schematic run and that OTA made ideal gave 89.6 dB
-against 87.3 dB as run, while ten times OTA1's gain or three times either
-OTA's bandwidth moved it by less than the scatter of a single run (about
-1.5 dB). The integrating capacitor of the first integrator is 7.33 pF, so
-its right-half-plane zero gm/C lies at 8 to 17 MHz, within two octaves of
-fs, and the model carries it.
-The integrator runs hold int2's summing node at a virtual ground with
-400 kohm from each of its outputs, as the running loop does in the band,
-so OTA1's gain there is 40.7 dB at tt and 37.1 dB at ff_hot. The
-`ota_gain` bench closes int2 at DC with an inductor, which bootstraps R2,
-and reads 44.2 dB and 39.2 dB for the same OTA.
+ss_hot against a 318 mV rms signal would alone set 82.0 dB. Without it the
+model reads 89.1 to 91.8 dB, except at ff_hot, where it reads 85.60 dB.
+There both OTAs have their least gain at zero swing and lose the most with
+swing (OTA1 32.38 dB and OTA2 26.96 dB at 0.3 V), and a single run at
+ff_hot moves by about 1 dB with small changes of the fitted parameters. The
+integrating capacitor of the first integrator is 7.33 pF, so its
+right-half-plane zero gm/C lies at 8 to 17 MHz, within two octaves of fs,
+and the model carries it.
+
+The gain at zero swing comes from the sweep, whose summing nodes sit at
+vcmi as in the running loop, and 400 kohm from each int2 output back to its
+summing node holds that node at a virtual ground, so R2 loads OTA1 as in
+the modulator: 40.79 dB at tt and 36.06 dB at ff_hot. The `ota_gain` bench
+closes int2 at DC with an inductor, which bootstraps R2, and reads 43.47 dB
+and 38.74 dB for the same OTA.
 
 `make sweep` runs the model with the tt parameters that `make model`
 leaves at 13 input levels, with and without the noise, and writes
 doc/sndr_vs_level.csv and doc/sndr_vs_level.png (suisigma/sweep.py).
-With the tt parameters of `make model` at commit fb10191 (drawn blocks
-extracted) and the noise, the SNDR crosses 0 dB near -87 dBFS, reads
-26.9 dB at -60 dBFS and peaks at 84.1 dB at -3 dBFS. At -1 dBFS it falls
-to 75.7 dB. Noiseless, it reads 91.2 dB at -6 dBFS and 89.5 dB at
--3 dBFS.
+With the tt parameters of `make model` at commit 1895cdf (drawn blocks
+extracted) and the noise, the SNDR crosses 0 dB near -87.5 dBFS, reads
+27.4 dB at -60 dBFS and 82.2 dB at -6 dBFS, and peaks at 84.7 dB at
+-3 dBFS. At -1 dBFS it falls to 73.2 dB. Noiseless, it reads 93.0 dB at
+-6 dBFS and 91.7 dB at -3 dBFS.
 
 ## Decimator
 
@@ -464,9 +492,9 @@ One bench at one corner runs with
 | path | contents |
 |---|---|
 | cells/*.sch | xschem schematics of the leaf cells: the first integrator's, the comparator's and the DAC's wired in signal-flow order, the second integrator's typed out by cells/int2.py |
-| cells/*.py | the second integrator's script, through cells/nauta.py and cells/schematic.py; its OTA outputs are the ports otap/otan |
+| cells/*.py | the second integrator's script, through cells/nauta.py and cells/schematic.py; its OTA outputs are the ports otap/otan, and its forward input fwdp/fwdn |
 | cells/*.spice | netlists generated by xschem from the schematics |
-| cells/modulator.spice | the level above: the four leaves and their routing loads; it joins each integrator's otap/otan to its outp/outn |
+| cells/modulator.spice | the level above: the four leaves and their routing loads; it joins each integrator's otap/otan to its outp/outn, and inn/inp to int2's fwdp/fwdn |
 | benches/*.sp | ngspice testbenches, one for each group of rows |
 | benches/model/ | the model bench's block decks, which suisigma/model.py completes with the corner's header and cells |
 | model/ | the real-number model suisigma_model.sv and model_run.sv, which runs it from reset and writes the bitstream |
@@ -484,14 +512,14 @@ any other character, is refused.
 
 ## Run time
 
-A clean-clone run of `.ci/run` at commit 60c1df2, with an empty HOME and
-under `taskset -c 0,1`, took 5092 s (85 minutes) and ended in SIGNOFF PASS
-for int1, comparator, dac and suisigma. Its spec check took 4016 s and the
-three planted faults 898 s, and every row read as in the results table.
-The overload benches (35 runs of 622 clocks) are the largest share, and
-the modulator_tone run takes about 22 minutes of one core. On 8 cores
-(`-j 6`) the spec check alone took 1505 s at commit e9c4605, before the
-model was made faster (doc/design_notes.rst, "CI time on two cores").
+A clean-clone run of `.ci/run` at commit 9c4d893, with an empty HOME and
+under `taskset -c 0,1`, took 5181 s (86 minutes) and ended in SIGNOFF PASS
+for int1, comparator, dac and suisigma. Its spec check took 4666 s and the
+three planted faults 298 s, and every row read as in the results table.
+The modulator_tone run at tt takes about 29 minutes of one core and the
+5120-clock tone at ff_hot about 15, and the overload benches (35 runs of
+602 clocks) take most of the rest
+(doc/design_notes.rst, "CI time on two cores").
 
 ## Open items
 
